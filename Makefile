@@ -1,0 +1,38 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+
+CELLS := oribias_ref oribias_startup oribias_casbias oribias_filter oribias_mirror oribias_ls oribias_lsdn
+CELL_NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
+
+.PHONY: all build netlists seq test clean
+.DELETE_ON_ERROR:
+
+all: build
+
+build: netlists seq
+
+netlists: $(CELL_NETLISTS)
+
+# xschem fails on parallel starts without its own folder and an in-memory undo
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
+
+seq: $(SEQ_NETLIST)
+
+$(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c rtl/synth.tcl
+	python3 scripts/verilog_to_spice.py $(@D)/oribias_seq.v \
+	  $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,69 @@
+* oribias line regulation, VDDA 1.62 to 1.98 V from the woken state
+.include $ROOT/netlist/oribias.spice
+.param loadnoise=1
+.include $ROOT/benches/lna_loads.spice
+.include $ROOT/benches/logic_drive.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vbias vlna 0 dc 1.0 ac 1
+
+* LOGIC SOURCES
+* The clock runs only for the wake, until ready has risen at every corner. The static
+* analysis after it sets wake to 0, which holds reset and en at their running levels.
+.param wake=1
+vclk clk_src 0 pulse(0 {vccd} 50n 1n 1n 49n 100n 70)
+vrst rst_src 0 pwl(0 {vccd*(1-wake)} 300n {vccd*(1-wake)} 301n {vccd})
+ven en_src 0 pwl(0 {vccd*(1-wake)} 1u {vccd*(1-wake)} 1.001u {vccd})
+
+xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4 oribias
+
+.control
+set num_threads=1
+
+* WAKE
+* All nodes are saved at 1 us intervals only, for the nodesets of the static analysis.
+save all
+option interp
+set filetype=ascii
+* Steps of 10 ns at most: longer ones let the transistor-level flops miscount.
+tran 1u 9u 0 10n
+write wake.raw
+meas tran ready_end find v(ready) at=9u
+meas tran vccd_end find v(vccd) at=9u
+let wake_ok = ready_end gt 0.9*vccd_end
+set wake_ok = $&wake_ok
+shell python3 $ROOT/benches/restart.py
+source static.sp
+
+* OPERATING POINT, THEN THE SUPPLY SWEEP
+op
+let vb = v(xdut.xcore.vb)
+let ready_op = v(ready)
+let vccd_op = v(vccd)
+let running = (vb gt 0.3) and (vb lt 0.8) and (ready_op gt 0.9*vccd_op) and ($wake_ok eq 1)
+set vccd_s = $&vccd_op
+if running
+  dc vdda 1.62 1.98 0.02
+  let vbmin = vecmin(v(xdut.xcore.vb))
+  let readymin = vecmin(v(ready))
+  let swept = (vbmin gt 0.3) and (readymin gt 0.9*$vccd_s)
+  let mid = 9
+  let dev1 = 100*(vecmax(i(vs1)) - vecmin(i(vs1)))/i(vs1)[mid]
+  let dev2 = 100*(vecmax(i(vs2)) - vecmin(i(vs2)))/i(vs2)[mid]
+  let dev3 = 100*(vecmax(i(vs3)) - vecmin(i(vs3)))/i(vs3)[mid]
+  let dev4 = 100*(vecmax(i(vs4)) - vecmin(i(vs4)))/i(vs4)[mid]
+  if swept
+    echo "dev_pct = $&dev1"
+    echo "dev_pct = $&dev2"
+    echo "dev_pct = $&dev3"
+    echo "dev_pct = $&dev4"
+  else
+    echo "line: the reference or ready dropped during the sweep, no figures"
+  end
+else
+  echo "line: reference not running or not ready, no figures"
+end
+.endc
+.end

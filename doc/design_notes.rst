@@ -1,0 +1,74 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix.
+Figures come from ngspice runs of the schematic netlists at the corner named. Runs marked
+"scratch" were block decks outside the repository, with ideal pd and bypass controls.
+
+Reference starved at the slow corner
+------------------------------------
+
+With the PMOS mirror at W/L = 2.5 (W = 10 um, L = 4 um) the reference left M2 in triode at
+ss, -40 C and 1.62 V: node vp sat at 0.60 V against vb at 0.59 V (scratch). The lvt PMOS needs
+about 1.0 V of VSG at that size. We widened every mirror device to W = 40 um (W/L = 10),
+which brings VSG to about 0.85 V and leaves M2 about 0.2 V of VDS. M1 went to W/L = 10 in
+four 5 um fingers, so that one finger can serve as the replica in the headroom detector.
+
+Filter capacitor half depleted
+------------------------------
+
+The first filter used three 20 x 20 um nfet_01v8_lvt MOS capacitors on vbn. At vbn near
+0.62 V they gave 0.83 pF each (2 fF/um2, not 8), so R_F alone put 4.3 pA/rtHz on the output
+and the total reached 6.9 pA/rtHz at tt (scratch, limit 6). We moved C_F to two 50 x 50 um
+MIM capacitors, which hold their value at any bias and can sit above the mirrors.
+
+Cascode gate diode flicker noise
+--------------------------------
+
+The vbc diode (W = 3 um, L = 2 um) added 3.4 pA/rtHz of flicker noise at 100 kHz through the
+bottom devices' finite output resistance. We raised its gate area to 18 um2 (W = 3 um,
+L = 6 um) and, with the same step, lowered the bottom devices' W/L from 20 to 5 (L = 8 um),
+which halves their gm and so every noise current that enters through vbn. The output noise
+fell to 3.3 to 3.5 pA/rtHz at the three corners (scratch), and compliance stayed within 0.2%.
+
+Run flag raised before the reference regulates
+----------------------------------------------
+
+On a 100 us supply ramp at ss with en high, the start-up sensor emptied node x at vb near
+0.48 V, while VDDA was 1.31 V, and ok_a rose with the outputs 95% low (scratch). A first
+detector, a small copy of M2 and M3 with a weaker PMOS diode, did not flag it, because at low
+VDDA the starved device is M4, not M2: node a rises towards VDDA and M4 leaves saturation.
+The detector now compares M4's current, copied by one finger of M1 (M10, gate on vb), with
+0.6 of one M3 finger (M9). While M4 is starved, M9 wins and lowhd stays high, which holds
+ok_a low. ok_a then rose at 1.41 V with vb 2% below its final value.
+
+Bypass switch open on a slow ramp
+---------------------------------
+
+After that fix the outputs still lagged by about 9 us on the 100 us ramp at ss, because the
+regular-Vt NMOS bypass switch, with its source near 0.75 V, barely conducts until VDDA
+passes 1.5 V. We changed the switch and its dummies to nfet_01v8_lvt and doubled the switch
+width to 8 um. The outputs then came within 1% at 90.2 us, 3.2 us after ok_a (scratch).
+
+Sequencer miscounts in ngspice
+------------------------------
+
+The first whole-circuit wake at tt raised ready 21 cycles after the bypass release instead
+of 5: the counter's top bit failed to clear on one edge, while the synthesised netlist passed
+every gate-level Icarus case. The clock then reached all 14 flops from the bench's single
+sky130_fd_sc_hd__buf_1. Synthesis now puts one sky130_fd_sc_hd__clkbuf_4 on the clock.
+
+Later runs still lost counter bits when ngspice took time steps longer than 10 ns, or when
+.tran had a start time (which shortens nothing but changes the step control). A stand-alone
+run of the sequencer through ten wake cycles gave the right count on every cycle with steps
+of 10 ns or less, and wrong counts with steps of 200 ns. Every bench that clocks the logic
+therefore limits the step to 10 ns and runs from time zero.
+
+Static analyses lost the sequencer state
+----------------------------------------
+
+The .dc, .ac and .noise benches first took their nodesets from wrnodev, which leaves out the
+inner nodes of the kit's flops (their names end in #). The operating point then fell back to
+the power-down state. The benches now write all node voltages at the end of the wake to an
+ASCII raw file, and benches/restart.py turns the last point into nodesets, flop nodes
+included, before the operating point is solved.

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation, for ordinary
+operation, limits and mode changes, and budgets. A second reading of the plan added R10 to
+R13. Each finding below was worked as a concrete failing case. The last column names the
+bench or run that covers it in this repository; a case whose part is not built yet is on
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - en falls and rises again: the bypass is never re-armed, so vbn recharges through
+       R_F alone (about 0.36 ms to 1%) while ready rises on its count.
+     - serious
+     - en low or reset sends the sequencer to OFF in the next cycle, with pd = 1, byp = 1,
+       ready = 0 and the counter cleared.
+     - wake bench, bursts 2 and 3 (settle row on every burst); the sequencer's own bench
+       is pending.
+   * - R2
+     - ss, 1.62 V, -40 C: the slew into 27 pF, a PMOS switch half that is off at vbn near
+       0.7 V and 1% = 0.65 mV leave 2 to 6% error at release.
+     - serious
+     - C_F of 10 pF (MIM) with R_F of 4 MOhm, a low-Vt NMOS bypass switch, N_BYP counted
+       from bias_ok and N_RDY from the release.
+     - wake bench at every corner, with the event times printed.
+   * - R3
+     - en high during a 100 us VDDA ramp: the timers run while VDDA is near 0.06 V, and the
+       outputs settle through R_F long after ready.
+     - serious
+     - ok_a from the start-up, carried to VCCD by oribias_lsdn as bias_ok; the sequencer
+       counts N_BYP from bias_ok and falls back to WAKE when it drops.
+     - ramp bench at 1 us and 100 us with the clock running (startup_ramp and ramp_ready
+       rows).
+   * - R4
+     - VCCD = 0 with VDDA up: the level shifter latch keeps its power-up state and the core
+       may run.
+     - serious
+     - oribias_ls defaults to power-down without VCCD (see R10 for the second pull).
+     - pd bench at vccd = 0, 1.62 and 1.98 V (pd_current row).
+   * - R5
+     - Static benches settle in the zero-current state, and noise read across the 1 kOhm
+       load adds about 4 pA.
+     - serious
+     - Every bench wakes from power-down first; .dc, .ac and .noise start from nodesets of
+       the woken state; each bench prints figures only while vb is between 0.3 and 0.8 V
+       and ready is high; noise is sensed by noiseless H sources with noiseless loads.
+     - each bench's running-state guard; the noise bench prints R_F and R_S thermal noise
+       and gives no figure if either is zero.
+   * - R6
+     - An unlimited injector drives each PMOS leg to about 0.3 mA and pushes M2 into triode.
+     - moderate
+     - Injector of W/L = 0.42/10 um behind an enable device.
+     - wake bench prints the peak output current of each burst.
+   * - R7
+     - A ramp or line run clocking the transistor-level sequencer for thousands of cycles
+       exceeds the CPU budget.
+     - serious
+     - Only the wake bench clocks through its bursts; static benches clock 9 us to wake,
+       line is a .dc sweep, and the ramp bench ends 50 us after its ramp.
+     - CI time in the README.
+   * - R8
+     - The settled value is taken too soon after the release.
+     - serious
+     - The wake bench stops the clock after ready and takes each burst's final value more
+       than five R_F C_F (about 350 us) after its release.
+     - wake bench, settle row.
+   * - R9
+     - ss, -40 C with res_high_po at its low corner puts the output near the 28 uA limit.
+     - moderate
+     - M1 at W/L = 10 in moderate inversion, between the wide-device and zero-TC extremes.
+     - crossing runs in the design notes (26.6 uA at ss, -40 C, low resistors).
+   * - R10
+     - VCCD is lost in READY: one weak pull-down on pd_ab is overpowered by the PMOS that
+       pd_a holds on, and one pull-up on pd_a leaves pd_ab undriven.
+     - serious
+     - Without VCCD a PMOS gated by VCCD pulls one latch node of each shifter high, and an
+       NMOS driven by that node pulls the other low, so both outputs agree on power-down.
+     - pd bench at vccd = 0 removes VCCD in READY (pd_current row at ff).
+   * - R11
+     - 100 us ramp at ss: the sensor trips near vb = 0.42 V, before the reference regulates,
+       and the bypass opens with the current about 10% low.
+     - serious
+     - A headroom detector (M9, M10) holds ok_a low while M4 is starved; the bypass switch
+       is a low-Vt NMOS so that it conducts on a slow ramp.
+     - ramp bench, ramp_ready row (output at the rise of ready within 1% of its final
+       value).
+   * - R12
+     - One-cycle en gap from READY: the synchroniser still shows the old bias_ok in WAKE and
+       the bypass count starts 0.9 us early.
+     - serious
+     - The bias_ok synchroniser is held cleared in OFF, and the N_BYP counter is cleared in
+       every WAKE cycle in which bias_ok is low.
+     - wake bench, burst 3; the sequencer's own bench is pending.
+   * - R13
+     - The model fits one temperature per corner, so a model with no temperature
+       dependence passes the 3% row while the transistors fall by about 9% from 27 to 85 C.
+     - moderate
+     - The model must be fitted over -40 to 85 C at each process corner, and model.err_pct
+       must be the worst error over several temperatures, some of them outside the fit.
+     - pending with the model.

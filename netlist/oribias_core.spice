@@ -1,0 +1,21 @@
+* oribias_core: reference, start-up, cascode bias, gate filter and four output mirrors
+
+.subckt oribias_core iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a VDDA VSS
+* REFERENCE AND START-UP
+xref vbn_raw vbc vp vb lowhd a a pd_a pd_ab VDDA VSS oribias_ref
+xstartup vp vb lowhd ok_a pd_ab VDDA VSS oribias_startup
+
+* CASCODE BIAS AND FILTER
+xcasbias vbn_raw vbc pd_a VSS oribias_casbias
+xfilter vbn_raw vbn byp_a byp_ab pd_a VSS oribias_filter
+
+* OUTPUT MIRRORS
+xmirror1 iout1 vbn vbc VSS oribias_mirror
+xmirror2 iout2 vbn vbc VSS oribias_mirror
+xmirror3 iout3 vbn vbc VSS oribias_mirror
+xmirror4 iout4 vbn vbc VSS oribias_mirror
+
+* WIRE LOADS BETWEEN BLOCKS (ESTIMATES)
+c_est_vbn vbn VSS 100f
+c_est_vbc vbc VSS 100f
+.ends oribias_core
