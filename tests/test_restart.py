@@ -13,8 +13,8 @@ def run_in(folder):
 
 
 def copy_case(tmp_path):
-    for name in ("wake.raw", "run.sp"):
-        shutil.copy(CASES / name, tmp_path / name)
+    shutil.copy(CASES / "wake_raw.txt", tmp_path / "wake.raw")
+    shutil.copy(CASES / "run.sp", tmp_path / "run.sp")
     return tmp_path
 
 
