@@ -7,7 +7,7 @@ CELLS := oribias_ref oribias_startup oribias_casbias oribias_filter oribias_mirr
 CELL_NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
 
-.PHONY: all build netlists seq test clean
+.PHONY: all build netlists seq test crossings clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -33,6 +33,11 @@ $(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
 
 test:
 	python3 -m pytest -q tests
+
+# Process, supply and temperature crossings outside the locked corners, run outside CI
+crossings: build
+	signoff sim sweeps/crossings.toml dc --out build/crossings/dc
+	signoff sim sweeps/crossings.toml noise --out build/crossings/noise
 
 clean:
 	rm -rf $(BUILD)

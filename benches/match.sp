@@ -27,8 +27,9 @@ set num_threads=1
 save all
 option interp
 set filetype=ascii
-* Steps of 10 ns at most: longer ones let the transistor-level flops miscount.
-tran 1u 9u 0 10n
+* Steps of 100 ns at most, with reltol = 1e-4 from the configuration: with the defaults
+* the transistor-level flops miscount at ss.
+tran 1u 9u 0 100n
 write wake.raw
 meas tran ready_end find v(ready) at=9u
 meas tran vccd_end find v(vccd) at=9u

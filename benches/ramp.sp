@@ -23,8 +23,9 @@ xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4 oribias
 
 * The run length, as a node for the control block
 vtend tend_node 0 {tend}
-* Steps of 10 ns at most: longer ones let the transistor-level flops miscount.
-.tran 10n {tend} 0 10n
+* Steps of 100 ns at most, with reltol = 1e-4 from the configuration: with the defaults
+* the transistor-level flops miscount at ss.
+.tran 10n {tend} 0 100n
 
 .control
 set num_threads=1

@@ -26,8 +26,9 @@ xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4 oribias
 .control
 set num_threads=1
 save v(ready) v(en) v(xdut.pd) v(xdut.byp) v(xdut.bias_ok) v(xdut.xcore.vb) i(vs1) i(vs2) i(vs3) i(vs4)
-* Steps of 10 ns at most: longer ones let the transistor-level flops miscount.
-tran 10n 1200u 0 10n
+* Steps of 100 ns at most, with reltol = 1e-4 from the configuration: with the defaults
+* the transistor-level flops miscount at ss.
+tran 10n 1200u 0 100n
 let i1 = i(vs1)
 let i2 = i(vs2)
 let i3 = i(vs3)

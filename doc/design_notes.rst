@@ -58,11 +58,14 @@ of 5: the counter's top bit failed to clear on one edge, while the synthesised n
 every gate-level Icarus case. The clock then reached all 14 flops from the bench's single
 sky130_fd_sc_hd__buf_1. Synthesis now puts one sky130_fd_sc_hd__clkbuf_4 on the clock.
 
-Later runs still lost counter bits when ngspice took time steps longer than 10 ns, or when
-.tran had a start time (which shortens nothing but changes the step control). A stand-alone
-run of the sequencer through ten wake cycles gave the right count on every cycle with steps
-of 10 ns or less, and wrong counts with steps of 200 ns. Every bench that clocks the logic
-therefore limits the step to 10 ns and runs from time zero.
+Later runs still lost counter bits, at random edges, once a flop captured the value that its
+own clock edge had just produced. The gate-level logic has no such race, and the result moved
+with ngspice's step control, so the cause is the accuracy of the transient solution. A
+stand-alone run (scratch) of the sequencer through ten wake cycles at ss, -40 C gave the wrong count
+with the default tolerances and 10 ns steps, and the right count on every cycle with 1 ns
+steps, or with reltol = 1e-4 at steps of up to 200 ns. The configuration therefore sets
+reltol = 1e-4 for every simulation, and the clocked benches limit the step to 100 ns and
+run from time zero, since a .tran start time also upset the count.
 
 Static analyses lost the sequencer state
 ----------------------------------------
