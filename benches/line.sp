@@ -37,6 +37,8 @@ let wake_ok = ready_end gt 0.9*vccd_end
 set wake_ok = $&wake_ok
 shell python3 $ROOT/benches/restart.py
 source static.sp
+* The static analyses run at the default reltol: at 1e-4, .noise reads 3e4 times low.
+option reltol=1e-3
 
 * OPERATING POINT, THEN THE SUPPLY SWEEP
 op

@@ -25,7 +25,7 @@ xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4 oribias
 
 .control
 set num_threads=1
-save v(ready) v(en) v(xdut.pd) v(xdut.byp) v(xdut.bias_ok) v(xdut.xcore.vb) i(vs1) i(vs2) i(vs3) i(vs4)
+save v(vccd) v(ready) v(en) v(xdut.pd) v(xdut.byp) v(xdut.bias_ok) v(xdut.xcore.vb) i(vs1) i(vs2) i(vs3) i(vs4)
 * Steps of 100 ns at most, with reltol = 1e-4 from the configuration: with the defaults
 * the transistor-level flops miscount at ss.
 tran 10n 1200u 0 100n
@@ -117,10 +117,11 @@ meas tran ts4_3 when e4=0.01 cross=last from=ten3 to=1195u
 meas tran ipk3 max imax from=ten3 to=1195u
 
 * FIGURES
+meas tran vccd_end find v(vccd) at=1195u
 * A burst gives figures only if the reference runs and ready is high at its end.
-let ok1 = (vb1 gt 0.3) and (vb1 lt 0.8) and (rdy1 gt 0.9*v(vccd)[0])
-let ok2 = (vb2 gt 0.3) and (vb2 lt 0.8) and (rdy2 gt 0.9*v(vccd)[0])
-let ok3 = (vb3 gt 0.3) and (vb3 lt 0.8) and (rdy3 gt 0.9*v(vccd)[0])
+let ok1 = (vb1 gt 0.3) and (vb1 lt 0.8) and (rdy1 gt 0.9*vccd_end)
+let ok2 = (vb2 gt 0.3) and (vb2 lt 0.8) and (rdy2 gt 0.9*vccd_end)
+let ok3 = (vb3 gt 0.3) and (vb3 lt 0.8) and (rdy3 gt 0.9*vccd_end)
 let ts_1 = 1e6*(max(max(ts1_1, ts2_1), max(ts3_1, ts4_1)) - ten1)
 let ts_2 = 1e6*(max(max(ts1_2, ts2_2), max(ts3_2, ts4_2)) - ten2)
 let ts_3 = 1e6*(max(max(ts1_3, ts2_3), max(ts3_3, ts4_3)) - ten3)

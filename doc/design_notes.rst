@@ -75,3 +75,11 @@ inner nodes of the kit's flops (their names end in #). The operating point then 
 the power-down state. The benches now write all node voltages at the end of the wake to an
 ASCII raw file, and benches/restart.py turns the last point into nodesets, flop nodes
 included, before the operating point is solved.
+
+Noise read 3e4 times low at the tighter tolerance
+-------------------------------------------------
+
+Once reltol = 1e-4 was set for every simulation, the noise bench read 1e-4 pA/rtHz at tt
+instead of 3.3 pA/rtHz, on the same operating point. Running the same .noise with reltol set
+back to 1e-3 after the operating point restored 3.30 pA/rtHz. The static benches therefore set
+the default reltol again once the woken state is loaded, and keep 1e-4 for the wake alone.
