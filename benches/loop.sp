@@ -13,7 +13,7 @@ vbias vlna 0 dc 1.0 ac 1
 * The clock runs only for the wake, until ready has risen at every corner. The static
 * analysis after it sets wake to 0, which holds reset and en at their running levels.
 .param wake=1
-vclk clk_src 0 pulse(0 {vccd} 50n 1n 1n 49n 100n 70)
+vclk clk_src 0 pulse(0 {vccd} 50n 1n 1n 49n 100n 65)
 vrst rst_src 0 pwl(0 {vccd*(1-wake)} 300n {vccd*(1-wake)} 301n {vccd})
 ven en_src 0 pwl(0 {vccd*(1-wake)} 1u {vccd*(1-wake)} 1.001u {vccd})
 
@@ -60,12 +60,12 @@ set num_threads=1
 save all
 option interp
 set filetype=ascii
-* Steps of 100 ns at most, with reltol = 1e-4 from the configuration: with the defaults
-* the transistor-level flops miscount at ss.
-tran 1u 9u 0 100n
+* Steps of 10 ns at most, with reltol = 1e-4 from the configuration: with steps of 30 ns or
+* more, or the default reltol, the transistor-level flops miscount (seen at ss and at ff).
+tran 1u 7u 0 10n
 write wake.raw
-meas tran ready_end find v(ready) at=9u
-meas tran vccd_end find v(vccd) at=9u
+meas tran ready_end find v(ready) at=7u
+meas tran vccd_end find v(vccd) at=7u
 let wake_ok = ready_end gt 0.9*vccd_end
 set wake_ok = $&wake_ok
 shell python3 $ROOT/benches/restart.py

@@ -23,9 +23,9 @@ xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4 oribias
 .control
 set num_threads=1
 save v(ready) v(xdut.pd) v(xdut.xcore.vb) i(vdda) i(vccd) i(vdrv) i(vs1)
-* Steps of 100 ns at most, with reltol = 1e-4 from the configuration: with the defaults
-* the transistor-level flops miscount at ss.
-tran 10n 40u 0 100n
+* Steps of 10 ns at most, with reltol = 1e-4 from the configuration: with steps of 30 ns or
+* more, or the default reltol, the transistor-level flops miscount (seen at ss and at ff).
+tran 10n 40u 0 10n
 let idd = -i(vdda)
 let iccd = -i(vccd) - i(vdrv)
 meas tran ready_run find v(ready) at=6.9u

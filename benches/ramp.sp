@@ -23,8 +23,14 @@ xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4 oribias
 
 * The run length, as a node for the control block
 vtend tend_node 0 {tend}
-* Steps of 100 ns at most, with reltol = 1e-4 from the configuration: with the defaults
-* the transistor-level flops miscount at ss.
+* The kit's flop nodes hold of the order of 1 fF, so a flop that flips moves about 1e-15 C:
+* under ngspice's default charge tolerance of 1e-14 C the step control cannot see it, and the
+* counter lost bits on some clock edges. 1e-16 C puts those nodes under step control.
+.option chgtol=1e-16
+
+* Steps of 100 ns at most, with reltol = 1e-4 from the configuration and the charge
+* tolerance of the .option line above: without them the transistor-level flops miscount.
+* The figures below stand only where the sequencer's counts come out right.
 .tran 10n {tend} 0 100n
 
 .control
@@ -50,6 +56,11 @@ meas tran i4r find i(vs4) at=trdy
 * FIGURES
 * ready_err_pct compares each output at the rise of ready with its value at the end.
 let ok = (vb_end gt 0.3) and (vb_end lt 0.8) and (rdy_end gt 1.5)
+* And only if the transistor-level sequencer counted right: ready N_RDY = 5 clock cycles of
+* 100 ns after the bypass release.
+let n_rdy = 1e7*(trdy - tbyp)
+echo "ready_count_cycles = $&n_rdy"
+let ok = ok and (abs(n_rdy - 5) lt 0.5)
 let e1 = abs(i1r/i1e - 1)
 let e2 = abs(i2r/i2e - 1)
 let e3 = abs(i3r/i3e - 1)
@@ -71,7 +82,7 @@ if ok
   echo "iout_ua = $&r"
   echo "ready_err_pct = $&err"
 else
-  echo "ramp: the reference does not run or ready is low at the end, no figures"
+  echo "ramp: the reference does not run, ready is low at the end, or the sequencer miscounted, no figures"
 end
 .endc
 .end

@@ -23,11 +23,17 @@ ven en_src 0 pwl(0 0 1u 0 1.001u {vccd} 400u {vccd} 400.001u 0 402u 0 402.001u {
 
 xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4 oribias
 
+* The kit's flop nodes hold of the order of 1 fF, so a flop that flips moves about 1e-15 C:
+* under ngspice's default charge tolerance of 1e-14 C the step control cannot see it, and the
+* counter lost bits on some clock edges. 1e-16 C puts those nodes under step control.
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 save v(vccd) v(ready) v(en) v(xdut.pd) v(xdut.byp) v(xdut.bias_ok) v(xdut.xcore.vb) i(vs1) i(vs2) i(vs3) i(vs4)
-* Steps of 100 ns at most, with reltol = 1e-4 from the configuration: with the defaults
-* the transistor-level flops miscount at ss.
+* Steps of 100 ns at most, with reltol = 1e-4 from the configuration and the charge
+* tolerance of the .option line above: without them the transistor-level flops miscount.
+* The figures below stand only where the sequencer's counts come out right.
 tran 10n 1200u 0 100n
 let i1 = i(vs1)
 let i2 = i(vs2)
@@ -122,6 +128,23 @@ meas tran vccd_end find v(vccd) at=1195u
 let ok1 = (vb1 gt 0.3) and (vb1 lt 0.8) and (rdy1 gt 0.9*vccd_end)
 let ok2 = (vb2 gt 0.3) and (vb2 lt 0.8) and (rdy2 gt 0.9*vccd_end)
 let ok3 = (vb3 gt 0.3) and (vb3 lt 0.8) and (rdy3 gt 0.9*vccd_end)
+* And only if the transistor-level sequencer counted right, in 100 ns clock cycles: ready
+* N_RDY = 5 cycles after the bypass release in each burst, and in burst 1 the release
+* N_BYP = 25 cycles after bias_ok plus its two-stage synchroniser (26 to 28 cycles), counted
+* in bursts 1 and 2 from the last rise of bias_ok before the release.
+let n_byp1 = 1e7*(tbyp1 - tok1)
+let n_byp2 = 1e7*(tbyp2 - tok2)
+let n_rdy1 = 1e7*(trdy1 - tbyp1)
+let n_rdy2 = 1e7*(trdy2 - tbyp2)
+let n_rdy3 = 1e7*(trdy3 - tbyp3)
+echo "bypass_count_cycles = $&n_byp1"
+echo "bypass_count_cycles = $&n_byp2"
+echo "ready_count_cycles = $&n_rdy1"
+echo "ready_count_cycles = $&n_rdy2"
+echo "ready_count_cycles = $&n_rdy3"
+let ok1 = ok1 and (n_byp1 gt 25.5) and (n_byp1 lt 28.5) and (abs(n_rdy1 - 5) lt 0.5)
+let ok2 = ok2 and (n_byp2 gt 25.5) and (n_byp2 lt 28.5) and (abs(n_rdy2 - 5) lt 0.5)
+let ok3 = ok3 and (abs(n_rdy3 - 5) lt 0.5)
 let ts_1 = 1e6*(max(max(ts1_1, ts2_1), max(ts3_1, ts4_1)) - ten1)
 let ts_2 = 1e6*(max(max(ts1_2, ts2_2), max(ts3_2, ts4_2)) - ten2)
 let ts_3 = 1e6*(max(max(ts1_3, ts2_3), max(ts3_3, ts4_3)) - ten3)
@@ -158,7 +181,7 @@ if ok1
   let r = 1e6*rdy4_1
   echo "iout_ua = $&r"
 else
-  echo "wake: burst 1 did not end running and ready, no figures"
+  echo "wake: burst 1 did not end running and ready, or miscounted, no figures"
 end
 if ok2
   echo "settle_us = $&ts_2"
@@ -171,7 +194,7 @@ if ok2
   let r = 1e6*rdy4_2
   echo "iout_ua = $&r"
 else
-  echo "wake: burst 2 did not end running and ready, no figures"
+  echo "wake: burst 2 did not end running and ready, or miscounted, no figures"
 end
 if ok3
   echo "settle_us = $&ts_3"
@@ -184,7 +207,7 @@ if ok3
   let r = 1e6*rdy4_3
   echo "iout_ua = $&r"
 else
-  echo "wake: burst 3 did not end running and ready, no figures"
+  echo "wake: burst 3 did not end running and ready, or miscounted, no figures"
 end
 .endc
 .end

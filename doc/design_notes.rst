@@ -83,3 +83,40 @@ Once reltol = 1e-4 was set for every simulation, the noise bench read 1e-4 pA/rt
 instead of 3.3 pA/rtHz, on the same operating point. Running the same .noise with reltol set
 back to 1e-3 after the operating point restored 3.30 pA/rtHz. The static benches therefore set
 the default reltol again once the woken state is loaded, and keep 1e-4 for the wake alone.
+
+Sequencer miscount at ff with 100 ns steps
+------------------------------------------
+
+The first whole sign-off run (2026-12-25) gave no pd_current figure: at ff, 85 C the pd
+bench never raised ready, because the bypass counter lost its bits on some clock edges
+(7 went to 1, 5 stayed 5). The flops' outputs fell in the first step after the breakpoint at
+the clock's rising edge, before the buffered clock had moved, so the fault is in the
+transient solution, not in the logic. The flops' inner nodes hold of the order of 1 fF, so a
+flop that flips moves about 1e-15 C, below ngspice's default charge tolerance of 1e-14 C:
+the truncation-error control never sees such a node, and a step that flips it is accepted.
+
+Reruns of the same 12 us wake (scratch, at tt, ss and ff) gave the right counts (25 cycles
+from bias_ok to the release, 5 more to ready) with steps of at most 10 ns, with trtol = 1,
+with reltol = 1e-5, or with chgtol = 1e-16, and wrong ones at ff with 30 ns or 100 ns steps,
+with a breakpoint every 10 ns, with vntol = 1e-7 or abstol = 1e-14, and with chgtol = 1e-16
+at the default reltol. A second run of the wake bench then showed a count of 33 instead of 25
+in its second burst at tt, where an Icarus run of the RTL with the same en and bias_ok edges
+gave 25; the ready count of 5 had passed that burst, since only the first burst's release
+was checked. With chgtol = 1e-16 the same burst released after 25 cycles, as in Icarus.
+
+The wake and ramp benches now set chgtol = 1e-16, which costs about three times the CPU time
+of their clocked stretches, and both print figures only where the counts come out right:
+ready five cycles after the release, and the release 26 to 28 cycles after bias_ok in the
+first two bursts. The pd bench and the static benches' wakes, which need only to end in
+READY, run with steps of at most 10 ns at no extra cost, and give no figure if ready is low.
+
+Line sweep lost the sequencer state at ff
+-----------------------------------------
+
+The line bench first swept VDDA in a .dc analysis from the woken nodesets. At ff the second
+point of the sweep, 0.5 mV or 10 mV from the first, already showed pd and byp high and the
+reference off; separate .op runs at each supply lost the state at some points too, and
+gmin, rshunt or a larger iteration limit did not change it (all scratch). The bench now moves
+VDDA in a transient after the wake, with the clock stopped, and takes each output at 1.62 V
+and at 1.98 V after more than five R_F C_F. The spread read 1.08% at tt against 1.16% from
+the .dc sweep, which took the spread over 19 points against the value at 1.8 V.

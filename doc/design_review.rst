@@ -63,8 +63,9 @@ the pending list.
      - A ramp or line run clocking the transistor-level sequencer for thousands of cycles
        exceeds the CPU budget.
      - serious
-     - Only the wake bench clocks through its bursts; static benches clock 9 us to wake,
-       line is a .dc sweep, and the ramp bench ends 50 us after its ramp.
+     - Only the wake bench clocks through its bursts; static benches clock 6.5 us to wake,
+       line stops the clock after its wake and moves VDDA in time, and the ramp bench ends
+       50 us after its ramp.
      - CI time in the README.
    * - R8
      - The settled value is taken too soon after the release.
@@ -91,7 +92,9 @@ the pending list.
      - A headroom detector (M9, M10) holds ok_a low while M4 is starved; the bypass switch
        is a low-Vt NMOS so that it conducts on a slow ramp.
      - ramp bench, ramp_ready row (output at the rise of ready within 1% of its final
-       value).
+       value). Met at ss (0.58%) but still missed at tt (4.75%) and ff (10.9%) on the
+       100 us ramp, where the detector lets ok_a rise near 1.07 V; the row is on the
+       pending list, with two attempts recorded in "Attempts on unmet rows".
    * - R12
      - One-cycle en gap from READY: the synchroniser still shows the old bias_ok in WAKE and
        the bypass count starts 0.9 us early.

@@ -26,6 +26,10 @@ The tools this project needs are the machine's own: ngspice, xschem, Yosys and t
 sign-off command `signoff`. `signoff` is the project's sign-off; only a run whose last line
 reads SIGNOFF PASS is signed off.
 
+## Results
+
+RESULTS_TABLE
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -39,10 +43,6 @@ reads SIGNOFF PASS is signed off.
 | ready | output | VCCD | outputs settled to 1% |
 | iout1..iout4 | analog | 0.4 to 1.6 V | 20 uA sink each |
 
-## Results
-
-RESULTS_TABLE
-
 ## Commands
 
 The main job, the wake-up bench at the typical corner (it prints the four output currents
@@ -54,8 +54,9 @@ The tests:
 
     make test
 
-CI runs `bash .ci/run`, which builds everything from source, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
+CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints
+`signoff/pending` and then runs `signoff run` on every configuration in `signoff/`, so that
+its last line is the verdict.
 
 ## Layout of the repository
 
