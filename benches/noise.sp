@@ -40,6 +40,16 @@ source static.sp
 * The static analyses run at the default reltol: at 1e-4, .noise reads 3e4 times low.
 option reltol=1e-3
 
+* A DISCARDED FIRST .NOISE
+* Each .noise solves its own operating point. At ff the first .noise after the nodesets are
+* loaded fell to the zero-current state (gmin and source stepping failed and ngspice's
+* transient fallback ended there), whichever output it sensed, and a .noise run after it
+* with no .op between did too; after an .op every later run found the running state. The
+* cause inside ngspice was not found. So one .noise runs first and is thrown away, and
+* every counted run below must show the thermal noise of a running reference.
+noise v(sense1) vbias dec 10 10k 1meg
+setplot previous
+
 * OPERATING POINT, THEN .NOISE ON EACH OUTPUT
 * The sense nodes copy each output current through noiseless H sources. The 1 kOhm loads
 * carry noisy=0, because their own 4 pA/rtHz would otherwise swamp the figure.
@@ -49,39 +59,35 @@ let ready_op = v(ready)
 let vccd_op = v(vccd)
 let running = (vb gt 0.3) and (vb lt 0.8) and (ready_op gt 0.9*vccd_op) and ($wake_ok eq 1)
 if running
-  noise v(sense1) vbias dec 10 10k 1meg 1
-  setplot previous
-  let in1 = 1e12*onoise_spectrum[10]
-  set in1 = $&in1
-  let rf1 = 1e12*onoise_r.xdut.xcore.xfilter.xrf1.rbody[10]
-  let rs1 = 1e12*onoise_r.xdut.xcore.xref.xrs1.rbody[10]
-  let f10 = frequency[10]
-  set rf1 = $&rf1
-  set rs1 = $&rs1
-  set f10 = $&f10
-  noise v(sense2) vbias dec 10 10k 1meg
-  setplot previous
-  let in2 = 1e12*onoise_spectrum[10]
-  set in2 = $&in2
-  noise v(sense3) vbias dec 10 10k 1meg
-  setplot previous
-  let in3 = 1e12*onoise_spectrum[10]
-  set in3 = $&in3
-  noise v(sense4) vbias dec 10 10k 1meg
-  setplot previous
-  let in4 = 1e12*onoise_spectrum[10]
-  set in4 = $&in4
+  * A run in the zero-current state read 0.009 pA/rtHz at ff, with R_F's part at 1e-8
+  * pA/rtHz. So every run lists its contributions, and every output must show the thermal
+  * noise of R_F and R_S at a level that only a running reference gives (0.39 to 0.47 and
+  * 0.042 to 0.055 pA/rtHz at the three corners, against 2e-8 and 8e-12 with it off).
+  set thermal = 1
+  foreach k 1 2 3 4
+    noise v(sense$k) vbias dec 10 10k 1meg 1
+    setplot previous
+    let in = 1e12*onoise_spectrum[10]
+    let rf = 1e12*onoise_r.xdut.xcore.xfilter.xrf1.rbody[10]
+    let rs = 1e12*onoise_r.xdut.xcore.xref.xrs1.rbody[10]
+    let f10 = frequency[10]
+    set in$k = $&in
+    set rf$k = $&rf
+    set rs$k = $&rs
+    set f10 = $&f10
+    let ok = (rf gt 0.01) and (rs gt 0.001) and ($thermal eq 1)
+    set thermal = $&ok
+  end
   echo "rf_segment_pa = $rf1"
   echo "rs_segment_pa = $rs1"
   echo "noise_hz = $f10"
-  let thermal = ($rf1 gt 0) and ($rs1 gt 0)
-  if thermal
+  if $thermal eq 1
     echo "in_pa = $in1"
     echo "in_pa = $in2"
     echo "in_pa = $in3"
     echo "in_pa = $in4"
   else
-    echo "noise: RF or RS makes no thermal noise, no figures"
+    echo "noise: R_F or R_S shows no thermal noise at one output (rf $rf1 $rf2 $rf3 $rf4, rs $rs1 $rs2 $rs3 $rs4 pA/rtHz), no figures"
   end
 else
   echo "noise: reference not running or not ready, no figures"

@@ -120,3 +120,18 @@ gmin, rshunt or a larger iteration limit did not change it (all scratch). The be
 VDDA in a transient after the wake, with the clock stopped, and takes each output at 1.62 V
 and at 1.98 V after more than five R_F C_F. The spread read 1.08% at tt against 1.16% from
 the .dc sweep, which took the spread over 19 points against the value at 1.8 V.
+
+Noise at ff read from the zero-current state
+--------------------------------------------
+
+In the CI run of 2026-12-25 the noise bench at ff printed 0.009 pA/rtHz for output 1 and
+3.49 pA/rtHz for the other three. Each .noise solves its own operating point, and the first
+one after the nodesets were loaded failed Newton, gmin and source stepping and ended, through
+ngspice's transient fallback, in the zero-current state; the guard then checked only that
+R_F and R_S made some noise (1e-8 pA/rtHz passed). Runs with the .op first, with the .op
+twice, with a larger DC iteration limit, or with a discarded .noise straight before the
+counted ones all kept one dead run (scratch); a discarded .noise before the .op left every
+counted run in the running state. The bench now runs that discarded .noise, all four
+counted runs list their contributions, and each must show R_F and R_S thermal noise at
+more than 0.01 and 0.001 pA/rtHz, a tenth or less of a running reference's and far above
+a dead one's. The cause inside ngspice was not found.
