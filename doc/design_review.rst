@@ -53,7 +53,7 @@ the pending list.
        the woken state; each bench prints figures only while vb is between 0.3 and 0.8 V
        and ready is high; noise is sensed by noiseless H sources with noiseless loads.
      - each bench's running-state guard; the noise bench prints R_F and R_S thermal noise
-       and gives no figure if either is zero.
+       and gives no figure unless every output shows both at a running reference's level.
    * - R6
      - An unlimited injector drives each PMOS leg to about 0.3 mA and pushes M2 into triode.
      - moderate
@@ -92,9 +92,10 @@ the pending list.
      - A headroom detector (M9, M10) holds ok_a low while M4 is starved; the bypass switch
        is a low-Vt NMOS so that it conducts on a slow ramp.
      - ramp bench, ramp_ready row (output at the rise of ready within 1% of its final
-       value). Met at ss (0.58%) but still missed at tt (4.75%) and ff (10.9%) on the
-       100 us ramp, where the detector lets ok_a rise near 1.07 V; the row is on the
-       pending list, with two attempts recorded in "Attempts on unmet rows".
+       value). In the CI run of commit 3f80b1c it is met at ss (0.58%) but missed at tt
+       (4.75%) and ff (10.4%) on the 100 us ramp, where the detector lets ok_a rise near
+       1.07 V; the row is on the pending list, with two attempts recorded in "Attempts on
+       unmet rows".
    * - R12
      - One-cycle en gap from READY: the synchroniser still shows the old bias_ok in WAKE and
        the bypass count starts 0.9 us early.

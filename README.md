@@ -28,7 +28,53 @@ reads SIGNOFF PASS is signed off.
 
 ## Results
 
-RESULTS_TABLE
+<!-- The tables below were written by scripts/results_table.py from the run they name. -->
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit 3f80b1c,
+on 2026-12-25, whose `signoff run signoff/oribias.toml` wrote
+`build/signoff/oribias/report.json` and ended SIGNOFF OPEN. All are simulations of the
+schematic netlists with estimated wire loads (no layout is drawn yet), at the
+specification's corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors
+high) and ff (1.98 V, 85 C, low).
+
+At the typical corner:
+
+| Figure | Target or limit | Result |
+|---|---|---|
+| Output currents iout1 to iout4 (dc bench) | 20 uA | 19.54, 19.54, 19.54, 19.54 uA |
+| Output currents when ready rises (wake bench, burst 1) | 20 uA | 19.63, 19.63, 19.63, 19.63 uA |
+| Active analog current | about 40 uA, at most 60 | 40.3 uA |
+| Settle time, bursts 1 to 3 | at most 5 us | 2.31, 2.28, 2.22 us |
+| ready after en, bursts 1 to 3 | | 3.85, 3.85, 3.83 us |
+
+Every row, with its worst figure over the corners (signoff's own words):
+
+| Row | What | Limit | Worst figure | Status |
+|---|---|---|---|---|
+| iout | Each output current at 1.0 V | 12 to 28 uA | 19.5379 uA (at least 12, at most 28) at tt; 3 values from 19.538 to 20.097 | met |
+| line | Output change, VDDA 1.62 to 1.98 V | at most 3% | 1.32073 % (at most 3) at ss; 3 values from 0.96203 to 1.3207 | met |
+| compliance | Output change, output 0.4 to 1.6 V | at most 1% | 0.0892438 % (at most 1) at ff; 3 values from 0.056608 to 0.089244 | met |
+| noise | Output noise at 100 kHz | at most 6 pA/rtHz | 3.49364 pA/rtHz (at most 6) at ff; 3 values from 3.2081 to 3.4936 | met |
+| settle | Outputs within 1% after en, every burst | at most 5 us | 2.53602 us (at most 5) at ss; 9 values from 2.0119 to 2.536 | met |
+| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 19.134 uA (at least 12, at most 28) at tt tramp=0.0001; 6 values from 19.134 to 20.148 | met |
+| startup_off | Start-up current in steady state | at most 10 nA | 0.000600042 nA (at most 10) at ff; 3 values from 5.4147e-08 to 0.00060004 | met |
+| stability | Phase margin of the reference loop | at least 60 deg | 80.8185 deg (at least 60) at ss; 3 values from 80.819 to 81.451 | met |
+| pd_current | VDDA current in power-down, ff, VCCD 0, 1.62, 1.98 V | at most 100 nA | 20.0294 nA (at most 100) at ff vccd=0; 3 values from 19.917 to 20.029 | met |
+| pd_logic | VCCD current in power-down, ff (stretch) | none | measured on the schematic: -0.14456 nA (no limit) at ff vccd=0; 3 values from -0.14456 to 5.6831 | stretch, reported |
+| active_current | VDDA current, outputs excluded, tt | at most 60 uA | 40.2742 uA (at most 60) at tt | met |
+| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.6274 uA (at least 12, at most 28) at tt; 3 values from 19.627 to 19.628 | met |
+| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.6274 uA (at least 12, at most 28) at tt; 8 values from 19.627 to 20.209 | met |
+| mismatch | Output mismatch, sigma of 30 samples, tt (stretch) | at most 0.5% | met on the schematic: 0.188954 % (at most 0.5) at tt, sigma of 30 samples | stretch, reported |
+| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 10.3801 % (at most 1) at ff tramp=0.0001; 6 values from 0.14407 to 10.38, 2 outside | missed, pending |
+| model | not built yet | | there is no [[bench]] named model yet | pending |
+| logic_bench | not built yet | | there is no [[bench]] named seq yet | pending |
+| logic_reset | not built yet | | there is no [[bench]] named seq yet | pending |
+| slack_setup | not built yet | | there is no [[bench]] named flow yet | pending |
+| slack_hold | not built yet | | there is no [[bench]] named flow yet | pending |
+| route | not built yet | | there is no [[bench]] named flow yet | pending |
+
+In the same run the planted fault, the start-up injector's enable tied to VDDA, was caught
+by pd_current: 6680 nA at ff against the limit of 100 nA. The rows still open, with their
+reasons, are in `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -46,7 +92,8 @@ RESULTS_TABLE
 ## Commands
 
 The main job, the wake-up bench at the typical corner (it prints the four output currents
-when ready rises, the settling time and the time of each event):
+when ready rises, the settling time and the time of each event; about 20 minutes on one
+core):
 
     make build && signoff sim signoff/oribias.toml wake --corner tt
 
@@ -58,6 +105,22 @@ CI runs `bash .ci/run`, which builds everything from source, runs `make test`, p
 `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`, so that
 its last line is the verdict.
 
+## CI time
+
+`bash .ci/run` on a clean clone of commit 3f80b1c, on this machine (8 cores) on
+2026-12-25, took 34 min 44 s of wall time and 215 CPU-minutes, nearly all of it in
+`signoff run`, which runs up to eight benches at once. By bench (wall time of each ngspice
+run, summed, which is close to its CPU time): ramp 86 min, wake 55 min, match 41 min
+(30 samples), comp 9 min, line 8 min, dc 7 min, noise 6 min, pd 6 min, loop 4 min, and the
+planted fault 1.5 min.
+
+That is more than four times the budget of about 50 CPU-minutes that the first issue set.
+Every bench simulates the sequencer as the kit's transistor-level cells: each static bench
+clocks it for 6.5 us to wake the core, and the wake and ramp benches need a charge
+tolerance of 1e-16 C for the counts to come out right (design notes, "Sequencer miscount
+at ff with 100 ns steps"), which triples the cost of their clocked stretches. The 100 us
+ramps alone clock the sequencer for about 55 us at each corner.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -67,5 +130,6 @@ its last line is the verdict.
 | `rtl/` | the sequencer and its Yosys script; `make seq` writes its kit-cell SPICE netlist |
 | `benches/` | ngspice decks, one a bench, and the restart script of the static benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `scripts/` | the Yosys-to-SPICE netlist writer and the writer of the README's tables |
+| `doc/` | the design review table, the design notes and the attempts on unmet rows |
 | `tests/` | tests of the project's scripts, their inputs and the planted faults |
