@@ -112,7 +112,9 @@ its last line is the verdict.
 `signoff run`, which runs up to eight benches at once. By bench (wall time of each ngspice
 run, summed, which is close to its CPU time): ramp 86 min, wake 55 min, match 41 min
 (30 samples), comp 9 min, line 8 min, dc 7 min, noise 6 min, pd 6 min, loop 4 min, and the
-planted fault 1.5 min.
+planted fault 1.5 min. A second CI run, on commit 642a4f3 (this table and the writer of the
+tables added, no bench or circuit changed), gave every figure of the table unchanged and
+took 34 min 34 s and 226 CPU-minutes.
 
 That is more than four times the budget of about 50 CPU-minutes that the first issue set.
 Every bench simulates the sequencer as the kit's transistor-level cells: each static bench
