@@ -129,9 +129,10 @@ let ok1 = (vb1 gt 0.3) and (vb1 lt 0.8) and (rdy1 gt 0.9*vccd_end)
 let ok2 = (vb2 gt 0.3) and (vb2 lt 0.8) and (rdy2 gt 0.9*vccd_end)
 let ok3 = (vb3 gt 0.3) and (vb3 lt 0.8) and (rdy3 gt 0.9*vccd_end)
 * And only if the transistor-level sequencer counted right, in 100 ns clock cycles: ready
-* N_RDY = 5 cycles after the bypass release in each burst, and in burst 1 the release
-* N_BYP = 25 cycles after bias_ok plus its two-stage synchroniser (26 to 28 cycles), counted
-* in bursts 1 and 2 from the last rise of bias_ok before the release.
+* N_RDY = 5 cycles after the bypass release in every burst, and in bursts 1 and 2 the
+* release N_BYP = 25 cycles plus the two-stage synchroniser (26 to 28 cycles) after the last
+* rise of bias_ok before it. Burst 3's one-cycle gap need not drop bias_ok, so only its
+* ready count is checked.
 let n_byp1 = 1e7*(tbyp1 - tok1)
 let n_byp2 = 1e7*(tbyp2 - tok2)
 let n_rdy1 = 1e7*(trdy1 - tbyp1)
