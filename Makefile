@@ -3,9 +3,12 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 
-CELLS := oribias_ref oribias_startup oribias_casbias oribias_filter oribias_mirror oribias_ls oribias_lsdn
+CORE_CELLS := oribias_ref oribias_startup oribias_casbias oribias_filter oribias_mirror
+CELLS := $(CORE_CELLS) oribias_ls oribias_lsdn
 CELL_NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CORE_NETLIST := $(BUILD)/core/oribias_core.spice
 SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
+STDCELLS := $(BUILD)/seq/stdcells.spice
 
 .PHONY: all build netlists seq test crossings clean
 .DELETE_ON_ERROR:
@@ -14,7 +17,12 @@ all: build
 
 build: netlists seq
 
-netlists: $(CELL_NETLISTS)
+netlists: $(CELL_NETLISTS) $(CORE_NETLIST)
+
+# The drawn core's schematic: the hand-written core with its leaf cells, in one file
+$(CORE_NETLIST): netlist/oribias_core.spice $(CORE_CELLS:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $(CORE_CELLS:%=$(BUILD)/xschem/%.spice) netlist/oribias_core.spice > $@
 
 # xschem fails on parallel starts without its own folder and an in-memory undo
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -23,7 +31,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; exit 1; }
 
-seq: $(SEQ_NETLIST)
+seq: $(SEQ_NETLIST) $(STDCELLS)
+
+$(STDCELLS):
+	@mkdir -p $(@D)
+	echo '.include $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice' > $@
 
 $(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
 	@mkdir -p $(@D)
@@ -32,7 +44,7 @@ $(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
 	  $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
 
 test:
-	python3 -m pytest -q tests
+	/usr/bin/python3 -m pytest -q tests
 
 # Process, supply and temperature crossings outside the locked corners, run outside CI
 crossings: build

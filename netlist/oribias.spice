@@ -1,10 +1,10 @@
 * oribias: bias core, level shifters and power-down sequencer
-* The sequencer netlist is written by make build. The kit's standard cells are included
-* here, since the sequencer is simulated as their transistors.
+* make build writes the sequencer's netlist and the include of the kit's standard cells,
+* whose transistors the sequencer is simulated as.
 
 .include oribias_core.spice
 .include ../build/seq/oribias_seq.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/seq/stdcells.spice
 
 .subckt oribias VDDA VCCD VSS clk rst_n en ready iout1 iout2 iout3 iout4
 * LOGIC, VCCD DOMAIN

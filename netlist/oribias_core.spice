@@ -14,8 +14,4 @@ xmirror1 iout1 vbn vbc VSS oribias_mirror
 xmirror2 iout2 vbn vbc VSS oribias_mirror
 xmirror3 iout3 vbn vbc VSS oribias_mirror
 xmirror4 iout4 vbn vbc VSS oribias_mirror
-
-* WIRE LOADS BETWEEN BLOCKS (ESTIMATES)
-c_est_vbn vbn VSS 100f
-c_est_vbc vbc VSS 100f
 .ends oribias_core

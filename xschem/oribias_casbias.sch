@@ -40,7 +40,3 @@ C {devices/lab_pin.sym} 420 -270 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l16 lab=VSS}
 T {vbc to VSS in power-down turns every output off} 460 -280 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 800 -450 0 0 {name=C_est_vbc value=30f m=1}
-C {devices/lab_pin.sym} 800 -480 0 1 {name=l17 lab=vbc}
-C {devices/lab_pin.sym} 800 -420 0 1 {name=l18 lab=VSS}
-T {wire-load estimate, vbc runs to four mirrors} 800 -520 0 0 0.2 0.2 {}

@@ -88,10 +88,3 @@ C {devices/lab_pin.sym} 320 180 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l48 lab=VSS}
 T {L 0.5 keeps leakage off vbn} 360 130 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 700 150 0 0 {name=C_est_vbn value=60f m=1}
-C {devices/lab_pin.sym} 700 120 0 1 {name=l49 lab=vbn}
-C {devices/lab_pin.sym} 700 180 0 1 {name=l50 lab=VSS}
-C {devices/capa.sym} 800 150 0 0 {name=C_est_raw value=20f m=1}
-C {devices/lab_pin.sym} 800 120 0 1 {name=l51 lab=vbn_raw}
-C {devices/lab_pin.sym} 800 180 0 1 {name=l52 lab=VSS}
-T {wire-load estimates, vbn runs to four mirrors} 700 80 0 0 0.2 0.2 {}

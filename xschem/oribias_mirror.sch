@@ -26,7 +26,3 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=vbn}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l8 lab=VSS}
 T {two units, W/L 5 at 20 uA: low gm for noise, 320 um2 of gate for matching} 60 70 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 100 0 0 {name=C_est_mid value=5f m=1}
-C {devices/lab_pin.sym} 300 70 0 1 {name=l9 lab=mid}
-C {devices/lab_pin.sym} 300 130 0 1 {name=l10 lab=VSS}
-T {wire-load estimate} 300 40 0 0 0.2 0.2 {}

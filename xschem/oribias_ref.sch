@@ -111,13 +111,3 @@ C {devices/lab_pin.sym} 1020 130 0 1 {name=l59 lab=lowhd}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l60 lab=VDDA}
 T {regular Vt, L 0.5 and up for leakage} 600 150 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 600 300 0 0 {name=C_est_vp value=20f m=1}
-C {devices/lab_pin.sym} 600 270 0 1 {name=l61 lab=vp}
-C {devices/lab_pin.sym} 600 330 0 1 {name=l62 lab=VSS}
-C {devices/capa.sym} 700 300 0 0 {name=C_est_a value=10f m=1}
-C {devices/lab_pin.sym} 700 270 0 1 {name=l63 lab=a}
-C {devices/lab_pin.sym} 700 330 0 1 {name=l64 lab=VSS}
-C {devices/capa.sym} 800 300 0 0 {name=C_est_vb value=10f m=1}
-C {devices/lab_pin.sym} 800 270 0 1 {name=l65 lab=vb}
-C {devices/lab_pin.sym} 800 330 0 1 {name=l66 lab=VSS}
-T {wire-load estimates} 600 230 0 0 0.2 0.2 {}

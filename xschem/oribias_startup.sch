@@ -70,10 +70,3 @@ C {devices/lab_pin.sym} 520 330 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l34 lab=VSS}
 T {L 0.5 for leakage at ff, 85 C} 300 350 0 0 0.2 0.2 {}
 
-C {devices/capa.sym} 700 150 0 0 {name=C_est_x value=5f m=1}
-C {devices/lab_pin.sym} 700 120 0 1 {name=l35 lab=x}
-C {devices/lab_pin.sym} 700 180 0 1 {name=l36 lab=VSS}
-C {devices/capa.sym} 800 150 0 0 {name=C_est_ok value=5f m=1}
-C {devices/lab_pin.sym} 800 120 0 1 {name=l37 lab=ok_a}
-C {devices/lab_pin.sym} 800 180 0 1 {name=l38 lab=VSS}
-T {wire-load estimates} 700 80 0 0 0.2 0.2 {}
