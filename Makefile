@@ -46,10 +46,16 @@ $(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
 test:
 	/usr/bin/python3 -m pytest -q tests
 
-# Process, supply and temperature crossings outside the locked corners, run outside CI
+# Process, supply and temperature crossings outside the locked corners, run outside CI.
+# Each bench's table lands in build/crossings/BENCH/spec/table.md, failures too.
+CROSSING_BENCHES := dc line comp noise loop pd wake
+
 crossings: build
-	signoff sim sweeps/crossings.toml dc --out build/crossings/dc
-	signoff sim sweeps/crossings.toml noise --out build/crossings/noise
+	$(MAKE) -k $(CROSSING_BENCHES:%=crossing-%)
+
+crossing-%:
+	signoff sim sweeps/crossings.toml $* --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
+	@tail -n 20 build/crossings/$*.log
 
 clean:
 	rm -rf $(BUILD)
