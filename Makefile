@@ -54,6 +54,7 @@ crossings: build
 	$(MAKE) -k $(CROSSING_BENCHES:%=crossing-%)
 
 crossing-%:
+	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $* --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
 	@tail -n 20 build/crossings/$*.log
 

@@ -35,7 +35,7 @@ ven en_src 0 0
 .control
 set num_threads=1
 save v(vccd) v(bias_ok) v(pd_seq) v(xcore.vb) i(vdda) i(vccd) i(vdrv) i(vs1)
-tran 10n 40u
+tran 100n 40u
 let idd = -i(vdda)
 let iccd = -i(vccd) - i(vdrv)
 meas tran ok_run find v(bias_ok) at=6.9u

@@ -116,7 +116,7 @@ planted fault 1.5 min. A second CI run, on commit 642a4f3 (this table and the wr
 tables added, no bench or circuit changed), gave every figure of the table unchanged and
 took 34 min 34 s and 226 CPU-minutes.
 
-That is more than four times the budget of about 50 CPU-minutes that the first issue set.
+That is more than four times the budget of about 50 CPU-minutes that the plan set.
 Every bench simulates the sequencer as the kit's transistor-level cells: each static bench
 clocks it for 6.5 us to wake the core, and the wake and ramp benches need a charge
 tolerance of 1e-16 C for the counts to come out right (design notes, "Sequencer miscount
