@@ -54,23 +54,23 @@ C {devices/lab_pin.sym} 280 -200 0 0 {name=l22 lab=vb}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l24 lab=VSS}
 T {W/L 10 at 10 uA, VGS near 0.51 V at tt; fingers of 5 um match M10} 360 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -200 0 0 {name=RS1 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 -200 0 0 {name=RS1 L=56.85 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -230 0 1 {name=l25 lab=vb}
 C {devices/lab_pin.sym} 600 -170 0 1 {name=l26 lab=rs1}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -200 0 0 {name=RS2 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 700 -200 0 0 {name=RS2 L=56.85 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=l28 lab=rs1}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=l29 lab=rs2}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 800 -200 0 0 {name=RS3 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 -200 0 0 {name=RS3 L=56.85 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -230 0 1 {name=l31 lab=rs2}
 C {devices/lab_pin.sym} 800 -170 0 1 {name=l32 lab=rs3}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RS4 W=1 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 -200 0 0 {name=RS4 L=56.85 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l34 lab=rs3}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l36 lab=VSS}
-T {RS, 4 x 40 squares, about 52 kOhm for 10 uA} 600 -260 0 0 0.2 0.2 {}
+T {RS, 4 bars of 1.41 x 56.85 um, about 52 kOhm for 10 uA} 600 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -200 0 0 {name=CC W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -230 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 1080 -200 0 0 {name=l38 lab=a}
