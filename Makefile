@@ -53,3 +53,26 @@ crossings: build
 
 clean:
 	rm -rf $(BUILD)
+
+# DRAWN CORE
+# Magic keeps going after a Tcl error, so the old GDS goes first and the log is checked.
+LAYOUT := $(BUILD)/layout/oribias_core.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-png
+build: layout
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/oribias_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	LAYOUT_OUT=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/oribias_core.tcl \
+	  < /dev/null > $(@D)/magic.log 2>&1
+	@! grep -q '^Error' $(@D)/magic.log || { grep '^Error' $(@D)/magic.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-png: doc/oribias_core_layout.png
+
+doc/oribias_core_layout.png: $(LAYOUT) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
