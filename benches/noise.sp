@@ -68,8 +68,8 @@ if running
     noise v(sense$k) vbias dec 10 10k 1meg 1
     setplot previous
     let in = 1e12*onoise_spectrum[10]
-    let rf = 1e12*onoise_r.xdut.xcore.xfilter.xrf1.rbody[10]
-    let rs = 1e12*onoise_r.xdut.xcore.xref.xrs1.rbody[10]
+    let rf = 1e12*onoise_r.xdut.xcore.xfilter.xrf1.x0.rbody[10]
+    let rs = 1e12*onoise_r.xdut.xcore.xref.xrs1.x0.rbody[10]
     let f10 = frequency[10]
     set in$k = $&in
     set rf$k = $&rf

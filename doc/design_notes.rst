@@ -135,3 +135,42 @@ counted run in the running state. The bench now runs that discarded .noise, all 
 counted runs list their contributions, and each must show R_F and R_S thermal noise at
 more than 0.01 and 0.001 pA/rtHz, a tenth or less of a running reference's and far above
 a dead one's. The cause inside ngspice was not found.
+
+Resistor heads at the kit's widths
+----------------------------------
+
+The kit's res_high_po generators draw only widths of 0.35, 0.69, 1.41, 2.85 and 5.73 um, so
+R_S could not stay at four bars of 1 x 40 um. Four bars of 1.41 x 56.4 um, the same 40
+squares each, raised the outputs to 19.711 uA at tt against 19.538 uA
+(`signoff sim signoff/oribias.toml dc --corner tt`, 2026-12-25). The kit's model gives each
+bar a head of 345.8 Ohm x 1 um / (w + 0.16 um), which falls from 299 to 221 Ohm at the wider
+bar. We lengthened the bars to 56.85 um, which restores each bar's 13.1 kOhm in the model,
+and the same run gave 19.541 uA. R_F became 40 straight bars of 0.35 um for the same reason
+of drawing; their 32 extra heads add about 23 kOhm, so the bars are 99.2 um long rather than
+100 um, and R_F stays at 3.90 MOhm. C_F became six MIM units of 28.87 x 28.87 um, the area of
+the two 50 um units, since the generator stops at 30 um.
+
+MIM units too close
+-------------------
+
+The first drawing stacked the two rows of C_F units 0.4 um apart, so that their met3 plates
+abutted, and both DRC decks flagged capm.2a (0.84 um) and met4.2 between the rows
+(`signoff run signoff/oribias_core.toml --only drc,lvs`). The rows are now 1 um apart, and a
+met3 sheet under the block joins the bottom plates.
+
+Generators moved the edit cell
+------------------------------
+
+With each device cell made just before its first instance, `identify` failed for the later
+instances ("There isn't a selected subcell"), because the generator leaves its own cell in
+edit. The script now makes every device cell first and then loads the top cell. Saving the
+top cell under a path also renamed it to that path, and signoff found no cell oribias_core,
+so the script now changes into the output folder before it saves.
+
+Tap distance in Magic's full rules
+----------------------------------
+
+A trial cell with one 10 um nfet and no tap nearby failed Magic's LU.2 (every n-diffusion
+within 15 um of a p-tap), which the KLayout deck does not check. The drawn core therefore has
+an li tap strip on each side of every device row, tied to VSS at the left spine, or to VDDA
+in the PMOS row's well. The met1 stubs cross these strips without contact.

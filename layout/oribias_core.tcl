@@ -1,5 +1,4 @@
-# Run with: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/oribias_core.tcl
-# The GDS goes to $LAYOUT_OUT (default build/layout).
+# make layout runs this in Magic from the project root; the GDS goes to $LAYOUT_OUT.
 
 # DEVICE TABLE
 # Sizes are per finger, as the kit's generators take them (the SPICE W is w times nf).
@@ -35,6 +34,7 @@ set cf_side 28.87         ;# C_F units, MIM
 set cf_columns 3
 set cf_rows 2
 set cx_side 10            ;# start-up CX, MIM
+set startup_return VSS    ;# sources of the start-up and detector NMOS; a new port gets its own track and spine
 
 if {[info exists env(LAYOUT_OUT)]} {set out $env(LAYOUT_OUT)} else {set out build/layout}
 file mkdir $out
@@ -92,10 +92,8 @@ proc geometry {type} {
 # met1 run from the devices to their tracks, and met1 spines beside the rows join a net's
 # tracks. Taps are li strips, so the met1 stubs cross them freely.
 set track_pitch 0.8
-set tracks {}             ;# net -> list of {y xmin xmax}
-set spine_points {}       ;# net -> list of y
-set row_left 0.0
-set row_right 0.0
+set tracks {}             ;# {net y} -> {xmin xmax}
+set spine_points {}       ;# net -> heights where its right spine takes a via
 
 proc track_point {net y x} {
     global tracks
@@ -210,7 +208,7 @@ set pmos_small {
     {mnp  MNP1 x      {VDDA nor}}
     {mnp  MNP2 lowhd  {nor ok_a}}
 }
-set nmos_small {
+set nmos_small [subst {
     {m1   M1   vb     {VSS a VSS a VSS}}
     {m2   M2   a      {vb vp vb}}
     {cc   CC   a      {VSS VSS}}
@@ -222,13 +220,13 @@ set nmos_small {
     {mdm  MDM2 byp_ab {vbn vbn}}
     {mpd  MPD1 pd_a   {VSS vbn}}
     {mpd  MPD2 pd_a   {VSS vbn_raw}}
-    {m10  M10  vb     {VSS lowhd}}
-    {msen MSEN vb     {VSS x}}
-    {men  MEN  pd_ab  {VSS inj}}
+    {m10  M10  vb     {$startup_return lowhd}}
+    {msen MSEN vb     {$startup_return x}}
+    {men  MEN  pd_ab  {$startup_return inj}}
     {minj MINJ x      {inj vp}}
-    {mnn  MNN1 x      {VSS ok_a}}
-    {mnn  MNN2 lowhd  {VSS ok_a}}
-}
+    {mnn  MNN1 x      {$startup_return ok_a}}
+    {mnn  MNN2 lowhd  {$startup_return ok_a}}
+}]
 set small_gap 2.0
 
 # Tracks of each channel side, from the row outward
@@ -244,6 +242,7 @@ set track_lists {
     r5_gate   {vb a pd_a pd_ab x lowhd vbc byp_a byp_ab}
     r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn}
 }
+if {$startup_return ne "VSS"} {dict lappend track_lists r5_strip $startup_return}
 
 proc channel_height {low up} {
     global track_lists track_pitch
@@ -267,7 +266,7 @@ set r4_gate_edge [expr {$r3_top + [channel_height r3_strip r4_gate]}]
 set r4_top [expr {$r4_gate_edge + [row_extent pm]}]
 set r5_gate_edge [expr {$r4_top + [channel_height r4_strip r5_gate]}]
 set r5_top [expr {$r5_gate_edge + [row_extent cc]}]
-set top_edge [expr {$r5_top + 2.4 + 11 * $track_pitch + 1.0}]
+set top_edge [expr {$r5_top + 2.4 + [llength [dict get $track_lists r5_strip]] * $track_pitch + 1.0}]
 
 set t(r1_gate)  [side_tracks $r1_gate_edge -1 [dict get $track_lists r1_gate]]
 set t(r1_strip) [side_tracks $r1_top 1 [dict get $track_lists r1_strip]]
@@ -339,6 +338,7 @@ set row_right [expr {max($array_right, $pmos_right, $nmos_right)}]
 # Every device lies within 15 um of a tap: one strip on each side of each row.
 set left_spines {VSS -3.0 mid1 -4.5 mid2 -5.5 mid3 -6.5 mid4 -7.5 midb -8.5}
 set right_order {VDDA vp a lowhd x vb vbc ok_a pd_a pd_ab byp_a byp_ab vbn_raw vbn VSS}
+if {$startup_return ne "VSS"} {set right_order [linsert $right_order end-1 $startup_return]}
 set right_spines {}
 set k 0
 foreach net $right_order {
@@ -412,11 +412,12 @@ proc head_to_rail {center_x center_y pitch count length i end half side} {
 
 set rs_half 0.655
 set rf_half 0.125
-# R_S: vb at bar 1's foot, then up, down, up; bar 4's foot grounded
-join_heads $rs_x $rs_y $rs_pitch $rs_count $rs_length 1 1 $rs_half
-join_heads $rs_x $rs_y $rs_pitch $rs_count $rs_length 2 -1 $rs_half
-join_heads $rs_x $rs_y $rs_pitch $rs_count $rs_length 3 1 $rs_half
-head_to_rail $rs_x $rs_y $rs_pitch $rs_count $rs_length 4 -1 $rs_half 1
+# R_S: vb at bar 1's foot, joins alternately at the heads and feet, the last foot grounded
+for {set i 1} {$i < $rs_bars} {incr i} {
+    if {$i % 2} {set end 1} else {set end -1}
+    join_heads $rs_x $rs_y $rs_pitch $rs_count $rs_length $i $end $rs_half
+}
+head_to_rail $rs_x $rs_y $rs_pitch $rs_count $rs_length $rs_bars -1 $rs_half 1
 foreach {i side} [list 0 -1 [expr {$rs_count - 1}] 1] {
     head_to_rail $rs_x $rs_y $rs_pitch $rs_count $rs_length $i -1 $rs_half $side
     head_to_rail $rs_x $rs_y $rs_pitch $rs_count $rs_length $i 1 $rs_half $side
@@ -430,7 +431,7 @@ foreach {i side} [list 0 -1 [expr {$rf_count - 1}] 1] {
     head_to_rail $rf_x $rf_y $rf_pitch $rf_count $rf_length $i -1 $rf_half $side
     head_to_rail $rf_x $rf_y $rf_pitch $rf_count $rf_length $i 1 $rf_half $side
 }
-set rail_left [expr {$resistor_left}]
+set rail_left $resistor_left
 set rail_right [expr {[bar_x $rf_x $rf_pitch $rf_count [expr {$rf_count - 1}]] + 1.5}]
 hwire m1 $rail_left $rail_right $rail_y 0.6
 
@@ -531,6 +532,7 @@ dict for {key span} $tracks {
 }
 
 set port_nets {pd_a pd_ab byp_a byp_ab ok_a VDDA}
+if {$startup_return ne "VSS"} {lappend port_nets $startup_return}
 dict for {net ys} $spine_points {
     set xs [dict get $right_spines $net]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
@@ -553,12 +555,11 @@ proc pin {name layer x y index} {
     label $name c $layer
     if {$index > 0} {port make $index}
 }
-set index 1
 foreach {net y} $iout_pins {
-    pin $net m2 [expr {$pin_left + 0.3}] $y [expr {[string index $net end]}]
+    pin $net m2 [expr {$pin_left + 0.3}] $y [string index $net end]
 }
 set index 5
-foreach net {pd_a pd_ab byp_a byp_ab ok_a VDDA VSS} {
+foreach net [concat $port_nets VSS] {
     lassign [dict get $spine_top $net] x y
     pin $net m1 $x [expr {$y - 0.5}] $index
     incr index

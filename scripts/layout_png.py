@@ -1,7 +1,5 @@
-"""Render a GDS to a PNG with the main drawing layers of sky130."""
 import argparse
 
-import klayout.db as db
 import klayout.lay as lay
 
 # GDS layer, datatype, colour

@@ -76,6 +76,46 @@ In the same run the planted fault, the start-up injector's enable tied to VDDA, 
 by pd_current: 6680 nA at ff against the limit of 100 nA. The rows still open, with their
 reasons, are in `signoff/pending`, which CI prints.
 
+## Drawn core
+
+The analog core `oribias_core` is drawn by `layout/oribias_core.tcl` in Magic, from the kit's
+own device generators, and signed off on its own by `signoff/oribias_core.toml`. The script
+places five device rows and wires them through met2 tracks between the rows and met1 spines
+beside them:
+
+- the 16 output fingers and the bias branch's two in two common-centroid rows
+  (`X A B C D R D C B A X` and `X D C B A R A B C D X`), with the cascodes above in the order
+  of the first row. The output gates share one vbn line, and the bias branch's gates have
+  their own line to vbn_raw.
+- M3 to M6 interdigitated in one row with dummies at the ends, M5 and M6 on a common
+  centroid, and the small PMOS devices of the reference and start-up beside them.
+- the small NMOS devices of the reference, cascode bias, filter switch and start-up in one
+  row, the start-up group at its end.
+- R_S and R_F as straight res_high_po bars joined by met1, a dummy bar at each end of each
+  group, and C_F as six MIM units over the mirror array. The start-up's CX sits over the
+  small devices.
+
+Every row has a tap strip on each side, tied to VSS (or VDDA in the PMOS row's well). The
+device sizes are in one table at the top of the script.
+
+![oribias_core layout](doc/oribias_core_layout.png)
+
+`make layout-png` redraws the picture from the GDS. `signoff run signoff/oribias_core.toml`
+on commit COMMIT (2026-12-25) ended SIGNOFF PASS in 12 s of wall time:
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS against build/core/oribias_core.spice | 88 devices and 11 ports match |
+| Cell area | 29055 um2 |
+| Extracted wiring capacitance | 1780 fF |
+| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.539 uA at tt; 19.539 to 20.185 uA over tt, ss and ff (limit 12 to 28) |
+| Layout fault, one cascode gate on VSS | caught by LVS |
+
+The flat extraction names the start-up's node x `xstartup_x`. To fit the generators, R_S
+became four 1.41 x 56.85 um bars, R_F 40 bars of 0.35 x 99.2 um and C_F six 28.87 um MIM
+units (design notes, "Resistor heads at the kit's widths").
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -130,8 +170,9 @@ ramps alone clock the sequencer for about 55 us at each corner.
 | `xschem/` | leaf cells, netlisted by `make netlists` with the kit's xschemrc |
 | `netlist/` | the hand-written levels above them, `oribias_core` and `oribias` |
 | `rtl/` | the sequencer and its Yosys script; `make seq` writes its kit-cell SPICE netlist |
+| `layout/` | the Magic Tcl script that draws the core `oribias_core`; `make layout` writes its GDS to build/layout |
 | `benches/` | ngspice decks, one a bench, and the restart script of the static benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the Yosys-to-SPICE netlist writer and the writer of the README's tables |
+| `scripts/` | the Yosys-to-SPICE netlist writer, the writer of the README's tables and the layout picture writer |
 | `doc/` | the design review table, the design notes and the attempts on unmet rows |
 | `tests/` | tests of the project's scripts, their inputs and the planted faults |
