@@ -61,8 +61,8 @@ let running = (vb gt 0.3) and (vb lt 0.8) and (ready_op gt 0.9*vccd_op) and ($wa
 if running
   * A run in the zero-current state read 0.009 pA/rtHz at ff, with R_F's part at 1e-8
   * pA/rtHz. So every run lists its contributions, and every output must show the thermal
-  * noise of R_F and R_S at a level that only a running reference gives (0.39 to 0.47 and
-  * 0.042 to 0.055 pA/rtHz at the three corners, against 2e-8 and 8e-12 with it off).
+  * noise of R_F and R_S at a level that only a running reference gives (one bar of each
+  * gives 0.19 and 0.047 pA/rtHz at tt, and 1e-8 pA/rtHz or less with the reference off).
   set thermal = 1
   foreach k 1 2 3 4
     noise v(sense$k) vbias dec 10 10k 1meg 1
