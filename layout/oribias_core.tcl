@@ -128,9 +128,9 @@ proc row_device {type name x gate_edge dir gate_net strip_nets gate_tracks strip
     via1 $x $ty
     track_point $gate_net $ty $x
 
-    # source and drain strips
+    # source and drain strips; two nets given for several fingers alternate
     for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $strip_nets $k]
+        if {[llength $strip_nets] == 2} {set net [lindex $strip_nets [expr {$k % 2}]]} else {set net [lindex $strip_nets $k]}
         set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
         set ty [dict get $strip_tracks $net]
         vwire m1 $sx $diff_mid $ty 0.23
@@ -263,9 +263,9 @@ set r2_gate_edge [expr {$r2_bottom + [row_extent mb]}]
 set r3_gate_edge [expr {$r2_gate_edge + [channel_height r2_gate r3_gate]}]
 set r3_top [expr {$r3_gate_edge + [row_extent mc]}]
 set r4_gate_edge [expr {$r3_top + [channel_height r3_strip r4_gate]}]
-set r4_top [expr {$r4_gate_edge + [row_extent pm]}]
+set r4_top [expr {$r4_gate_edge + [row_extent [concat pm [lmap item $pmos_small {lindex $item 0}]]]}]
 set r5_gate_edge [expr {$r4_top + [channel_height r4_strip r5_gate]}]
-set r5_top [expr {$r5_gate_edge + [row_extent cc]}]
+set r5_top [expr {$r5_gate_edge + [row_extent [lmap item $nmos_small {lindex $item 0}]]}]
 set top_edge [expr {$r5_top + 2.4 + [llength [dict get $track_lists r5_strip]] * $track_pitch + 1.0}]
 
 set t(r1_gate)  [side_tracks $r1_gate_edge -1 [dict get $track_lists r1_gate]]
