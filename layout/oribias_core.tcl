@@ -564,9 +564,11 @@ foreach net [concat $port_nets VSS] {
     pin $net m1 $x [expr {$y - 0.5}] $index
     incr index
 }
-foreach net {vb a vp vbn vbn_raw vbc lowhd x} {
+# x lies inside the start-up cell, so its label carries the flat name that extraction gives
+# it; a run with an unmatched layout keeps that name too.
+foreach {net name} {vb vb a a vp vp vbn vbn vbn_raw vbn_raw vbc vbc lowhd lowhd x xstartup_x} {
     lassign [dict get $spine_top $net] x y
-    pin $net m1 $x [expr {$y - 0.5}] 0
+    pin $name m1 $x [expr {$y - 0.5}] 0
 }
 
 # OUTPUT
