@@ -174,3 +174,11 @@ A trial cell with one 10 um nfet and no tap nearby failed Magic's LU.2 (every n-
 within 15 um of a p-tap), which the KLayout deck does not check. The drawn core therefore has
 an li tap strip on each side of every device row, tied to VSS at the left spine, or to VDDA
 in the PMOS row's well. The met1 stubs cross these strips without contact.
+
+Start-up node renamed under a layout fault
+------------------------------------------
+
+The start-up's node x was first labelled x. A matched extraction calls it xstartup_x, the
+schematic's flat name, but a run of the planted layout fault kept the label's name, so a
+bench that probes xdut.xstartup.x would have found no such node there. The label now reads
+xstartup_x, and both runs give that name.
