@@ -101,7 +101,7 @@ device sizes are in one table at the top of the script.
 ![oribias_core layout](doc/oribias_core_layout.png)
 
 `make layout-png` redraws the picture from the GDS. `signoff run signoff/oribias_core.toml`
-on commit 831adcb (2026-12-25) ended SIGNOFF PASS in 11 s of wall time and 17 CPU-seconds:
+on commit 0a260c1 (2026-12-25) ended SIGNOFF PASS in 11 s of wall time and 18 CPU-seconds:
 
 | Check | Result |
 |---|---|
