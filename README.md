@@ -112,9 +112,9 @@ on commit 0a260c1 (2026-12-25) ended SIGNOFF PASS in 11 s of wall time and 18 CP
 | core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.539 uA at tt; 19.539 to 20.185 uA over tt, ss and ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
 
-The start-up's node x is labelled `xstartup_x`, its name in the flat extraction. To fit the generators, R_S
-became four 1.41 x 56.85 um bars, R_F 40 bars of 0.35 x 99.2 um and C_F six 28.87 um MIM
-units (design notes, "Resistor heads at the kit's widths").
+The start-up's node x is labelled `xstartup_x`, its name in the flat extraction. To fit the
+generators, R_S became four 1.41 x 56.85 um bars, R_F 40 bars of 0.35 x 99.2 um and C_F six
+28.87 um MIM units (design notes, "Resistor heads at the kit's widths").
 
 ## Ports
 
