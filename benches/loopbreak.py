@@ -2,10 +2,11 @@
 """Break the reference loop at the gate of the device that node a drives and that feeds vp.
 
 Run in a run folder after restart.py: static.sp and the files that it includes from this
-folder are searched for the core's subcircuit, and every MOS device below it whose drain is
-on the core's net vp and whose gate is on the core's net a gets its gate moved to a new
-net a_loop, driven from the old one by "vloop a_loop <old> dc 0 ac 1". The loop gain is
-then -v(a)/(1 + v(a)), from the core's own net a alone, whatever the hierarchy.
+folder are searched for the core's subcircuit, and every MOS device below it with its gate
+on the core's net a and its drain or source on the core's net vp (extraction names either
+end first) gets its gate moved to a new net a_loop, driven from the old one by
+"vloop a_loop <old> dc 0 ac 1". The loop gain is then -v(a)/(1 + v(a)), from the core's own
+net a alone, whatever the hierarchy.
 """
 import pathlib
 import sys
@@ -73,8 +74,8 @@ def find_devices(subckts, name, nets, found):
             child_nets = dict(zip(child["ports"], (nets.get(n, None) for n in nodes)))
             find_devices(subckts, model, child_nets, found)
         elif "fet" in model and len(nodes) >= 4:
-            drain, gate = nets.get(nodes[0]), nets.get(nodes[1])
-            if drain == DRAIN and gate == GATE:
+            drain, gate, source = nets.get(nodes[0]), nets.get(nodes[1]), nets.get(nodes[2])
+            if gate == GATE and DRAIN in (drain, source):
                 found.append((name, number, nodes[1]))
 
 
@@ -104,7 +105,7 @@ def break_loop(folder):
             return key.lower()
     find_devices(subckts, CORE, Identity(), found)
     if not found:
-        raise ValueError(f"no MOS device with its drain on {DRAIN} and its gate on {GATE}")
+        raise ValueError(f"no MOS device with its gate on {GATE} and its drain or source on {DRAIN}")
     owners = {name for name, _, _ in found}
     if len(owners) != 1:
         raise ValueError(f"the devices sit in more than one subcircuit: {sorted(owners)}")

@@ -110,3 +110,63 @@ the pending list.
      - The model must be fitted over -40 to 85 C at each process corner, and model.err_pct
        must be the worst error over several temperatures, some of them outside the fit.
      - pending with the model.
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists, benches, logs and CI record were read against the specification,
+and its benches were rerun at tt and at further corners. Its findings continue the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - signoff run took 215 CPU-minutes against a budget of 50 (100 once the core is drawn):
+       every static bench clocked the transistor-level sequencer for 6.5 us to wake the
+       core, the ramp bench clocked it for 55 us, and the mismatch run repeated the clocked
+       wake 30 times.
+     - serious
+     - The static benches (dc, line, comp, noise, loop, pd, match) and the mismatch
+       start-up bench wake the core through the level shifters from kit-buffered bench
+       sources. The pd bench keeps the sequencer's cells in OFF with the clock stopped, for
+       the logic's leakage.
+     - CPU time of each bench in the README; ``signoff sim signoff/oribias.toml dc --corner
+       tt`` took 57 s of CPU before and 2.4 s after.
+   * - R22
+     - The loop bench carried its own copy of the core to split node a, and dc read the
+       injector by device name: on the extracted core both would read the wrong netlist.
+     - serious
+     - benches/loopbreak.py moves the gate of every MOS device with its gate on node a and
+       its drain on vp to a new net, in whichever netlist the run was given, and drives it
+       from node a through an ac source; the loop gain is read from node a alone.
+     - tests/test_loopbreak.py (one device in a cell of the hierarchy, two fingers of a flat
+       netlist, none, a missing core and a garbled instance); loop bench at tt, ss, ff.
+   * - R23
+     - .ci/run installed pytest with a bare pip, which Debian's Python refuses, and passed
+       only because another Python came first on PATH; the top netlist named the kit's
+       standard cells by a fixed path.
+     - moderate
+     - python3-pytest from Debian, tests run by /usr/bin/python3; make writes the include
+       of the kit's standard cells from PDK_ROOT.
+     - the CI run named in the README, with the plain system PATH and an empty HOME.
+   * - R24
+     - The pending list and the README named an issue.
+     - minor
+     - They cite the design review row or the design note instead.
+     - reading the tree; the before-stop house checks.
+   * - R30
+     - At ss 85 C and ss -40 C with passives low the noise bench's operating point fell to
+       the zero-current state, and at ff 85 C with both supplies at 1.62 V the line bench's
+       clocked wake never raised ready.
+     - serious
+     - No static bench clocks the sequencer, so the woken state holds no flops to lose; the
+       noise bench requires more than 1 pA/rtHz on every output, which only a running
+       reference gives (the zero-current state read 0.009 pA/rtHz).
+     - ``make crossings``: dc, line, comp, noise, loop and pd give figures at all five
+       crossings (design notes, "Crossing runs").

@@ -34,9 +34,10 @@ def test_two_fingers_share_one_source(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "2 device gate(s)" in result.stdout
     text = (tmp_path / "static.sp").read_text()
-    assert "X0 vp a_loop vb VSS" in text and "X2 vp a_loop vb VSS" in text
-    # X1 has its source, not its drain, on vp
-    assert "X1 vb a vp VSS" in text
+    assert "X0 vp a_loop vb VSS" in text and "X1 vb a_loop vp VSS" in text
+    # gate on vb, or drain on a: left alone
+    assert "X6 vp vb a VSS" in text
+    assert "X3 a vb VSS VSS" in text
     assert "X5 a a VSS VSS" in text
     assert text.count("vloop a_loop a dc 0 ac 1") == 1
 
