@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Time taken by each bench of a sign-off run, from its run folders.
+
+Usage: bench_times.py SPEC_FOLDER
+SPEC_FOLDER is a run's spec folder (build/signoff/NAME/spec), which holds BENCH/RUN/ with
+run.sp, written as the run starts, and run.log, written until it ends. Each run is one
+ngspice process on one thread, so its wall time stands for its CPU time. Prints one table
+row a bench: runs, minutes summed over them, and the longest run in seconds.
+"""
+import pathlib
+import sys
+
+
+def run_seconds(folder):
+    deck, log = folder / "run.sp", folder / "run.log"
+    for path in (deck, log):
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    if seconds < 0:
+        raise ValueError(f"{log} is older than its deck")
+    return seconds
+
+
+def bench_times(spec):
+    spec = pathlib.Path(spec)
+    if not spec.is_dir():
+        raise ValueError(f"{spec} is not a folder")
+    times = {}
+    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+        runs = [run_seconds(run) for run in sorted(p for p in bench.iterdir() if p.is_dir())]
+        if not runs:
+            raise ValueError(f"{bench} holds no runs")
+        times[bench.name] = runs
+    if not times:
+        raise ValueError(f"{spec} holds no benches")
+    return times
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    try:
+        times = bench_times(sys.argv[1])
+    except ValueError as error:
+        sys.exit(f"bench_times: {error}")
+    print("| Bench | Runs | CPU-minutes | Longest run |")
+    print("|---|---|---|---|")
+    for bench, runs in sorted(times.items(), key=lambda item: -sum(item[1])):
+        print(f"| {bench} | {len(runs)} | {sum(runs) / 60:.1f} | {max(runs):.0f} s |")
+    total = sum(sum(runs) for runs in times.values())
+    print(f"| all | {sum(len(r) for r in times.values())} | {total / 60:.1f} | |")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from bench_times import bench_times  # noqa: E402
+
+SCRIPT = ROOT / "scripts" / "bench_times.py"
+
+
+def make_run(spec, bench, run, start, end):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* deck\n")
+    (folder / "run.log").write_text("log\n")
+    os.utime(folder / "run.sp", (start, start))
+    os.utime(folder / "run.log", (end, end))
+
+
+def test_known_times_summed_by_bench(tmp_path):
+    make_run(tmp_path, "dc", "tt", 1000, 1030)
+    make_run(tmp_path, "dc", "ss", 2000, 2090)
+    make_run(tmp_path, "wake", "tt", 1000, 1600)
+    times = bench_times(tmp_path)
+    assert times == {"dc": [90.0, 30.0], "wake": [600.0]}
+
+
+def test_table_lists_the_longest_bench_first(tmp_path):
+    make_run(tmp_path, "dc", "tt", 1000, 1030)
+    make_run(tmp_path, "wake", "tt", 1000, 1600)
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    rows = [l for l in out.stdout.splitlines() if l.startswith("| ") and "---" not in l][1:]
+    assert rows[0] == "| wake | 1 | 10.0 | 600 s |"
+    assert rows[1] == "| dc | 1 | 0.5 | 30 s |"
+    assert rows[2] == "| all | 2 | 10.5 | |"
+    # the same runs made in the other order give the same table
+    other = tmp_path / "other"
+    make_run(other, "wake", "tt", 5000, 5600)
+    make_run(other, "dc", "tt", 5000, 5030)
+    again = subprocess.run([sys.executable, str(SCRIPT), str(other)], capture_output=True, text=True)
+    assert again.stdout == out.stdout
+
+
+def test_missing_log_fails(tmp_path):
+    make_run(tmp_path, "dc", "tt", 1000, 1030)
+    (tmp_path / "dc" / "tt" / "run.log").unlink()
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert out.returncode != 0 and "run.log" in out.stderr
+
+
+def test_log_older_than_deck_fails(tmp_path):
+    make_run(tmp_path, "dc", "tt", 1030, 1000)
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert out.returncode != 0 and "older" in out.stderr
+
+
+def test_empty_or_missing_folder_fails(tmp_path):
+    for target in (tmp_path, tmp_path / "absent"):
+        out = subprocess.run([sys.executable, str(SCRIPT), str(target)], capture_output=True, text=True)
+        assert out.returncode != 0
