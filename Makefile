@@ -9,13 +9,14 @@ CELL_NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CORE_NETLIST := $(BUILD)/core/oribias_core.spice
 SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
 STDCELLS := $(BUILD)/seq/stdcells.spice
+RAMP_SEQUENCER := $(BUILD)/ramp/ramp_seq.vvp
 
-.PHONY: all build netlists seq test crossings clean
+.PHONY: all build netlists seq ramp test crossings clean
 .DELETE_ON_ERROR:
 
 all: build
 
-build: netlists seq
+build: netlists seq ramp
 
 netlists: $(CELL_NETLISTS) $(CORE_NETLIST)
 
@@ -42,6 +43,13 @@ $(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
 	TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c rtl/synth.tcl
 	python3 scripts/verilog_to_spice.py $(@D)/oribias_seq.v \
 	  $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
+
+# The ramp testbench runs the sequencer's RTL in Icarus under ngspice's d_cosim
+ramp: $(RAMP_SEQUENCER)
+
+$(RAMP_SEQUENCER): rtl/oribias_seq.sv benches/ramp_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s ramp_seq -o $@ rtl/oribias_seq.sv benches/ramp_seq.sv
 
 test:
 	/usr/bin/python3 -m pytest -q tests

@@ -16,5 +16,5 @@ xls_byp byp byp_a byp_ab VCCD VDDA VSS oribias_ls
 xls_ok ok_a bias_ok VDDA VCCD VSS oribias_lsdn
 
 * ANALOG CORE, VDDA DOMAIN
-xcore iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a VDDA VSS oribias_core
+xcore iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a VDDA VSS VSS oribias_core
 .ends oribias

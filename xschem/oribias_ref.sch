@@ -14,8 +14,10 @@ C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=a}
 C {devices/ipin.sym} -400 -300 0 0 {name=p7 lab=ag}
 C {devices/ipin.sym} -400 -270 0 0 {name=p8 lab=pd_a}
 C {devices/ipin.sym} -400 -240 0 0 {name=p9 lab=pd_ab}
+C {devices/ipin.sym} -400 -225 0 0 {name=p13 lab=byp_ab}
 C {devices/iopin.sym} -400 -210 0 0 {name=p10 lab=VDDA}
 C {devices/iopin.sym} -400 -180 0 0 {name=p11 lab=VSS}
+C {devices/iopin.sym} -400 -150 0 0 {name=p12 lab=vss_su}
 
 T {PMOS MIRROR} 0 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -450 0 0 {name=M3 W=40 L=4 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -79,19 +81,53 @@ C {devices/lab_pin.sym} 1120 -200 0 1 {name=l40 lab=VSS}
 T {MOS cap, 0.8 pF dominant pole on node a} 1160 -250 0 0 0.2 0.2 {}
 
 T {HEADROOM DETECTOR} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M9 W=6 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M9 W=9 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=VDDA}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l42 lab=vp}
-C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=lowhd}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=hdref}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l44 lab=VDDA}
-T {0.6 of one M3 finger} 60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=M10 W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 220 0 1 {name=l45 lab=lowhd}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l46 lab=vb}
-C {devices/lab_pin.sym} 20 280 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l48 lab=VSS}
-T {one M1 finger, copies the current that M4 delivers} 60 290 0 0 0.2 0.2 {}
-T {lowhd stays high while M4 is starved (a supply still too low), so ok_a waits for regulation} 300 50 0 0 0.2 0.2 {}
+T {0.9 of one M3 finger} 60 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MDS1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l100 lab=hdref}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l101 lab=byp_ab}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l102 lab=lowhd}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l103 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=M11 W=10 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l104 lab=VDDA}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l105 lab=vp}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l106 lab=hdcopy}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l107 lab=VDDA}
+T {one M4 finger} 360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M12 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l108 lab=hdcopy}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l109 lab=vb}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l110 lab=hdcas}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l111 lab=hdcopy}
+T {gate on vb: holds M11's drain near node a (vb + VSG), so M11 carries what M4 delivers} 360 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MDS2 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l112 lab=hdcas}
+C {devices/lab_pin.sym} 280 300 0 0 {name=l113 lab=byp_ab}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l114 lab=hdmir}
+C {devices/lab_pin.sym} 320 300 0 1 {name=l115 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M13 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l116 lab=hdmir}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l117 lab=hdmir}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l118 lab=vss_su}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l119 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M10 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l45 lab=lowhd}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l46 lab=hdmir}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l47 lab=vss_su}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l48 lab=VSS}
+T {mirrors M4's copy onto lowhd} 60 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MDL W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l120 lab=lowhd}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l121 lab=byp_ab}
+C {devices/lab_pin.sym} 20 580 0 1 {name=l122 lab=vss_su}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l123 lab=VSS}
+T {lowhd stays high while M4 delivers less than 0.9 of M3's current (a supply still too low),
+so ok_a waits for regulation. The detector runs only while the bypass is closed (byp_ab low);
+from the release on MDS1 and MDS2 are off and MDL holds lowhd low, so it draws only leakage.} 300 500 0 0 0.2 0.2 {}
 
 T {POWER-DOWN} 600 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MPU W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}

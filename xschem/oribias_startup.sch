@@ -12,6 +12,7 @@ C {devices/opin.sym} -400 -390 0 0 {name=p4 lab=ok_a}
 C {devices/ipin.sym} -400 -360 0 0 {name=p5 lab=pd_ab}
 C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=VDDA}
 C {devices/iopin.sym} -400 -300 0 0 {name=p7 lab=VSS}
+C {devices/iopin.sym} -400 -270 0 0 {name=p8 lab=vss_su}
 
 T {PRESET AND SUPPLY COUPLING} 0 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=MPRE W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -36,13 +37,13 @@ T {long and narrow: 5 to 20 uA at every corner, so no PMOS leg runs away} 60 -25
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MEN W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l11 lab=inj}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l12 lab=pd_ab}
-C {devices/lab_pin.sym} 20 -20 0 1 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 20 -20 0 1 {name=l13 lab=vss_su}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l14 lab=VSS}
 T {series enable, off in power-down} 60 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MSEN W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l15 lab=x}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l16b lab=vb}
-C {devices/lab_pin.sym} 320 -170 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 320 -170 0 1 {name=l17 lab=vss_su}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l18 lab=VSS}
 T {sensor: empties x within 0.4 us once vb nears 0.5 V.
 Nothing pulls x up again while running, so the injector draws only leakage.} 360 -250 0 0 0.2 0.2 {}
@@ -61,12 +62,12 @@ C {devices/lab_pin.sym} 20 300 0 1 {name=l26 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MNN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l27 lab=ok_a}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l28 lab=x}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l29 lab=VSS}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l29 lab=vss_su}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l30 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=MNN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 270 0 1 {name=l31 lab=ok_a}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l32 lab=lowhd}
-C {devices/lab_pin.sym} 520 330 0 1 {name=l33 lab=VSS}
+C {devices/lab_pin.sym} 520 330 0 1 {name=l33 lab=vss_su}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l34 lab=VSS}
 T {L 0.5 for leakage at ff, 85 C} 300 350 0 0 0.2 0.2 {}
 
