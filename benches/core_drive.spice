@@ -10,4 +10,6 @@ xload_ok bias_ok 0 0 vccd_buf vccd_buf ok_load sky130_fd_sc_hd__buf_1
 xls_pd pd pd_a pd_ab vccd vdda 0 oribias_ls
 xls_byp byp byp_a byp_ab vccd vdda 0 oribias_ls
 xls_ok ok_a bias_ok vdda vccd 0 oribias_lsdn
-xcore iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a vdda 0 oribias_core
+xcore iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a vdda 0 vss_su oribias_core
+* Start-up and headroom detector return to VSS through vsu, which reads their current.
+vsu vss_su 0 0

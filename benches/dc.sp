@@ -37,7 +37,7 @@ let iout2 = 1e6*i(vs2)
 let iout3 = 1e6*i(vs3)
 let iout4 = 1e6*i(vs4)
 let idd_ua = -1e6*i(vdda)
-let isu_na = 1e9*abs(@m.xcore.xstartup.xmen.msky130_fd_pr__nfet_01v8[id])
+let isu_na = 1e9*abs(i(vsu))
 
 * Figures only while the reference runs and flags it, in the wake and here.
 let vccd_op = v(vccd)

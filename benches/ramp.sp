@@ -3,8 +3,9 @@
 .include $ROOT/build/seq/stdcells.spice
 
 * ONE CASE: LEVEL SHIFTERS AND CORE BEHIND KIT BUFFERS
-* rst_src, en_src and ready_src come from bench sources and the sequencer's bridges, rst_n,
-* en and ok_sync go to its bridges. Every buffer is on the case's own VCCD.
+* rst_src and en_src come from bench sources, pd_src, byp_src and ready_src from the
+* sequencer's bridges, and rst_n, en and ok_sync go back to them. Every buffer is on the
+* case's own VCCD.
 .subckt ramp_case vdda vccd rst_src en_src pd_src byp_src ready_src rst_n en ok_sync ready
 + iout1 iout2 iout3 iout4 vss_su
 xbuf_rst rst_src 0 0 vccd vccd rst_n sky130_fd_sc_hd__buf_1
@@ -90,8 +91,10 @@ vs3_late vlna n3_late 0
 vs4_late vlna n4_late 0
 
 * RUN LENGTH
-* The final values are taken 470 us after the last release can come, more than five R_F C_F
-* (61 to 86 us over the corners), with both clocks stopped.
+* The run ends 470 us after VCCD is up in case late, so that more than five R_F C_F (61 to
+* 86 us over the corners) pass between each release and the final values, with both clocks
+* stopped. The final values come from the run's end only, since an operating point would not
+* keep the state of the Icarus sequencers.
 .param tend={tvccd + 470u}
 vtend tend_node 0 {tend}
 vvccd vccd_node 0 {vccd}
