@@ -8,13 +8,14 @@ here so that they can be cited.
 ramp_ready (project row: outputs at the rise of ready within 1% of their final value)
 -------------------------------------------------------------------------------------
 
-Baseline, kept. Headroom detector M9 (pfet_01v8_lvt, W = 6 um, L = 4 um, 0.6 of one M3
-finger) against M10 (one M1 finger, gate on vb). The whole sign-off run of 2026-12-25
-(``signoff run signoff/oribias.toml``, first run of the day) read 10.9% at ff and 4.75% at
-tt on the 100 us ramp, 0.58% at ss, and at most 0.29% on the 1 us ramp. At ff, ok_a rose
-with VDDA near 1.07 V and vb 7% below its final value; ready followed at 1.13 V. After the
-charge tolerance of the clocked benches was tightened (design notes, "Sequencer miscount at
-ff with 100 ns steps"), ``signoff sim`` read 10.38% at ff, 4.75% at tt and 0.58% at ss.
+Baseline, replaced by attempt 3. Headroom detector M9 (pfet_01v8_lvt, W = 6 um, L = 4 um,
+0.6 of one M3 finger) against M10 (one M1 finger, gate on vb). The whole sign-off run of
+2026-12-25 (``signoff run signoff/oribias.toml``, first run of the day) read 10.9% at ff
+and 4.75% at tt on the 100 us ramp, 0.58% at ss, and at most 0.29% on the 1 us ramp. At
+ff, ok_a rose with VDDA near 1.07 V and vb 7% below its final value; ready followed at
+1.13 V. After the charge tolerance of the clocked benches was tightened (design notes,
+"Sequencer miscount at ff with 100 ns steps"), ``signoff sim`` read 10.38% at ff, 4.75% at
+tt and 0.58% at ss.
 
 Attempt 1, not kept. M9 widened to W = 9 um, so that lowhd falls only when M4 delivers
 about 0.9 of M3's current instead of 0.6. ``signoff sim`` runs on a copy of the tree: the
@@ -27,9 +28,84 @@ Attempt 2, not kept. Attempt 1 with M2 doubled to W = 40 um (four fingers) to gi
 VSD at ss. Node a fell by only 27 mV (1.237 V to 1.210 V), lowhd still settled at 0.70 V at
 ss and 1.62 V, and ready did not rise; the loop's phase margin at tt rose to 85.5 deg.
 
-Analysis. At ss and 1.62 V, M4 keeps 0.38 V of VSD, enough for saturation, so the
-reference regulates there; the detector misreads the ratio because M10 works at a drain
-voltage near the trip point of lowhd while M1 sits at about 1.2 V, and at L = 2 um the
-low-Vt NMOS's drain-induced barrier lowering gives M1 several percent more current. A
-detector that holds its copy of M1 at the drain voltage of node a, or that copies M4 itself
-at node a's voltage, would remove that bias; that is the next attempt.
+Analysis after attempt 2. At ss and 1.62 V, M4 keeps 0.38 V of VSD, enough for
+saturation, so the reference regulates there; the detector misreads the ratio because M10
+works at a drain voltage near the trip point of lowhd while M1 sits at about 1.2 V, and at
+L = 2 um the low-Vt NMOS's drain-induced barrier lowering gives M1 several percent more
+current. A detector that holds its copy of M1 at the drain voltage of node a, or that
+copies M4 itself at node a's voltage, would remove that bias; that is the next attempt.
+
+Ramp bench with the sequencer's RTL. From here on the ramp bench runs the sequencer as RTL
+in Icarus from t = 0, so the sequencer sits in WAKE while VDDA rises, and it adds a case
+in which VCCD rises after VDDA (design review R14, R15, R27). Its final values are taken
+more than 430 us after the bypass release. The baseline detector read 6.47% at tt and
+10.71% at ff on the 100 us ramp in this bench, with the release at 56.8 us (VDDA = 1.12 V)
+at ff (``signoff sim signoff/oribias.toml ramp --corner tt --at tramp=1e-4``, and
+``--corner ff``, 2026-12-25, on an uncommitted tree that held the baseline detector with
+the start-up returns already on vss_su). The VCCD-late case read 0.47% at tt and 0.57% at
+ff, which is the step that the bypass release itself leaves (design review R21).
+
+Attempt 3, kept. M4 is copied at node a's voltage. M11, one M4 finger, feeds a PMOS cascode
+M12 (pfet_01v8_lvt, W = 2 um, L = 1 um) whose gate is on vb, so that M11's drain sits near
+vb + VGS2, which is node a. M13 and M10 (nfet_01v8, W = 5 um, L = 4 um) mirror that current
+onto lowhd against M9, now 0.9 of one M3 finger. lowhd therefore falls once M4 delivers 0.9
+of M3's current. A 0.2 pF MIM (CHD) couples lowhd to VDDA, so it reads "starved" during a
+ramp until M10 pulls it down. The same change turns the detector off from the bypass
+release (design review R16): M9 and M11 draw through one low-Vt PMOS switch (MDS) gated by
+byp_ab, and MDL holds lowhd low while byp_ab is high.
+
+Figures on commit eca745c, ``signoff sim signoff/oribias.toml ramp --corner C --at
+tramp=T`` for each corner and ramp, 2026-12-25. Case "up" has VCCD from t = 0, case "late"
+raises VCCD after VDDA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 us, up
+     - 1 us, late
+     - 100 us, up
+     - 100 us, late
+     - Release on the 100 us ramp, up
+   * - tt
+     - 0.087%
+     - 0.086%
+     - 1.58%
+     - 0.086%
+     - 76.9 us (VDDA = 1.38 V)
+   * - ss
+     - 0.081%
+     - 0.081%
+     - 0.060%
+     - 0.081%
+     - 99.6 us (VDDA = 1.61 V)
+   * - ff
+     - 0.11%
+     - 0.11%
+     - 5.16%
+     - 0.11%
+     - 58.9 us (VDDA = 1.17 V)
+
+Reruns of the same decks with the detector's currents saved show ok_a rising with M4 at
+0.95 of M3's current at tt (VDDA = 1.33 V), but only at 0.77 of it at ff (1.10 V): at ff,
+85 C, M12's VSG falls short of M2's VGS, and M11's drain sits 100 mV under node a. The
+detector also trips in steady state at the five crossings of the architecture, where the
+1 us ramp read at most 0.13% (``signoff sim`` of the ramp bench on the crossings'
+corners).
+
+A variant with M12 at L = 2 um, which lifts M11's drain above node a, read 1.02% at tt and
+2.18% at ff on the 100 us ramp, but at ss (1.62 V, -40 C, with nominal and with low
+resistors) lowhd never fell and ready never rose, so it was not kept.
+
+Analysis after attempt 3. At ff the row is out of the detector's reach. With the bypass
+held closed through a 100 us ramp at ff (scratch rerun of the bench), the outputs sit
+1.77% under their value at 1.98 V when VDDA is 1.4 V, 1.07% under it at 1.6 V and 0.49%
+under it at 1.8 V, while vb is already within 0.35% of its final value at 1.4 V. The
+outputs follow VDDA through the PMOS legs M5 and M6 and the cascode generator (line row,
+0.96% over 1.62 to 1.98 V at ff), and after the release the filter carries that drift into
+the settled value. A release at ff must therefore wait until VDDA is near 1.8 V. A
+detector of M4's headroom trips near 1.1 to 1.25 V at ff, and any threshold that waited
+for 1.8 V at ff would never be reached at ss, where VDDA ends at 1.62 V. The row stays
+pending, with 5.16% at ff as its best figure. Meeting it would take an output chain with
+several times less supply sensitivity below 1.6 V, which the headroom at ss, 1.62 V leaves
+no room for in this topology.

@@ -135,3 +135,37 @@ counted run in the running state. The bench now runs that discarded .noise, all 
 counted runs list their contributions, and each must show R_F and R_S thermal noise at
 more than 0.01 and 0.001 pA/rtHz, a tenth or less of a running reference's and far above
 a dead one's. The cause inside ngspice was not found.
+
+
+Headroom detector outside the start-up current
+----------------------------------------------
+
+The start-up current in the dc bench read the injector's enable device alone (2e-14 A at
+tt), while the headroom detector (M9, M10), which gates ok_a, drew 1.49 uA from VDDA in
+steady state (design review R16). Every NMOS of the start-up circuit and the detector now
+returns to VSS through the core port vss_su, which the top level ties to VSS and a bench
+drives from a 0 V source, so the figure survives extraction. The detector runs only while
+the bypass is closed and is off in SETTLE and READY. The dc bench then read 0.0096 nA at
+tt, 0.0074 nA at ss and 1.12 nA at ff (``signoff sim signoff/oribias.toml dc``, commit
+eca745c), the last being the leakage of the detector's low-Vt switch at 85 C.
+
+Detector switches starved at low supply
+---------------------------------------
+
+The first switches that turned the detector off were regular-Vt PMOS devices in series
+with M9 and M11. Below about 1.1 V at ff they barely conducted, M9 could not hold lowhd
+high, and on the 100 us ramp ok_a rose at VDDA = 0.83 V with M4 delivering a fifth of M3's
+current (ramp bench, ff, uncommitted variants). lowhd also started near 0 V, since its
+power-down preset happens while VDDA is still near zero. One low-Vt switch (MDS,
+W = 8 um, L = 4 um) now feeds M9 and M11 from VDDA, so its drop leaves their ratio
+unchanged, and a 0.2 pF MIM from VDDA makes lowhd follow a ramp until M10 pulls it down.
+
+Icarus cannot step back in time
+-------------------------------
+
+The first ramp bench with the sequencer's RTL under d_cosim logged "time reversal" errors
+from the Icarus shim at each output change of the sequencer. d_cosim cuts an analog step
+short when the logic's output falls inside it, and the retried step can land before the
+time that Icarus has already reached. The cosimulation's output delay is now 50 ns and the
+longest step of the run is 50 ns, so a step never has to be cut, and the sequencer's
+outputs all come 50 ns after the clock edge.
