@@ -54,9 +54,9 @@ ramp until M10 pulls it down. The same change turns the detector off from the by
 release (design review R16): M9 and M11 draw through one low-Vt PMOS switch (MDS) gated by
 byp_ab, and MDL holds lowhd low while byp_ab is high.
 
-Figures on commit eca745c, ``signoff sim signoff/oribias.toml ramp --corner C --at
-tramp=T`` for each corner and ramp, 2026-12-25. Case "up" has VCCD from t = 0, case "late"
-raises VCCD after VDDA.
+Figures on commit bdfdd69 (schematic netlists), ``signoff sim signoff/oribias.toml ramp
+--schematic --corner C --at tramp=T`` for each corner and ramp, 2026-12-25. Case "up" has
+VCCD from t = 0, case "late" raises VCCD after VDDA.
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +68,8 @@ raises VCCD after VDDA.
      - 100 us, late
      - Release on the 100 us ramp, up
    * - tt
-     - 0.087%
      - 0.086%
+     - 0.087%
      - 1.58%
      - 0.086%
      - 76.9 us (VDDA = 1.38 V)
@@ -82,16 +82,16 @@ raises VCCD after VDDA.
    * - ff
      - 0.11%
      - 0.11%
-     - 5.16%
+     - 5.07%
      - 0.11%
-     - 58.9 us (VDDA = 1.17 V)
+     - 59.0 us (VDDA = 1.17 V)
 
-Reruns of the same decks with the detector's currents saved show ok_a rising with M4 at
-0.95 of M3's current at tt (VDDA = 1.33 V), but only at 0.77 of it at ff (1.10 V): at ff,
-85 C, M12's VSG falls short of M2's VGS, and M11's drain sits 100 mV under node a. The
-detector also trips in steady state at the five crossings of the architecture, where the
-1 us ramp read at most 0.13% (``signoff sim`` of the ramp bench on the crossings'
-corners).
+Reruns of the same decks on commit eca745c, with the detector's currents saved, show ok_a
+rising with M4 at 0.95 of M3's current at tt (VDDA = 1.33 V), but only at 0.77 of it at ff
+(1.10 V): at ff, 85 C, M12's VSG falls short of M2's VGS, and M11's drain sits 100 mV
+under node a. The detector also trips in steady state at the five crossings of the
+architecture, where the 1 us ramp read at most 0.13% (the ramp bench run once at the
+crossings' corners, outside the committed configurations, on the tree of commit eca745c).
 
 A variant with M12 at L = 2 um, which lifts M11's drain above node a, read 1.02% at tt and
 2.18% at ff on the 100 us ramp, but at ss (1.62 V, -40 C, with nominal and with low
@@ -106,6 +106,6 @@ outputs follow VDDA through the PMOS legs M5 and M6 and the cascode generator (l
 the settled value. A release at ff must therefore wait until VDDA is near 1.8 V. A
 detector of M4's headroom trips near 1.1 to 1.25 V at ff, and any threshold that waited
 for 1.8 V at ff would never be reached at ss, where VDDA ends at 1.62 V. The row stays
-pending, with 5.16% at ff as its best figure. Meeting it would take an output chain with
+pending, with 5.07% at ff as its best figure. Meeting it would take an output chain with
 several times less supply sensitivity below 1.6 V, which the headroom at ss, 1.62 V leaves
 no room for in this topology.
