@@ -14,6 +14,7 @@ C {devices/iopin.sym} -400 -330 0 0 {name=p6 lab=a}
 C {devices/ipin.sym} -400 -300 0 0 {name=p7 lab=ag}
 C {devices/ipin.sym} -400 -270 0 0 {name=p8 lab=pd_a}
 C {devices/ipin.sym} -400 -240 0 0 {name=p9 lab=pd_ab}
+C {devices/ipin.sym} -400 -232 0 0 {name=p14 lab=byp_a}
 C {devices/ipin.sym} -400 -225 0 0 {name=p13 lab=byp_ab}
 C {devices/iopin.sym} -400 -210 0 0 {name=p10 lab=VDDA}
 C {devices/iopin.sym} -400 -180 0 0 {name=p11 lab=VSS}
@@ -80,35 +81,43 @@ C {devices/lab_pin.sym} 1120 -170 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 1120 -200 0 1 {name=l40 lab=VSS}
 T {MOS cap, 0.8 pF dominant pole on node a} 1160 -250 0 0 0.2 0.2 {}
 
-T {HEADROOM DETECTOR} 0 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MDS W=8 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -90 0 1 {name=l100 lab=VDDA}
-C {devices/lab_pin.sym} -20 -60 0 0 {name=l101 lab=byp_ab}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l102 lab=vdet}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=l103 lab=VDDA}
+T {HEADROOM DETECTOR} 0 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -120 0 0 {name=MGN W=0.42 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=l100 lab=vp}
+C {devices/lab_pin.sym} -20 -120 0 0 {name=l101 lab=byp_a}
+C {devices/lab_pin.sym} 20 -90 0 1 {name=l102 lab=vpd}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=l103 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MGU W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -150 0 1 {name=l108 lab=VDDA}
+C {devices/lab_pin.sym} 580 -120 0 0 {name=l109 lab=byp_a}
+C {devices/lab_pin.sym} 620 -90 0 1 {name=l110 lab=vpd}
+C {devices/lab_pin.sym} 620 -120 0 1 {name=l111 lab=VDDA}
+T {vpd follows vp while the bypass is closed and is pulled to VDDA from the release on.
+Opening MGN leaves the detector's gate charge on vpd, so the release does not kick vp.
+Low Vt and L 1 keep MGN on at every corner and its leakage into vp in the pA range.} 60 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M9 W=9 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=vdet}
-C {devices/lab_pin.sym} -20 100 0 0 {name=l42 lab=vp}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=VDDA}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l42 lab=vpd}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=lowhd}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l44 lab=VDDA}
 T {0.9 of one M3 finger} 60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=M11 W=10 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 70 0 1 {name=l104 lab=vdet}
-C {devices/lab_pin.sym} 280 100 0 0 {name=l105 lab=vp}
-C {devices/lab_pin.sym} 320 130 0 1 {name=l106 lab=hdcopy}
-C {devices/lab_pin.sym} 320 100 0 1 {name=l107 lab=VDDA}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l112 lab=VDDA}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l113 lab=vpd}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l114 lab=hdcopy}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l115 lab=VDDA}
 T {one M4 finger} 360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M12 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l108 lab=hdcopy}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l109 lab=vb}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l110 lab=hdmir}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l111 lab=hdcopy}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l116 lab=hdcopy}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l117 lab=vb}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l118 lab=hdmir}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l119 lab=hdcopy}
 T {gate on vb: holds M11's drain near node a (vb + VSG), so M11 carries what M4 delivers} 360 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M13 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l116 lab=hdmir}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l117 lab=hdmir}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l118 lab=vss_su}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l119 lab=VSS}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l120 lab=hdmir}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l121 lab=hdmir}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l122 lab=vss_su}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l123 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M10 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l45 lab=lowhd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l46 lab=hdmir}
@@ -116,19 +125,13 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l47 lab=vss_su}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l48 lab=VSS}
 T {mirrors M4's copy onto lowhd} 60 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MDL W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l120 lab=lowhd}
-C {devices/lab_pin.sym} -20 550 0 0 {name=l121 lab=byp_ab}
-C {devices/lab_pin.sym} 20 580 0 1 {name=l122 lab=vss_su}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l123 lab=VSS}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l124 lab=lowhd}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l125 lab=byp_ab}
+C {devices/lab_pin.sym} 20 580 0 1 {name=l126 lab=vss_su}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l127 lab=VSS}
 T {lowhd stays high while M4 delivers less than 0.9 of M3's current (a supply still too low),
-so ok_a waits for regulation. The detector runs only while the bypass is closed (byp_ab low).
-From the release on MDS is off and MDL holds lowhd low, so it draws only leakage.
-M9 and M11 share MDS, so its drop leaves their ratio unchanged.} 300 500 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CHD W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 570 0 1 {name=l124 lab=VDDA}
-C {devices/lab_pin.sym} 300 630 0 1 {name=l125 lab=lowhd}
-T {MIM, 0.2 pF: lowhd follows a supply ramp, so it reads starved until M10 pulls it down} 340 570 0 0 0.2 0.2 {}
+so ok_a waits for regulation. The detector runs only while the bypass is closed.
+From the release on M9 and M11 are off and MDL holds lowhd low, so it draws only leakage.} 300 500 0 0 0.2 0.2 {}
 
 T {POWER-DOWN} 600 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MPU W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
