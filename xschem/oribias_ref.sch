@@ -87,14 +87,20 @@ C {devices/lab_pin.sym} 20 -150 0 1 {name=l100 lab=vp}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l101 lab=byp_a}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l102 lab=vpd}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l103 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -120 0 0 {name=MGP W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -150 0 1 {name=l104 lab=vpd}
+C {devices/lab_pin.sym} 280 -120 0 0 {name=l105 lab=byp_ab}
+C {devices/lab_pin.sym} 320 -90 0 1 {name=l106 lab=vp}
+C {devices/lab_pin.sym} 320 -120 0 1 {name=l107 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MGU W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -150 0 1 {name=l108 lab=VDDA}
 C {devices/lab_pin.sym} 580 -120 0 0 {name=l109 lab=byp_a}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l110 lab=vpd}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l111 lab=VDDA}
 T {vpd follows vp while the bypass is closed and is pulled to VDDA from the release on.
-Opening MGN leaves the detector's gate charge on vpd, so the release does not kick vp.
-Low Vt and L 1 keep MGN on at every corner and its leakage into vp in the pA range.} 60 -190 0 0 0.2 0.2 {}
+Opening MGN and MGP leaves the detector's gate charge on vpd, so the release does not kick vp.
+MGN passes vp at a low supply, MGP near VDDA, where MGN's body effect leaves it nearly off.
+L 1 keeps their leakage into vp small once open.} 60 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M9 W=9 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=VDDA}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l42 lab=vpd}
