@@ -49,14 +49,16 @@ Attempt 3, kept. M4 is copied at node a's voltage. M11, one M4 finger, feeds a P
 M12 (pfet_01v8_lvt, W = 2 um, L = 1 um) whose gate is on vb, so that M11's drain sits near
 vb + VGS2, which is node a. M13 and M10 (nfet_01v8, W = 5 um, L = 4 um) mirror that current
 onto lowhd against M9, now 0.9 of one M3 finger. lowhd therefore falls once M4 delivers 0.9
-of M3's current. A 0.2 pF MIM (CHD) couples lowhd to VDDA, so it reads "starved" during a
-ramp until M10 pulls it down. The same change turns the detector off from the bypass
-release (design review R16): M9 and M11 draw through one low-Vt PMOS switch (MDS) gated by
-byp_ab, and MDL holds lowhd low while byp_ab is high.
+of M3's current. The same change turns the detector off from the bypass release (design
+review R16): the gates of M9 and M11 (vpd) follow vp through a pass gate (MGN, MGP) while
+the bypass is closed, and are pulled to VDDA from the release on, while MDL holds lowhd low.
+The design notes ("Turning the headroom detector off") give the two ways of turning it off
+that were tried first.
 
-Figures on commit bdfdd69 (schematic netlists), ``signoff sim signoff/oribias.toml ramp
+Figures on commit 702bc3b (schematic netlists), ``signoff sim signoff/oribias.toml ramp
 --schematic --corner C --at tramp=T`` for each corner and ramp, 2026-12-25. Case "up" has
-VCCD from t = 0, case "late" raises VCCD after VDDA.
+VCCD from t = 0, case "late" raises VCCD after VDDA. In the late case, which wakes at the
+full supply, the error is the step that the bypass release leaves (design review R21).
 
 .. list-table::
    :header-rows: 1
@@ -68,34 +70,31 @@ VCCD from t = 0, case "late" raises VCCD after VDDA.
      - 100 us, late
      - Release on the 100 us ramp, up
    * - tt
-     - 0.086%
-     - 0.087%
-     - 1.58%
-     - 0.086%
+     - 0.45%
+     - 0.45%
+     - 1.48%
+     - 0.45%
      - 76.9 us (VDDA = 1.38 V)
    * - ss
-     - 0.081%
-     - 0.081%
-     - 0.060%
-     - 0.081%
-     - 99.6 us (VDDA = 1.61 V)
+     - 0.33%
+     - 0.33%
+     - 0.27%
+     - 0.33%
+     - 99.1 us (VDDA = 1.61 V)
    * - ff
-     - 0.11%
-     - 0.11%
-     - 5.07%
-     - 0.11%
-     - 59.0 us (VDDA = 1.17 V)
+     - 0.54%
+     - 0.54%
+     - 4.11%
+     - 0.54%
+     - 60.0 us (VDDA = 1.19 V)
 
-Reruns of the same decks on commit eca745c, with the detector's currents saved, show ok_a
-rising with M4 at 0.95 of M3's current at tt (VDDA = 1.33 V), but only at 0.77 of it at ff
-(1.10 V): at ff, 85 C, M12's VSG falls short of M2's VGS, and M11's drain sits 100 mV
-under node a. The detector also trips in steady state at the five crossings of the
-architecture, where the 1 us ramp read at most 0.13% (the ramp bench run once at the
-crossings' corners, outside the committed configurations, on the tree of commit eca745c).
+The last column gives the supply at which the release came on the 100 us ramp; the ramp
+bench prints it for each case.
 
 A variant with M12 at L = 2 um, which lifts M11's drain above node a, read 1.02% at tt and
-2.18% at ff on the 100 us ramp, but at ss (1.62 V, -40 C, with nominal and with low
-resistors) lowhd never fell and ready never rose, so it was not kept.
+2.18% at ff on the 100 us ramp (on the tree of commit eca745c, whose detector was switched
+at its sources), but at ss (1.62 V, -40 C, with nominal and with low resistors) lowhd never
+fell and ready never rose, so it was not kept.
 
 Analysis after attempt 3. At ff the row is out of the detector's reach. With the bypass
 held closed through a 100 us ramp at ff (scratch rerun of the bench), the outputs sit
@@ -104,8 +103,8 @@ under it at 1.8 V, while vb is already within 0.35% of its final value at 1.4 V.
 outputs follow VDDA through the PMOS legs M5 and M6 and the cascode generator (line row,
 0.96% over 1.62 to 1.98 V at ff), and after the release the filter carries that drift into
 the settled value. A release at ff must therefore wait until VDDA is near 1.8 V. A
-detector of M4's headroom trips near 1.1 to 1.25 V at ff, and any threshold that waited
+detector of M4's headroom trips near 1.1 to 1.2 V at ff, and any threshold that waited
 for 1.8 V at ff would never be reached at ss, where VDDA ends at 1.62 V. The row stays
-pending, with 5.07% at ff as its best figure. Meeting it would take an output chain with
+pending, with 4.11% at ff as its best figure. Meeting it would take an output chain with
 several times less supply sensitivity below 1.6 V, which the headroom at ss, 1.62 V leaves
 no room for in this topology.

@@ -191,20 +191,31 @@ tt), while the headroom detector (M9, M10), which gates ok_a, drew 1.49 uA from 
 steady state (design review R16). Every NMOS of the start-up circuit and the detector now
 returns to VSS through the core port vss_su, which the top level ties to VSS and a bench
 drives from a 0 V source, so the figure survives extraction. The detector runs only while
-the bypass is closed and is off in SETTLE and READY. The dc bench then read 0.0096 nA at
-tt, 0.0074 nA at ss and 1.12 nA at ff (``signoff sim signoff/oribias.toml dc``, commit
-eca745c), the last being the leakage of the detector's low-Vt switch at 85 C.
+the bypass is closed. The dc bench then read 0.019 nA at tt, 0.006 nA at ss and 3.03 nA at
+ff (``signoff sim signoff/oribias.toml dc --schematic``, commit 702bc3b), the last being the
+leakage of M9 and M11 at 85 C.
 
-Detector switches starved at low supply
----------------------------------------
+Turning the headroom detector off
+---------------------------------
 
 The first switches that turned the detector off were regular-Vt PMOS devices in series
 with M9 and M11. Below about 1.1 V at ff they barely conducted, M9 could not hold lowhd
 high, and on the 100 us ramp ok_a rose at VDDA = 0.83 V with M4 delivering a fifth of M3's
-current (ramp bench, ff, uncommitted variants). lowhd also started near 0 V, since its
-power-down preset happens while VDDA is still near zero. One low-Vt switch (MDS,
-W = 8 um, L = 4 um) now feeds M9 and M11 from VDDA, so its drop leaves their ratio
-unchanged, and a 0.2 pF MIM from VDDA makes lowhd follow a ramp until M10 pulls it down.
+current (ramp bench, ff, uncommitted variants).
+
+The next version fed M9 and M11 from one low-Vt switch at their sources and coupled lowhd
+to VDDA with a 0.2 pF MIM. The ramps came right, but the wake bench at tt (commit eca745c)
+read a settle time of 3.96 us against 2.31 us before. bias_ok came 1.1 us after pd fell,
+because M10 keeps only a tenth of its current to discharge the MIM, and the last crossing of
+the 1% band came 11 ns after the release. The switch pulls the sources of M9 and M11 down
+at the release, and their gate capacitance carries that step into vp.
+
+The detector is now switched at its gates. vpd, the gate node of M9 and M11, follows vp
+through a pass gate while the bypass is closed and is pulled to VDDA from the release on.
+Opening the pass gate leaves the gate charge on vpd, so vp does not move. The pass gate
+needs its PMOS (MGP): with the NMOS alone, whose source sits near 1.5 V at ff, vpd took
+over 5 us to follow vp after pd fell, and the release on the 1 us ramp came 2.7 us late
+(ramp bench, ff, commit 6e46005). The lowhd capacitor is gone.
 
 Icarus cannot step back in time
 -------------------------------
