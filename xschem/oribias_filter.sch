@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 500 -220 0 1 {name=lcf12 lab=VSS}
 T {MIM rather than a MOS cap: an nfet at vbn near 0.7 V is only half inverted,
 and the MIM sits above the mirrors at no area cost.} 620 -290 0 0 0.2 0.2 {}
 
-T {BYPASS SWITCH WITH HALF-SIZE DUMMIES} 0 -150 0 0 0.3 0.3 {}
+T {BYPASS SWITCH WITH CHARGE DUMMIES} 0 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -50 0 0 {name=MSW W=8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l29 lab=vbn_raw}
 C {devices/lab_pin.sym} -20 -50 0 0 {name=l30 lab=byp_a}
@@ -209,11 +209,15 @@ C {devices/lab_pin.sym} 320 -80 0 1 {name=l33 lab=vbn_raw}
 C {devices/lab_pin.sym} 280 -50 0 0 {name=l34 lab=byp_ab}
 C {devices/lab_pin.sym} 320 -20 0 1 {name=l35 lab=vbn_raw}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -50 0 0 {name=MDM2 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -50 0 0 {name=MDM2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l37 lab=vbn}
 C {devices/lab_pin.sym} 480 -50 0 0 {name=l38 lab=byp_ab}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l39 lab=vbn}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l40 lab=VSS}
+T {byp_ab rises about 1 ns before byp_a falls, so both dummies fill while
+MSW still conducts, and MSW's own charge leaves mostly into the diode
+node vbn_raw. MDM2 is sized for zero net charge on CF: at W = 4 vbn
+stepped 0.43 mV up at the release (+0.46% at tt).} 300 -130 0 0 0.2 0.2 {}
 
 T {POWER-DOWN} 0 50 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MPD1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
