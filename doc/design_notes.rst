@@ -136,6 +136,26 @@ counted runs list their contributions, and each must show R_F and R_S thermal no
 more than 0.01 and 0.001 pA/rtHz, a tenth or less of a running reference's and far above
 a dead one's. The cause inside ngspice was not found.
 
+Static benches without the sequencer
+------------------------------------
+
+The first sign-off run took 215 CPU-minutes, four times the plan's budget, because every
+static bench clocked the sequencer's transistor-level cells for 6.5 us to wake the core
+(design review R19). The same flops were behind the two failures above: an operating point
+that had to hold their state could fall back to power-down, and at the crossings the noise
+bench fell to the zero-current state and the line bench never raised ready (design review
+R30).
+
+The static benches (dc, line, comp, noise, loop, pd and match) and the mismatch start-up
+bench now wake the core through the level shifters from bench sources behind kit buffers:
+pd falls at 1 us and byp at 5 us, and the run ends at 8 us. No flop is left in the circuit
+whose state an operating point could lose, so the .dc sweep of the line bench holds its
+state again and reads seven supply points, and the noise bench needs no discarded .noise.
+The noise bench still prints nothing unless every output reads more than 1 pA/rtHz, which
+only a running reference gives. The dc bench at tt took 2.4 s of CPU against 57 s before
+(``signoff sim signoff/oribias.toml dc --corner tt``, commit 336eada). The pd bench keeps a
+transistor-level sequencer held in OFF with its clock stopped, for the logic's leakage.
+
 Resistor heads at the kit's widths
 ----------------------------------
 

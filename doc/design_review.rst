@@ -126,6 +126,35 @@ and its benches were rerun at tt and at further corners. Its findings continue t
      - Severity
      - Fix
      - Covered by
+   * - R14
+     - The ramp bench took its final value 50 us after the ramp, before the filter had
+       settled (R_F C_F of 61 to 86 us), so ramp_ready compared with a value still moving.
+     - serious
+     - The ramp bench stops the clock after ready and runs on for more than five R_F C_F
+       after the release; the final value is read at the run's end and printed.
+     - ramp bench, rows startup_ramp and ramp_ready, both ramps at tt, ss and ff.
+   * - R15
+     - Start-up with the core enabled while VDDA rises from zero was never simulated: the
+       sequencer held pd high until VDDA reached 1 V.
+     - serious
+     - Clock, rst_n and en run from t = 0 with VCCD up, and the sequencer runs as its RTL
+       under d_cosim behind kit buffers. A second case in the same run raises VCCD after
+       VDDA.
+     - ramp bench, cases "up" and "late", at 1 us and 100 us ramps at tt, ss and ff.
+   * - R16
+     - startup_off counted the injector alone, while the headroom detector that gates ok_a
+       drew 1.49 uA in steady state at tt.
+     - serious
+     - Every NMOS of the start-up circuit and of the detector returns through the core port
+       vss_su, which the benches sense; the detector's gates are pulled to VDDA from the
+       bypass release on, so it is off in SETTLE and READY.
+     - dc bench, row startup_off, on the extracted core at tt, ss and ff.
+   * - R17
+     - The crossings ran dc and noise only, and their results were recorded nowhere.
+     - moderate
+     - ``make crossings`` runs dc, line, comp, noise, loop, pd and wake at the five crossings
+       of the architecture, each in its own folder.
+     - design notes, "Crossing runs", with the run that made the table.
    * - R19
      - signoff run took 215 CPU-minutes against a budget of 50 (100 once the core is drawn):
        every static bench clocked the transistor-level sequencer for 6.5 us to wake the
@@ -138,6 +167,22 @@ and its benches were rerun at tt and at further corners. Its findings continue t
        the logic's leakage.
      - CPU time of each bench in the README; ``signoff sim signoff/oribias.toml dc --corner
        tt`` took 57 s of CPU before and 2.4 s after.
+   * - R20
+     - A burst of the wake bench that failed printed nothing, so the rows passed on the
+       others, and the bypass count window passed a count one cycle long.
+     - serious
+     - Every burst prints its figures; a burst with a missing event, a wrong count or no
+       running reference at its end prints a settle time of 1000 us, zero output currents
+       and a release error of 100%. The bypass count must be N_BYP + 1 = 26 cycles and
+       the ready count N_RDY = 5 cycles, each within half a cycle.
+     - wake bench at tt, ss and ff, rows settle, function, function_tt and release_err.
+   * - R21
+     - The bypass release stepped vbn 0.43 mV up (+0.46% at tt), which then decayed with
+       R_F C_F, long after ready.
+     - moderate
+     - The dummy on the vbn side (MDM2) is cut from 4 um to 1 um, so that the charge of
+       MSW and its two dummies leaves C_F almost unmoved.
+     - wake bench, project row release_err (at most 0.25%, every burst, tt, ss, ff).
    * - R22
      - The loop bench carried its own copy of the core to split node a, and dc read the
        injector by device name: on the extracted core both would read the wrong netlist.
@@ -160,6 +205,21 @@ and its benches were rerun at tt and at further corners. Its findings continue t
      - minor
      - They cite the design review row or the design note instead.
      - reading the tree; the before-stop house checks.
+   * - R26
+     - The layout as first planned could not match LVS: the bias branch's fingers shared
+       the vbn line, the MIM's plates had no wires, and the core's netlist named children
+       that were no longer listed.
+     - serious
+     - The bias branch's fingers have their own strap to vbn_raw, C_F is wired on met3 and
+       met4, and the core's schematic key points at one netlist with its children.
+     - ``signoff run signoff/oribias_core.toml`` (DRC, LVS, core bench row, layout fault).
+   * - R27
+     - The ramp bench would have clocked the transistor-level sequencer for about 900
+       cycles on the 100 us ramp at ss.
+     - serious
+     - The ramp bench runs the sequencer as its RTL under d_cosim, and the clock stops one
+       cycle after ready.
+     - CPU time of each bench in the README.
    * - R30
      - At ss 85 C and ss -40 C with passives low the noise bench's operating point fell to
        the zero-current state, and at ff 85 C with both supplies at 1.62 V the line bench's
