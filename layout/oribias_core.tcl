@@ -8,8 +8,13 @@ set devices {
     pm    {pfet_01v8_lvt  10    4    1}
     m1    {nfet_01v8_lvt   5    2    4}
     m2    {nfet_01v8_lvt  10    1    2}
-    m9    {pfet_01v8_lvt   6    4    1}
-    m10   {nfet_01v8_lvt   5    2    1}
+    m9    {pfet_01v8_lvt   9    4    1}
+    m12   {pfet_01v8_lvt   2    1    1}
+    m13   {nfet_01v8       5    4    1}
+    mdl   {nfet_01v8       0.42 0.5  1}
+    mgn   {nfet_01v8_lvt   0.42 1    1}
+    mgp   {pfet_01v8       0.42 1    1}
+    mgu   {pfet_01v8       0.42 0.5  1}
     cc    {nfet_01v8      10   10    1}
     mpa   {nfet_01v8       1    0.5  1}
     mpu   {pfet_01v8       1    0.5  1}
@@ -23,7 +28,8 @@ set devices {
     md    {nfet_01v8       3    6    1}
     mpd   {nfet_01v8       1    0.5  1}
     msw   {nfet_01v8_lvt   8    0.5  1}
-    mdm   {nfet_01v8_lvt   4    0.5  1}
+    mdm1  {nfet_01v8_lvt   4    0.5  1}
+    mdm2  {nfet_01v8_lvt   1    0.5  1}
 }
 set rs_width 1.41         ;# R_S bars, res_high_po_1p41
 set rs_length 56.85
@@ -34,7 +40,6 @@ set cf_side 28.87         ;# C_F units, MIM
 set cf_columns 3
 set cf_rows 2
 set cx_side 10            ;# start-up CX, MIM
-set startup_return VSS    ;# sources of the start-up and detector NMOS; a new port gets its own track and spine
 
 if {[info exists env(LAYOUT_OUT)]} {set out $env(LAYOUT_OUT)} else {set out build/layout}
 file mkdir $out
@@ -198,35 +203,41 @@ set pmos_order {X 3 4 5 6 6 5 4 3 3 4 5 6 6 5 4 3 X}
 set pmos_drain {3 vp 4 a 5 vbn_raw 6 vbc X VDDA}
 set pmos_pitch 6.0
 
-# Small devices: type name gate strips. The start-up group sits at the end of its row, with
-# room for its own source return.
+# Small devices: type name gate strips. M9 and M11 copy fingers of M3 and M4, so they sit next
+# to the array. The start-up and detector NMOS return through their own port, vss_su.
 set pmos_small {
-    {m9   M9   vp     {VDDA lowhd}}
+    {m9   M9   vpd    {VDDA lowhd}}
+    {pm   M11  vpd    {VDDA hdcopy}}
+    {mgu  MGU  byp_a  {VDDA vpd}}
+    {mgp  MGP  byp_ab {vp vpd}}
     {mpu  MPU  pd_ab  {VDDA vp}}
     {mhd  MHD  pd_ab  {VDDA lowhd}}
     {mpre MPRE pd_ab  {VDDA x}}
     {mnp  MNP1 x      {VDDA nor}}
     {mnp  MNP2 lowhd  {nor ok_a}}
 }
-set nmos_small [subst {
+set nmos_small {
     {m1   M1   vb     {VSS a VSS a VSS}}
+    {m13  M13  hdmir  {vss_su hdmir}}
+    {m13  M10  hdmir  {vss_su lowhd}}
+    {mdl  MDL  byp_ab {vss_su lowhd}}
     {m2   M2   a      {vb vp vb}}
     {cc   CC   a      {VSS VSS}}
     {mpa  MPA  pd_a   {VSS a}}
     {md   MD   vbc    {VSS vbc}}
     {mpd  MPD  pd_a   {VSS vbc}}
     {msw  MSW  byp_a  {vbn_raw vbn}}
-    {mdm  MDM1 byp_ab {vbn_raw vbn_raw}}
-    {mdm  MDM2 byp_ab {vbn vbn}}
+    {mdm1 MDM1 byp_ab {vbn_raw vbn_raw}}
+    {mdm2 MDM2 byp_ab {vbn vbn}}
     {mpd  MPD1 pd_a   {VSS vbn}}
     {mpd  MPD2 pd_a   {VSS vbn_raw}}
-    {m10  M10  vb     {$startup_return lowhd}}
-    {msen MSEN vb     {$startup_return x}}
-    {men  MEN  pd_ab  {$startup_return inj}}
+    {mgn  MGN  byp_a  {vp vpd}}
+    {msen MSEN vb     {vss_su x}}
+    {men  MEN  pd_ab  {vss_su inj}}
     {minj MINJ x      {inj vp}}
-    {mnn  MNN1 x      {$startup_return ok_a}}
-    {mnn  MNN2 lowhd  {$startup_return ok_a}}
-}]
+    {mnn  MNN1 x      {vss_su ok_a}}
+    {mnn  MNN2 lowhd  {vss_su ok_a}}
+}
 set small_gap 2.0
 
 # Tracks of each channel side, from the row outward
@@ -237,12 +248,11 @@ set track_lists {
     r2_gate   {vbn vbn_raw VSS}
     r3_gate   {vbc VSS}
     r3_strip  {mid1 mid2 mid3 mid4 midb iout1 iout2 iout3 iout4 vbn_raw VSS}
-    r4_gate   {vp VDDA pd_ab x lowhd}
-    r4_strip  {VDDA vp a vbn_raw vbc lowhd x nor ok_a}
-    r5_gate   {vb a pd_a pd_ab x lowhd vbc byp_a byp_ab}
-    r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn}
+    r4_gate   {vp VDDA pd_ab x lowhd vpd byp_a byp_ab vb}
+    r4_strip  {VDDA vp a vbn_raw vbc lowhd x nor ok_a vpd hdcopy hdmir}
+    r5_gate   {vb a pd_a pd_ab x lowhd vbc byp_a byp_ab hdmir}
+    r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn vpd hdmir vss_su}
 }
-if {$startup_return ne "VSS"} {dict lappend track_lists r5_strip $startup_return}
 
 proc channel_height {low up} {
     global track_lists track_pitch
@@ -321,7 +331,27 @@ foreach item $pmos_small {
     row_device $type $name $x $r4_gate_edge 1 $gate $strips $t(r4_gate) $t(r4_strip)
     set x [expr {$x + [diff_width $type] / 2.0}]
 }
-set pmos_right $x
+set well_right [expr {$x + 1.0}]
+
+# M12 has its body on its source, hdcopy, so it sits in a well of its own beyond the row's
+# well, 1.27 um away, with a tap beside it.
+set half [expr {[diff_width m12] / 2.0}]
+set x [expr {$well_right + 1.27 + 0.6 + $half}]
+row_device m12 M12 $x $r4_gate_edge 1 vb {hdcopy hdmir} $t(r4_gate) $t(r4_strip)
+set tap_x [expr {$x + $half + 0.7}]
+set tap_bottom [expr {$r4_gate_edge + 0.435}]
+set tap_top [expr {$tap_bottom + [lindex [dict get $devices m12] 1]}]
+rect nsd [expr {$tap_x - 0.4}] $tap_bottom [expr {$tap_x + 0.4}] $tap_top
+rect nsc [expr {$tap_x - 0.17}] [expr {$tap_bottom + 0.3}] [expr {$tap_x + 0.17}] [expr {$tap_top - 0.3}]
+rect li [expr {$tap_x - 0.4}] $tap_bottom [expr {$tap_x + 0.4}] $tap_top
+set y [expr {$tap_top - 0.4}]
+mcon $tap_x $y
+set track_y [dict get $t(r4_strip) hdcopy]
+vwire m1 $tap_x $y $track_y 0.3
+via1 $tap_x $track_y
+track_point hdcopy $track_y $tap_x
+set pmos_right [expr {$tap_x + 1.0}]
+rect nwell [expr {$x - $half - 0.6}] [expr {$r4_gate_edge - 0.3}] $pmos_right [expr {$tap_top + 0.6}]
 
 # SMALL NMOS ROW
 set x 0.0
@@ -337,8 +367,7 @@ set row_right [expr {max($array_right, $pmos_right, $nmos_right)}]
 # TAPS AND WELL
 # Every device lies within 15 um of a tap: one strip on each side of each row.
 set left_spines {VSS -3.0 mid1 -4.5 mid2 -5.5 mid3 -6.5 mid4 -7.5 midb -8.5}
-set right_order {VDDA vp a lowhd x vb vbc ok_a pd_a pd_ab byp_a byp_ab vbn_raw vbn VSS}
-if {$startup_return ne "VSS"} {set right_order [linsert $right_order end-1 $startup_return]}
+set right_order {VDDA vp a lowhd x vb vbc ok_a pd_a pd_ab byp_a byp_ab vbn_raw vbn vpd hdmir vss_su VSS}
 set right_spines {}
 set k 0
 foreach net $right_order {
@@ -361,10 +390,10 @@ foreach {y x1} [list \
 }
 set nwell_bottom [expr {$r4_gate_edge - 2.1}]
 set nwell_top [expr {$r4_top + 2.1}]
-rect nwell 0.0 $nwell_bottom [expr {$pmos_right + 1.0}] $nwell_top
+rect nwell 0.0 $nwell_bottom $well_right $nwell_top
 foreach y [list [expr {$r4_gate_edge - 1.2}] [expr {$r4_top + 1.2}]] {
-    ntap 0.5 [expr {$pmos_right + 0.5}] $y
-    hwire li [expr {$pmos_right + 0.5}] [expr {$vdda_right + 0.2}] $y 0.8
+    ntap 0.5 [expr {$well_right - 0.5}] $y
+    hwire li [expr {$well_right - 0.5}] [expr {$vdda_right + 0.2}] $y 0.8
     mcon $vdda_right $y
     dict lappend spine_points VDDA $y
 }
@@ -531,8 +560,7 @@ dict for {key span} $tracks {
     hwire m2 [expr {$x0 - 0.2}] [expr {$x1 + 0.2}] $y 0.3
 }
 
-set port_nets {pd_a pd_ab byp_a byp_ab ok_a VDDA}
-if {$startup_return ne "VSS"} {lappend port_nets $startup_return}
+set port_nets {pd_a pd_ab byp_a byp_ab ok_a VDDA vss_su}
 dict for {net ys} $spine_points {
     set xs [dict get $right_spines $net]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
@@ -559,7 +587,7 @@ foreach {net y} $iout_pins {
     pin $net m2 [expr {$pin_left + 0.3}] $y [string index $net end]
 }
 set index 5
-foreach net [concat $port_nets VSS] {
+foreach net {pd_a pd_ab byp_a byp_ab ok_a VDDA VSS vss_su} {
     lassign [dict get $spine_top $net] x y
     pin $net m1 $x [expr {$y - 0.5}] $index
     incr index
