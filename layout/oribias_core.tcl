@@ -338,9 +338,10 @@ set well_right [expr {$x + 1.0}]
 set half [expr {[diff_width m12] / 2.0}]
 set x [expr {$well_right + 1.27 + 0.6 + $half}]
 row_device m12 M12 $x $r4_gate_edge 1 vb {hdcopy hdmir} $t(r4_gate) $t(r4_strip)
+lassign [geometry m12] w l nf off gap
 set tap_x [expr {$x + $half + 0.7}]
-set tap_bottom [expr {$r4_gate_edge + 0.435}]
-set tap_top [expr {$tap_bottom + [lindex [dict get $devices m12] 1]}]
+set tap_bottom [expr {$r4_gate_edge + $gap + 0.115}]
+set tap_top [expr {$tap_bottom + $w}]
 rect nsd [expr {$tap_x - 0.4}] $tap_bottom [expr {$tap_x + 0.4}] $tap_top
 rect nsc [expr {$tap_x - 0.17}] [expr {$tap_bottom + 0.3}] [expr {$tap_x + 0.17}] [expr {$tap_top - 0.3}]
 rect li [expr {$tap_x - 0.4}] $tap_bottom [expr {$tap_x + 0.4}] $tap_top
