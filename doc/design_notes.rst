@@ -173,7 +173,8 @@ Tap distance in Magic's full rules
 A trial cell with one 10 um nfet and no tap nearby failed Magic's LU.2 (every n-diffusion
 within 15 um of a p-tap), which the KLayout deck does not check. The drawn core therefore has
 an li tap strip on each side of every device row, tied to VSS at the left spine, or to VDDA
-in the PMOS row's well. The met1 stubs cross these strips without contact.
+in the PMOS row's well. The met1 stubs cross these strips without contact. M12, whose body
+is its source, has a well and a tap of its own on hdcopy, 1.27 um clear of the row's well.
 
 Start-up node renamed under a layout fault
 ------------------------------------------
@@ -226,3 +227,24 @@ short when the logic's output falls inside it, and the retried step can land bef
 time that Icarus has already reached. The cosimulation's output delay is now 50 ns and the
 longest step of the run is 50 ns, so a step never has to be cut, and the sequencer's
 outputs all come 50 ns after the clock edge.
+
+Start-up fault hidden by the drawn core
+---------------------------------------
+
+The planted start-up fault first changed the start-up schematic alone. Once the benches
+simulated the extracted core, the layout no longer matched the faulted schematic, and the pd
+bench ran the unfaulted drawing. It read 23.7 nA at ff against the limit of 100 nA
+(``signoff sim signoff/oribias.toml pd --corner ff`` on a copy of commit b82b689 with the
+earlier patch), so pd_current could not catch the fault. The patch now draws MEN's gate on a
+VDDA track of the core as well, the two views match, and the same run on a patched copy read
+6712 nA. The same run on commit b82b689 itself reads 23.7 nA.
+
+Core bench one node short
+-------------------------
+
+The core gained the port vss_su, but the core bench still instantiates it with eleven nodes.
+ngspice stops with "Too few parameters for subcircuit type oribias_core", so core_iout has no
+value and ``signoff run signoff/oribias_core.toml`` on commit b82b689 ends SIGNOFF FAIL with
+every other check passed. The bench's instance needs a vss_su node tied to ground. With that
+one change, on a copy of the same commit, the run ended SIGNOFF PASS with core_iout at
+19.501 uA (tt) to 20.090 uA (ff).

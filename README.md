@@ -88,29 +88,41 @@ beside them:
   of the first row. The output gates share one vbn line, and the bias branch's gates have
   their own line to vbn_raw.
 - M3 to M6 interdigitated in one row with dummies at the ends, M5 and M6 on a common
-  centroid, and the small PMOS devices of the reference and start-up beside them.
-- the small NMOS devices of the reference, cascode bias, filter switch and start-up in one
-  row, the start-up group at its end.
+  centroid. The headroom detector's copies of their fingers (M9 and M11) come next, then the
+  small PMOS devices of the detector's gate switch, the reference and the start-up. M12,
+  whose body is its source hdcopy, sits at the end of the row in a well of its own.
+- the small NMOS devices of the reference, detector, cascode bias, filter switch and start-up
+  in one row, with the detector's mirror (M13 and M10) beside M1 and the start-up group at
+  the end.
 - R_S and R_F as straight res_high_po bars joined by met1, a dummy bar at each end of each
   group, and C_F as six MIM units over the mirror array. The start-up's CX sits over the
   small devices.
 
 Every row has a tap strip on each side, tied to VSS (or VDDA in the PMOS row's well). The
-device sizes are in one table at the top of the script.
+sources of every start-up and detector NMOS return on their own track and spine to the port
+vss_su. The device sizes are in one table at the top of the script.
 
 ![oribias_core layout](doc/oribias_core_layout.png)
 
 `make layout-png` redraws the picture from the GDS. `signoff run signoff/oribias_core.toml`
-on commit 0a260c1 (2026-12-25) ended SIGNOFF PASS in 11 s of wall time and 18 CPU-seconds:
+on commit b82b689 (2026-12-25) ends SIGNOFF FAIL, because the core bench (benches/core.sp)
+still instantiates the core without vss_su, so ngspice stops and core_iout has no value.
+Every other check passes. On a copy of that commit whose bench ties vss_su to ground, the
+same run ended SIGNOFF PASS in 11 s of wall time and 17 CPU-seconds:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS against build/core/oribias_core.spice | 88 devices and 11 ports match |
-| Cell area | 29055 um2 |
-| Extracted wiring capacitance | 1780 fF |
-| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.539 uA at tt; 19.539 to 20.185 uA over tt, ss and ff (limit 12 to 28) |
+| LVS against build/core/oribias_core.spice | 95 devices and 12 ports match |
+| Cell area | 34171 um2 |
+| Extracted wiring capacitance | 1972 fF |
+| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.501 uA at tt, 19.558 uA at ss, 20.090 uA at ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
+
+The planted start-up fault puts MEN's gate on VDDA in the schematic and in the drawing, so
+the extracted core carries it. `signoff sim signoff/oribias.toml pd --corner ff` on commit
+b82b689 read 23.7 nA of power-down current with the extracted core, and 6712 nA on a copy
+with the fault applied (limit 100 nA).
 
 The start-up's node x is labelled `xstartup_x`, its name in the flat extraction. To fit the
 generators, R_S became four 1.41 x 56.85 um bars, R_F 40 bars of 0.35 x 99.2 um and C_F six
