@@ -21,7 +21,7 @@ xbuf_pdb pdb_src 0 0 vdda vdda pd_ab sky130_fd_sc_hd__buf_1
 xbuf_byp byp_src 0 0 vdda vdda byp_a sky130_fd_sc_hd__buf_1
 xbuf_bypb bypb_src 0 0 vdda vdda byp_ab sky130_fd_sc_hd__buf_1
 
-xdut iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a vdda 0 oribias_core
+xdut iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a vdda 0 0 oribias_core
 * ok_a drives the down shifter, as in the macro
 xls_ok ok_a bias_ok vdda vccd 0 oribias_lsdn
 
