@@ -8,7 +8,7 @@ set devices {
     pm    {pfet_01v8_lvt  10    4    1}
     m1    {nfet_01v8_lvt   5    2    4}
     m2    {nfet_01v8_lvt  10    1    2}
-    m9    {pfet_01v8_lvt   8    4    1}
+    m9    {pfet_01v8_lvt   8.5  4    1}
     m12   {pfet_01v8_lvt   2    1    1}
     m13   {nfet_01v8       5    4    1}
     mdl   {nfet_01v8       0.42 0.5  1}

@@ -59,7 +59,7 @@ def main():
     # RUN
     print(f"Every figure below comes from one run: `bash .ci/run` on a clean clone of commit {commit},")
     print(f"on {run_date}, whose `signoff run signoff/oribias.toml` wrote")
-    print(f"`build/signoff/oribias/report.json` and ended {report['verdict']}. The core")
+    print(f"`build/signoff/oribias/report.json` and ended SIGNOFF {report['verdict']}. The core")
     print("`oribias_core` is simulated as extracted from its layout; the level shifters and the")
     print("sequencer's kit cells are schematic netlists. The corners are the specification's:")
     print("tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V,")

@@ -101,12 +101,12 @@ T {vpd follows vp while the bypass is closed and is pulled to VDDA from the rele
 Opening MGN and MGP leaves the detector's gate charge on vpd, so the release does not kick vp.
 MGN passes vp at a low supply, MGP near VDDA, where MGN's body effect leaves it nearly off.
 L 1 keeps their leakage into vp small once open.} 60 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M9 W=8 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 100 0 0 {name=M9 W=8.5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l41 lab=VDDA}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l42 lab=vpd}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l43 lab=lowhd}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l44 lab=VDDA}
-T {0.8 of one M3 finger: M11 sits near triode at ss, 1.62 V,
+T {0.85 of one M3 finger: M11 sits near triode at ss, 1.62 V,
 so 0.9 left 4% of margin and mismatch could hold ok_a low} 60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=M11 W=10 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 1 {name=l112 lab=VDDA}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 20 520 0 1 {name=l124 lab=lowhd}
 C {devices/lab_pin.sym} -20 550 0 0 {name=l125 lab=byp_ab}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l126 lab=vss_su}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l127 lab=VSS}
-T {lowhd stays high while M4 delivers less than 0.8 of M3's current (a supply still too low),
+T {lowhd stays high while M4 delivers less than 0.85 of M3's current (a supply still too low),
 so ok_a waits for regulation. The detector runs only while the bypass is closed.
 From the release on M9 and M11 are off and MDL holds lowhd low, so it draws only leakage.} 300 500 0 0 0.2 0.2 {}
 
