@@ -108,3 +108,24 @@ for 1.8 V at ff would never be reached at ss, where VDDA ends at 1.62 V. The row
 pending, with 4.11% at ff as its best figure. Meeting it would take an output chain with
 several times less supply sensitivity below 1.6 V, which the headroom at ss, 1.62 V leaves
 no room for in this topology.
+
+Detector trip under mismatch, after attempt 3. The start-up bench with mismatch
+(``signoff sim signoff/oribias.toml mcstart --corner ss --schematic``, 30 samples, on
+commit 9b12d60) showed one sample, seed 6, in which bias_ok rose only when the
+bench released the bypass, 4 us after pd fell: lowhd settled at 0.68 V, because at ss and
+1.62 V M11 sits 0.16 V above node a, near triode, and M11 delivered only 1.025 times M9's
+current, against 1.038 without mismatch. In the macro the sequencer waits for bias_ok
+before it counts the bypass time, so such a part would stay in WAKE. The bench now
+requires bias_ok before the bypass release, and M9 was cut so that the trip leaves margin
+at ss. Scratch reruns of seed 6 read a ratio of 1.13 with M9 at 0.8 of an M3 finger and
+1.07 at 0.85; nominal ss read 1.17 and 1.10.
+
+The trip then comes earlier on the ramp at tt and ff, where M11 has more headroom than M4.
+On the schematic netlists (``signoff sim signoff/oribias.toml ramp --schematic --corner C
+--at tramp=1e-4``, 2026-12-25) the 100 us ramp read 25.2% at ff and 2.53% at tt with M9 at
+0.8, and 9.38% at ff, 2.11% at tt and 0.24% at ss with M9 at 0.85 (the schematic of commit 95e3cc0),
+against 4.32% at ff and 1.72% at tt with 0.9. M9 is kept at 0.85, since a part that never
+raises ready is worse than an early ready on a slow ramp. The 1 us ramps stay under 0.1%
+at every corner. A detector whose copy of node a tracks it across corners (M12 is a PMOS
+whose VSG spreads from 0.75 to 1.01 V over the corners, while M2's VGS spreads from 0.47 to
+0.57 V) would remove both errors, but was not built; the row stays pending.

@@ -238,6 +238,19 @@ needs its PMOS (MGP): with the NMOS alone, whose source sits near 1.5 V at ff, v
 over 5 us to follow vp after pd fell, and the release on the 1 us ramp came 2.7 us late
 (ramp bench, ff, commit 6e46005). The lowhd capacitor is gone.
 
+Run flag held low by mismatch at ss
+-----------------------------------
+
+With M9 at 0.9 of an M3 finger, one of 30 mismatch samples at ss raised bias_ok only when
+the bench released the bypass, which turns the detector off (``signoff sim
+signoff/oribias.toml mcstart --corner ss --schematic``, commit 9b12d60). The bench then
+counted the sample as started. At ss and 1.62 V, M11's drain sits 0.16 V above node a, so
+the copy delivers only 4% more than M9 without mismatch, and lowhd settled at 0.68 V in
+that sample. The sequencer counts the bypass time only once bias_ok is high, so the part
+would have stayed in WAKE. M9 is now 0.85 of a finger, and the bench requires bias_ok
+before the release. The cost is an earlier release on a slow supply ramp at ff (document
+"Attempts on unmet rows", ramp_ready).
+
 Icarus cannot step back in time
 -------------------------------
 
