@@ -144,8 +144,8 @@ generators, R_S became four 1.41 x 56.85 um bars, R_F 40 bars of 0.35 x 99.2 um 
 ## Commands
 
 The main job, the wake-up bench at the typical corner (it prints the four output currents
-when ready rises, the settling time and the time of each event; about 20 minutes on one
-core):
+when ready rises, the settling time, the output error at ready and the time of each event,
+for each of three bursts; about 12 minutes on one core):
 
     make build && signoff sim signoff/oribias.toml wake --corner tt
 
@@ -185,6 +185,7 @@ ramps alone clock the sequencer for about 55 us at each corner.
 | `layout/` | the Magic Tcl script that draws the core `oribias_core`; `make layout` writes its GDS to build/layout |
 | `benches/` | ngspice decks, one a bench, and the restart script of the static benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the Yosys-to-SPICE netlist writer, the writer of the README's tables and the layout picture writer |
+| `scripts/` | the Yosys-to-SPICE netlist writer, the writers of the README's tables and bench times, and the layout picture writer |
+| `sweeps/` | the crossings of process, supply and temperature that `make crossings` runs outside CI |
 | `doc/` | the design review table, the design notes and the attempts on unmet rows |
 | `tests/` | tests of the project's scripts, their inputs and the planted faults |
