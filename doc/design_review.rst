@@ -77,7 +77,8 @@ the pending list.
      - ss, -40 C with res_high_po at its low corner puts the output near the 28 uA limit.
      - moderate
      - M1 at W/L = 10 in moderate inversion, between the wide-device and zero-TC extremes.
-     - crossing runs in the design notes (26.6 uA at ss, -40 C, low resistors).
+     - ``make crossings``, recorded in the design notes ("Crossing runs"): 27.1 uA at ss,
+       -40 C, 1.98 V, low resistors, the highest output of the five crossings.
    * - R10
      - VCCD is lost in READY: one weak pull-down on pd_ab is overpowered by the PMOS that
        pd_a holds on, and one pull-up on pd_a leaves pd_ab undriven.
