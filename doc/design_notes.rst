@@ -251,6 +251,21 @@ would have stayed in WAKE. M9 is now 0.85 of a finger, and the bench requires bi
 before the release. The cost is an earlier release on a slow supply ramp at ff (document
 "Attempts on unmet rows", ramp_ready).
 
+Bypass release kicked through a spine
+-------------------------------------
+
+The crossing runs on the extracted core (``make crossings``, commit 95e3cc0) read output
+errors at ready of 0.34 to 0.58% at three crossings, where the schematic had read under
+0.1% at every corner. Scratch runs of a static wake with the bypass released at 5 us gave
+0.31% at tt on the extracted core and -0.03% on the schematic. The extraction held 4.15 fF
+between byp_ab and vbn_raw, whose met1 spines ran side by side over the height of the
+core. byp_ab rises at the release while MSW still conducts, so the kick on the diode node
+reached C_F. With that one capacitor deleted the error fell to 0.06%. A smaller MSW made it
+worse (0.62% at tt), since the dummies' charge then no longer hid the kick. The spines
+are now ordered with the logic nets at the far side and the static bias nets next to vbn_raw
+and vbn, which leaves 0.85 fF. The same scratch runs then read -0.05% at tt, 0.11% at ss,
+-0.13% at ff and -0.10 to 0.11% at the five crossings.
+
 Icarus cannot step back in time
 -------------------------------
 

@@ -368,7 +368,7 @@ set row_right [expr {max($array_right, $pmos_right, $nmos_right)}]
 # TAPS AND WELL
 # Every device lies within 15 um of a tap: one strip on each side of each row.
 set left_spines {VSS -3.0 mid1 -4.5 mid2 -5.5 mid3 -6.5 mid4 -7.5 midb -8.5}
-set right_order {VDDA vp a lowhd x vb vbc ok_a pd_a pd_ab byp_a byp_ab vbn_raw vbn vpd hdmir vss_su VSS}
+set right_order {VDDA pd_a pd_ab byp_a byp_ab ok_a lowhd x vpd hdmir vss_su vp a vb vbc vbn_raw vbn VSS}
 set right_spines {}
 set k 0
 foreach net $right_order {

@@ -106,6 +106,27 @@ def main():
         print(f"| {name} | not built yet | | {items[name]['text']} | pending |")
     print()
 
+    # FAULTS AND THE CORE
+    core = json.load(open(root / "build/signoff/oribias_core/report.json"))
+    print("Planted faults in the same run:")
+    print()
+    print("| Fault | Configuration | Result |")
+    print("|---|---|---|")
+    for name, rep in (("oribias", report), ("oribias_core", core)):
+        for item in rep["checks"]["faults"]["items"]:
+            text = item["text"].split("; ")[0]
+            print(f"| {item['name']} | {name} | {item['status']}: {text} |")
+    print()
+    print(f"`signoff run signoff/oribias_core.toml` in the same run ended SIGNOFF {core['verdict']}:")
+    print()
+    print("| Check | Status | Result |")
+    print("|---|---|---|")
+    for check in ("drc", "lvs", "pex", "spec"):
+        entry = core["checks"][check]
+        text = "; ".join(item["text"] for item in entry["items"] if item.get("text"))
+        print(f"| {check} | {entry['status']} | {text} |")
+    print()
+
     # CPU
     print("CPU time of each bench in the same run, read from its run folders")
     print("(`scripts/bench_times.py build/signoff/oribias/spec`):")
