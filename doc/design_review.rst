@@ -182,8 +182,11 @@ and its benches were rerun at tt and at further corners. Its findings continue t
        R_F C_F, long after ready.
      - moderate
      - The dummy on the vbn side (MDM2) is cut from 4 um to 1 um, so that the charge of
-       MSW and its two dummies leaves C_F almost unmoved.
-     - wake bench, project row release_err (at most 0.25%, every burst, tt, ss, ff).
+       MSW and its two dummies leaves C_F almost unmoved. In the drawn core the met1 spines
+       of byp_ab and vbn_raw no longer run side by side (design notes, "Bypass release
+       kicked through a spine").
+     - wake bench, project row release_err (at most 0.25%, every burst, tt, ss, ff, on the
+       extracted core); the same figure at the five crossings in ``make crossings``.
    * - R22
      - The loop bench carried its own copy of the core to split node a, and dc read the
        injector by device name: on the extracted core both would read the wrong netlist.
