@@ -129,3 +129,7 @@ raises ready is worse than an early ready on a slow ramp. The 1 us ramps stay un
 at every corner. A detector whose copy of node a tracks it across corners (M12 is a PMOS
 whose VSG spreads from 0.75 to 1.01 V over the corners, while M2's VGS spreads from 0.47 to
 0.57 V) would remove both errors, but was not built; the row stays pending.
+
+On the extracted core, in the CI run on commit b62339d (2026-12-25), the 100 us ramp read
+8.05% at ff, 1.80% at tt and 0.024% at ss, and the 1 us ramps and the VCCD-late case at
+most 0.18%.

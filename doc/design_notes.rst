@@ -266,6 +266,94 @@ are now ordered with the logic nets at the far side and the static bias nets nex
 and vbn, which leaves 0.85 fF. The same scratch runs then read -0.05% at tt, 0.11% at ss,
 -0.13% at ff and -0.10 to 0.11% at the five crossings.
 
+Crossing runs
+-------------
+
+The crossings of the architecture are run by ``make crossings`` outside CI, with the core
+extracted from its layout as in sign-off. The table holds the run on commit 59eaa5e
+(2026-12-25, build/crossings), the worst figure of each bench at each crossing. Every row
+is met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss -40 C 1.62 V, R low
+     - ss -40 C 1.98 V, R low
+     - ff 85 C 1.62 V, R high
+     - ff -40 C 1.98 V, R high
+     - ss 85 C 1.62 V, R low
+   * - iout, dc bench (12 to 28 uA)
+     - 26.79
+     - 27.14
+     - 14.36
+     - 18.09
+     - 22.22
+   * - active current (60 uA)
+     - 53.2
+     - 53.8
+     - 28.5
+     - 35.8
+     - 44.2
+   * - start-up and detector current (10 nA)
+     - 0.006
+     - 0.012
+     - 2.84
+     - 0.011
+     - 0.077
+   * - line (3%)
+     - 1.32
+     - 1.32
+     - 1.12
+     - 1.30
+     - 1.07
+   * - compliance (1%)
+     - 0.048
+     - 0.048
+     - 0.071
+     - 0.067
+     - 0.130
+   * - noise at 100 kHz (6 pA/rtHz)
+     - 3.83
+     - 3.85
+     - 2.95
+     - 3.08
+     - 3.63
+   * - phase margin (60 deg)
+     - 82.7
+     - 81.2
+     - 82.4
+     - 80.9
+     - 82.7
+   * - power-down current (100 nA)
+     - 0.29
+     - 0.31
+     - 22.6
+     - 0.28
+     - 1.08
+   * - settle time, worst burst (5 us)
+     - 3.66
+     - 3.36
+     - 3.56
+     - 3.36
+     - 3.66
+   * - output error at ready, worst burst (0.25%)
+     - 0.188
+     - 0.115
+     - 0.216
+     - 0.070
+     - 0.083
+
+The wake bench's three bursts counted 26 cycles to the release and 5 to ready at every
+crossing. On the extracted core the last exit from the 1% band comes a few nanoseconds
+after the release, at the crossings and at the corners alike (3.34 to 3.66 us in the CI run
+on commit b62339d), where the schematic's came near 2.3 us at tt. The release's kick takes
+the outputs past 1% for those few nanoseconds, and they are back within the errors at ready
+above before ready rises. The settle row holds with this, but the glitch is left in the
+outputs. The highest
+output, 27.1 uA at ss, -40 C with low resistors, leaves 3% of margin to the limit (design
+review R9).
+
 Icarus cannot step back in time
 -------------------------------
 

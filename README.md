@@ -22,49 +22,54 @@ raises `ready` when the outputs have settled.
                                       |                        iout1..iout4 (20 uA sinks)
 ```
 
-The tools this project needs are the machine's own: ngspice, xschem, Yosys and the
+The tools this project needs are the machine's own: ngspice, xschem, Magic, netgen, Yosys,
+Icarus Verilog and the
 sign-off command `signoff`. `signoff` is the project's sign-off; only a run whose last line
 reads SIGNOFF PASS is signed off.
 
 ## Results
 
 <!-- The tables below were written by scripts/results_table.py from the run they name. -->
-Every figure below comes from one run: `bash .ci/run` on a clean clone of commit 3f80b1c,
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit b62339d,
 on 2026-12-25, whose `signoff run signoff/oribias.toml` wrote
-`build/signoff/oribias/report.json` and ended SIGNOFF OPEN. All are simulations of the
-schematic netlists with estimated wire loads (no layout is drawn yet), at the
-specification's corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors
-high) and ff (1.98 V, 85 C, low).
+`build/signoff/oribias/report.json` and ended SIGNOFF OPEN. The core
+`oribias_core` is simulated as extracted from its layout; the level shifters and the
+sequencer's kit cells are schematic netlists. The corners are the specification's:
+tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V,
+85 C, low).
 
 At the typical corner:
 
 | Figure | Target or limit | Result |
 |---|---|---|
 | Output currents iout1 to iout4 (dc bench) | 20 uA | 19.54, 19.54, 19.54, 19.54 uA |
-| Output currents when ready rises (wake bench, burst 1) | 20 uA | 19.63, 19.63, 19.63, 19.63 uA |
-| Active analog current | about 40 uA, at most 60 | 40.3 uA |
-| Settle time, bursts 1 to 3 | at most 5 us | 2.31, 2.28, 2.22 us |
-| ready after en, bursts 1 to 3 | | 3.85, 3.85, 3.83 us |
+| Output currents when ready rises (wake bench, burst 1) | 20 uA | 19.54, 19.54, 19.54, 19.54 uA |
+| Active analog current | about 40 uA, at most 60 | 38.8 uA |
+| Settle time, bursts 1 to 3 | at most 5 us | 3.46, 3.46, 3.44 us |
+| ready after en, bursts 1 to 3 | | 3.95, 3.95, 3.93 us |
+| Output error at ready, bursts 1 to 3 | at most 0.25% | 0.008, 0.008, 0.007 % |
 
 Every row, with its worst figure over the corners (signoff's own words):
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| iout | Each output current at 1.0 V | 12 to 28 uA | 19.5379 uA (at least 12, at most 28) at tt; 3 values from 19.538 to 20.097 | met |
-| line | Output change, VDDA 1.62 to 1.98 V | at most 3% | 1.32073 % (at most 3) at ss; 3 values from 0.96203 to 1.3207 | met |
-| compliance | Output change, output 0.4 to 1.6 V | at most 1% | 0.0892438 % (at most 1) at ff; 3 values from 0.056608 to 0.089244 | met |
-| noise | Output noise at 100 kHz | at most 6 pA/rtHz | 3.49364 pA/rtHz (at most 6) at ff; 3 values from 3.2081 to 3.4936 | met |
-| settle | Outputs within 1% after en, every burst | at most 5 us | 2.53602 us (at most 5) at ss; 9 values from 2.0119 to 2.536 | met |
-| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 19.134 uA (at least 12, at most 28) at tt tramp=0.0001; 6 values from 19.134 to 20.148 | met |
-| startup_off | Start-up current in steady state | at most 10 nA | 0.000600042 nA (at most 10) at ff; 3 values from 5.4147e-08 to 0.00060004 | met |
-| stability | Phase margin of the reference loop | at least 60 deg | 80.8185 deg (at least 60) at ss; 3 values from 80.819 to 81.451 | met |
-| pd_current | VDDA current in power-down, ff, VCCD 0, 1.62, 1.98 V | at most 100 nA | 20.0294 nA (at most 100) at ff vccd=0; 3 values from 19.917 to 20.029 | met |
-| pd_logic | VCCD current in power-down, ff (stretch) | none | measured on the schematic: -0.14456 nA (no limit) at ff vccd=0; 3 values from -0.14456 to 5.6831 | stretch, reported |
-| active_current | VDDA current, outputs excluded, tt | at most 60 uA | 40.2742 uA (at most 60) at tt | met |
-| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.6274 uA (at least 12, at most 28) at tt; 3 values from 19.627 to 19.628 | met |
-| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.6274 uA (at least 12, at most 28) at tt; 8 values from 19.627 to 20.209 | met |
-| mismatch | Output mismatch, sigma of 30 samples, tt (stretch) | at most 0.5% | met on the schematic: 0.188954 % (at most 0.5) at tt, sigma of 30 samples | stretch, reported |
-| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 10.3801 % (at most 1) at ff tramp=0.0001; 6 values from 0.14407 to 10.38, 2 outside | missed, pending |
+| iout | Each output current at 1.0 V | 12 to 28 uA | 19.5396 uA (at least 12, at most 28) at tt; 3 values from 19.54 to 20.167 | met |
+| line | Output change, VDDA 1.62 to 1.98 V | at most 3% | 1.42769 % (at most 3) at ss; 3 values from 1.0175 to 1.4277 | met |
+| compliance | Output change, output 0.4 to 1.6 V | at most 1% | 0.089769 % (at most 1) at ff; 3 values from 0.056824 to 0.089769 | met |
+| noise | Output noise at 100 kHz | at most 6 pA/rtHz | 3.48451 pA/rtHz (at most 6) at ff; 10 values from 3.1932 to 3.4845 | met |
+| settle | Outputs within 1% after en, every burst | at most 5 us | 3.6585 us (at most 5) at ss; 9 values from 3.337 to 3.6585 | met |
+| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 19.5395 uA (at least 12, at most 28) at tt tramp=0.0001; 8 values from 19.54 to 20.167 | met |
+| startup_off | Start-up and detector current in steady state | at most 10 nA | 2.94705 nA (at most 10) at ff; 3 values from 0.0059937 to 2.947 | met |
+| stability | Phase margin of the reference loop | at least 60 deg | 81.6847 deg (at least 60) at ss; 3 values from 81.685 to 82.343 | met |
+| pd_current | VDDA current in power-down, ff, VCCD 0, 1.62, 1.98 V | at most 100 nA | 23.7082 nA (at most 100) at ff vccd=0; 3 values from 23.536 to 23.708 | met |
+| pd_logic | VCCD current in power-down, ff (stretch) | none | measured on the schematic: -0.13922 nA (no limit) at ff vccd=0; 3 values from -0.13922 to 5.6898 | stretch, reported |
+| active_current | VDDA current, outputs excluded, tt | at most 60 uA | 38.7708 uA (at most 60) at tt | met |
+| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.5379 uA (at least 12, at most 28) at tt; 3 values from 19.538 to 19.538 | met |
+| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.5379 uA (at least 12, at most 28) at tt; 9 values from 19.538 to 20.141 | met |
+| mismatch | Output mismatch, sigma of 30 samples, tt (stretch) | at most 0.5% | met on the schematic: 0.3330665 % (at most 0.5) at tt, sigma of 30 samples | stretch, reported |
+| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 8.05204 % (at most 1) at ff tramp=0.0001; 12 values from 0.0054761 to 8.052, 2 outside | missed, pending |
+| startup_mismatch | Start-up from power-down, 30 mismatch samples, ss and ff (project row) | every sample | 1 (at least 1) at ss sample 1; 60 values from 1 to 1 | met |
+| release_err | Outputs at ready against settled, every burst (project row) | at most 0.25% | 0.181079 % (at most 0.25) at ss; 9 values from 0.0072161 to 0.18108 | met |
 | model | not built yet | | there is no [[bench]] named model yet | pending |
 | logic_bench | not built yet | | there is no [[bench]] named seq yet | pending |
 | logic_reset | not built yet | | there is no [[bench]] named seq yet | pending |
@@ -72,9 +77,46 @@ Every row, with its worst figure over the corners (signoff's own words):
 | slack_hold | not built yet | | there is no [[bench]] named flow yet | pending |
 | route | not built yet | | there is no [[bench]] named flow yet | pending |
 
-In the same run the planted fault, the start-up injector's enable tied to VDDA, was caught
-by pd_current: 6680 nA at ff against the limit of 100 nA. The rows still open, with their
-reasons, are in `signoff/pending`, which CI prints.
+Planted faults in the same run:
+
+| Fault | Configuration | Result |
+|---|---|---|
+| startup_enable_tied_high | oribias | pass: caught by spec:pd_current: 6712.48 nA (at most 100) at ff vccd=0 |
+| layout_cascode_gate_on_vss | oribias_core | pass: caught by lvs:oribias_core: nfet_01v8: 24 in the layout, 23 in the schematic (parallel ones as one) |
+
+`signoff run signoff/oribias_core.toml` in the same run ended SIGNOFF PASS:
+
+| Check | Status | Result |
+|---|---|---|
+| drc | pass | no violation |
+| lvs | pass | 95 devices and 12 ports match |
+| pex | pass | 1979 fF and 0 resistors of wiring in build/signoff/oribias_core/netlists/oribias_core.spice |
+| spec | pass | 19.4687 uA (at least 12, at most 28) at tt; 3 values from 19.469 to 20.061; tt, ss, ff |
+
+CPU time of each bench in the same run, read from its run folders
+(`scripts/bench_times.py build/signoff/oribias/spec`):
+
+| Bench | Runs | CPU-minutes | Longest run |
+|---|---|---|---|
+| wake | 3 | 35.7 | 735 s |
+| ramp | 6 | 2.1 | 24 s |
+| mcstart | 60 | 1.2 | 1 s |
+| pd | 3 | 0.8 | 16 s |
+| match | 30 | 0.6 | 1 s |
+| comp | 3 | 0.2 | 4 s |
+| line | 3 | 0.1 | 2 s |
+| dc | 3 | 0.1 | 2 s |
+| noise | 3 | 0.1 | 2 s |
+| loop | 3 | 0.1 | 1 s |
+| all | 117 | 41.0 | |
+
+signoff's notes for the two stretch rows read "on the schematic", but the run folder of
+every match and pd run in build/signoff/oribias/spec holds the extracted core in its
+cells.spice. The mismatch sigma on the extracted core is 0.333% at tt, against 0.257% on
+the schematic before the core was drawn. The crossings of process, supply and temperature
+beyond the three corners are recorded in the design notes ("Crossing runs"). The rows
+still open, with their reasons, are in `signoff/pending`, which CI prints: ramp_ready, the
+model and the sequencer's bench and flow.
 
 ## Drawn core
 
@@ -104,25 +146,26 @@ vss_su. The device sizes are in one table at the top of the script.
 
 ![oribias_core layout](doc/oribias_core_layout.png)
 
-`make layout-png` redraws the picture from the GDS. `signoff run signoff/oribias_core.toml`
-on commit b82b689 (2026-12-25) ends SIGNOFF FAIL, because the core bench (benches/core.sp)
-still instantiates the core without vss_su, so ngspice stops and core_iout has no value.
-Every other check passes. On a copy of that commit whose bench ties vss_su to ground, the
-same run ended SIGNOFF PASS in 11 s of wall time and 17 CPU-seconds:
+`make layout-png` redraws the picture from the GDS. In the CI run named under Results,
+`signoff run signoff/oribias_core.toml` ended SIGNOFF PASS, its checks taking about 14 s:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS against build/core/oribias_core.spice | 95 devices and 12 ports match |
 | Cell area | 34171 um2 |
-| Extracted wiring capacitance | 1972 fF |
-| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.501 uA at tt, 19.558 uA at ss, 20.090 uA at ff (limit 12 to 28) |
+| Extracted wiring capacitance | 1979 fF |
+| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.469 uA at tt, 19.521 uA at ss, 20.061 uA at ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
 
 The planted start-up fault puts MEN's gate on VDDA in the schematic and in the drawing, so
-the extracted core carries it. `signoff sim signoff/oribias.toml pd --corner ff` on commit
-b82b689 read 23.7 nA of power-down current with the extracted core, and 6712 nA on a copy
-with the fault applied (limit 100 nA).
+the extracted core carries it and LVS still matches. In the same run it was caught by
+pd_current with 6712 nA at ff against the limit of 100 nA, where the unfaulted core reads
+23.7 nA.
+
+The met1 spines at the right of the rows carry the logic nets at their far side and the
+static bias nets next to vbn_raw and vbn, because the release of byp_ab once kicked C_F
+through the spine beside vbn_raw (design notes, "Bypass release kicked through a spine").
 
 The start-up's node x is labelled `xstartup_x`, its name in the flat extraction. To fit the
 generators, R_S became four 1.41 x 56.85 um bars, R_F 40 bars of 0.35 x 99.2 um and C_F six
@@ -159,21 +202,17 @@ its last line is the verdict.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 3f80b1c, on this machine (8 cores) on
-2026-12-25, took 34 min 44 s of wall time and 215 CPU-minutes, nearly all of it in
-`signoff run`, which runs up to eight benches at once. By bench (wall time of each ngspice
-run, summed, which is close to its CPU time): ramp 86 min, wake 55 min, match 41 min
-(30 samples), comp 9 min, line 8 min, dc 7 min, noise 6 min, pd 6 min, loop 4 min, and the
-planted fault 1.5 min. A second CI run, on commit 642a4f3 (this table and the writer of the
-tables added, no bench or circuit changed), gave every figure of the table unchanged and
-took 34 min 34 s and 226 CPU-minutes.
-
-That is more than four times the budget of about 50 CPU-minutes that the plan set.
-Every bench simulates the sequencer as the kit's transistor-level cells: each static bench
-clocks it for 6.5 us to wake the core, and the wake and ramp benches need a charge
-tolerance of 1e-16 C for the counts to come out right (design notes, "Sequencer miscount
-at ff with 100 ns steps"), which triples the cost of their clocked stretches. The 100 us
-ramps alone clock the sequencer for about 55 us at each corner.
+`bash .ci/run` on a clean clone of commit b62339d, on this machine (8 cores) on
+2026-12-25, with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin and an
+empty HOME, took 12 min 56 s of wall time and 42.5 CPU-minutes (2524 s of user time and
+26 s of system time, from `/usr/bin/time -v`). `signoff run signoff/oribias.toml` took
+740 s of it, and its benches 41.0 CPU-minutes, the table under Results, against the plan's
+budget of 100 CPU-minutes. The wake bench is most of it: it clocks the sequencer's
+transistor-level cells through three bursts at a charge tolerance of 1e-16 C (design notes,
+"Sequencer miscount at ff with 100 ns steps"), about 12 minutes a corner. The static
+benches wake the core from bench sources in a few seconds each, and the ramp bench runs the
+sequencer as its RTL under d_cosim. The planted fault reran pd_current in 24 s, and
+`signoff run signoff/oribias_core.toml` took about 14 s.
 
 ## Layout of the repository
 
