@@ -23,9 +23,8 @@ raises `ready` when the outputs have settled.
 ```
 
 The tools this project needs are the machine's own: ngspice, xschem, Magic, netgen, Yosys,
-Icarus Verilog and the
-sign-off command `signoff`. `signoff` is the project's sign-off; only a run whose last line
-reads SIGNOFF PASS is signed off.
+Icarus Verilog and the sign-off command `signoff`. `signoff` is the project's sign-off;
+only a run whose last line reads SIGNOFF PASS is signed off.
 
 ## Results
 
