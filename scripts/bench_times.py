@@ -37,6 +37,15 @@ def bench_times(spec):
     return times
 
 
+def table(times):
+    lines = ["| Bench | Runs | CPU-minutes | Longest run |", "|---|---|---|---|"]
+    for bench, runs in sorted(times.items(), key=lambda item: -sum(item[1])):
+        lines.append(f"| {bench} | {len(runs)} | {sum(runs) / 60:.1f} | {max(runs):.0f} s |")
+    total = sum(sum(runs) for runs in times.values())
+    lines.append(f"| all | {sum(len(r) for r in times.values())} | {total / 60:.1f} | |")
+    return lines
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit(__doc__)
@@ -44,12 +53,7 @@ def main():
         times = bench_times(sys.argv[1])
     except ValueError as error:
         sys.exit(f"bench_times: {error}")
-    print("| Bench | Runs | CPU-minutes | Longest run |")
-    print("|---|---|---|---|")
-    for bench, runs in sorted(times.items(), key=lambda item: -sum(item[1])):
-        print(f"| {bench} | {len(runs)} | {sum(runs) / 60:.1f} | {max(runs):.0f} s |")
-    total = sum(sum(runs) for runs in times.values())
-    print(f"| all | {sum(len(r) for r in times.values())} | {total / 60:.1f} | |")
+    print("\n".join(table(times)))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
-from bench_times import bench_times
+from bench_times import bench_times, table
 
 ROWS = [
     ("iout", "Each output current at 1.0 V", "12 to 28 uA"),
@@ -131,13 +131,7 @@ def main():
     print("CPU time of each bench in the same run, read from its run folders")
     print("(`scripts/bench_times.py build/signoff/oribias/spec`):")
     print()
-    times = bench_times(spec)
-    print("| Bench | Runs | CPU-minutes | Longest run |")
-    print("|---|---|---|---|")
-    for bench, runs in sorted(times.items(), key=lambda item: -sum(item[1])):
-        print(f"| {bench} | {len(runs)} | {sum(runs) / 60:.1f} | {max(runs):.0f} s |")
-    total = sum(sum(runs) for runs in times.values())
-    print(f"| all | {sum(len(runs) for runs in times.values())} | {total / 60:.1f} | |")
+    print("\n".join(table(bench_times(spec))))
 
 
 if __name__ == "__main__":
