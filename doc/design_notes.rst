@@ -381,6 +381,5 @@ Core bench one node short
 The core gained the port vss_su, but the core bench still instantiates it with eleven nodes.
 ngspice stops with "Too few parameters for subcircuit type oribias_core", so core_iout has no
 value and ``signoff run signoff/oribias_core.toml`` on commit b82b689 ends SIGNOFF FAIL with
-every other check passed. The bench's instance needs a vss_su node tied to ground. With that
-one change, on a copy of the same commit, the run ended SIGNOFF PASS with core_iout at
-19.501 uA (tt) to 20.090 uA (ff).
+every other check passed. The bench's instance now ties vss_su to ground, and the run ends
+SIGNOFF PASS (commit ce00803 and the CI run named in the README).

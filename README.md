@@ -29,7 +29,7 @@ only a run whose last line reads SIGNOFF PASS is signed off.
 ## Results
 
 <!-- The tables below were written by scripts/results_table.py from the run they name. -->
-Every figure below comes from one run: `bash .ci/run` on a clean clone of commit b62339d,
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit d631826,
 on 2026-12-25, whose `signoff run signoff/oribias.toml` wrote
 `build/signoff/oribias/report.json` and ended SIGNOFF OPEN. The core
 `oribias_core` is simulated as extracted from its layout; the level shifters and the
@@ -97,17 +97,17 @@ CPU time of each bench in the same run, read from its run folders
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| wake | 3 | 35.7 | 735 s |
+| wake | 3 | 37.3 | 775 s |
 | ramp | 6 | 2.1 | 24 s |
 | mcstart | 60 | 1.2 | 1 s |
-| pd | 3 | 0.8 | 16 s |
+| pd | 3 | 0.8 | 19 s |
 | match | 30 | 0.6 | 1 s |
-| comp | 3 | 0.2 | 4 s |
-| line | 3 | 0.1 | 2 s |
+| comp | 3 | 0.1 | 3 s |
 | dc | 3 | 0.1 | 2 s |
-| noise | 3 | 0.1 | 2 s |
+| line | 3 | 0.1 | 2 s |
+| noise | 3 | 0.1 | 1 s |
 | loop | 3 | 0.1 | 1 s |
-| all | 117 | 41.0 | |
+| all | 117 | 42.5 | |
 
 signoff's notes for the two stretch rows read "on the schematic", but the run folder of
 every match and pd run in build/signoff/oribias/spec holds the extracted core in its
@@ -201,17 +201,19 @@ its last line is the verdict.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit b62339d, on this machine (8 cores) on
+`bash .ci/run` on a clean clone of commit d631826, on this machine (8 cores) on
 2026-12-25, with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin and an
-empty HOME, took 12 min 56 s of wall time and 42.5 CPU-minutes (2524 s of user time and
-26 s of system time, from `/usr/bin/time -v`). `signoff run signoff/oribias.toml` took
-740 s of it, and its benches 41.0 CPU-minutes, the table under Results, against the plan's
+empty HOME, took 13 min 36 s of wall time and 44.0 CPU-minutes (2616 s of user time and
+25 s of system time, from `/usr/bin/time -v`). `signoff run signoff/oribias.toml` took
+779 s of it, and its benches 42.5 CPU-minutes, the table under Results, against the plan's
 budget of 100 CPU-minutes. The wake bench is most of it: it clocks the sequencer's
 transistor-level cells through three bursts at a charge tolerance of 1e-16 C (design notes,
-"Sequencer miscount at ff with 100 ns steps"), about 12 minutes a corner. The static
+"Sequencer miscount at ff with 100 ns steps"), about 13 minutes a corner. The static
 benches wake the core from bench sources in a few seconds each, and the ramp bench runs the
 sequencer as its RTL under d_cosim. The planted fault reran pd_current in 24 s, and
-`signoff run signoff/oribias_core.toml` took about 14 s.
+`signoff run signoff/oribias_core.toml` took about 14 s. An earlier run on commit b62339d,
+whose code is the same but for the writer of these tables, gave the same figures in
+12 min 56 s.
 
 ## Layout of the repository
 
