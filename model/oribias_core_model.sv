@@ -1,0 +1,119 @@
+`timescale 1ns/1ps
+// Real-number model of the oribias analog core, fitted to the drawn core at one process corner.
+module oribias_core_model (
+  input  logic pd,
+  input  logic byp,
+  input  real  temp_c,     // junction temperature, C
+  input  real  vdda,       // analog supply, V
+  output logic bias_ok,
+  output real  iout1,      // sink currents, A
+  output real  iout2,
+  output real  iout3,
+  output real  iout4
+);
+
+  // FITTED PARAMETERS
+  // Read at time zero from the file named by +oribias_params, which the model bench writes
+  // for one corner. +oribias_corner must name the same corner, so that a file left over
+  // from another corner is refused.
+  real i0;         // each output at 27 C and 1.8 V, A
+  real a1;         // first-order temperature coefficient, 1/K
+  real a2;         // second-order temperature coefficient, 1/K^2
+  real s;          // supply coefficient, 1/V
+  real t_start;    // pd falling to bias_ok rising, ns
+  real tau;        // output approach with the filter bypassed, ns
+
+  localparam real T_NOM = 27.0;
+  localparam real V_NOM = 1.8;
+  localparam real STEP  = 10.0;    // ns between output updates while settling
+
+  string path, corner, want_corner;
+
+  function automatic void load_parameters();
+    int    file, count;
+    string key, line;
+    real   value;
+    bit    seen_corner, seen_i0, seen_a1, seen_a2, seen_s, seen_start, seen_tau;
+
+    if (!$value$plusargs("oribias_params=%s", path))
+      $fatal(1, "oribias_core_model: no +oribias_params file given");
+    if (!$value$plusargs("oribias_corner=%s", want_corner))
+      $fatal(1, "oribias_core_model: no +oribias_corner given");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "oribias_core_model: cannot open %s", path);
+
+    while (!$feof(file)) begin
+      line = "";
+      count = $fgets(line, file);
+      if (count == 0 || line == "\n" || line.substr(0, 0) == "#") continue;
+      if (line.substr(0, 6) == "corner ") begin
+        count = $sscanf(line, "corner %s", corner);
+        if (count != 1) $fatal(1, "oribias_core_model: garbled line in %s: %s", path, line);
+        seen_corner = 1;
+        continue;
+      end
+      count = $sscanf(line, "%s %f", key, value);
+      if (count != 2) $fatal(1, "oribias_core_model: garbled line in %s: %s", path, line);
+      if      (key == "i0_a")       begin i0 = value;      seen_i0 = 1;    end
+      else if (key == "a1_per_k")   begin a1 = value;      seen_a1 = 1;    end
+      else if (key == "a2_per_k2")  begin a2 = value;      seen_a2 = 1;    end
+      else if (key == "s_per_v")    begin s = value;       seen_s = 1;     end
+      else if (key == "t_start_ns") begin t_start = value; seen_start = 1; end
+      else if (key == "tau_ns")     begin tau = value;     seen_tau = 1;   end
+      else $fatal(1, "oribias_core_model: unknown parameter %s in %s", key, path);
+    end
+    $fclose(file);
+
+    if (!(seen_corner && seen_i0 && seen_a1 && seen_a2 && seen_s && seen_start && seen_tau))
+      $fatal(1, "oribias_core_model: %s lacks a parameter", path);
+    if (corner != want_corner)
+      $fatal(1, "oribias_core_model: %s was fitted at corner %s, not %s", path, corner, want_corner);
+    if (!(i0 > 0.0 && t_start > 0.0 && tau > 0.0))
+      $fatal(1, "oribias_core_model: %s holds a current or time that is not positive", path);
+  endfunction
+
+  initial load_parameters();
+
+  // STATIC CURRENT
+  // I = I0 (1 + a1 dT + a2 dT^2)(1 + s (VDDA - 1.8)), one value for all four outputs
+  function automatic real settled_current(real temperature, real supply);
+    real dt;
+    dt = temperature - T_NOM;
+    return i0 * (1.0 + a1 * dt + a2 * dt * dt) * (1.0 + s * (supply - V_NOM));
+  endfunction
+
+  // WAKE-UP
+  // bias_ok rises t_start after pd falls. The outputs then approach their settled value
+  // from zero with the bypass time constant, and drop to zero in power-down.
+  realtime wake_time;
+  real     output_current;
+
+  initial begin
+    bias_ok = 1'b0;
+    output_current = 0.0;
+  end
+
+  always @(negedge pd) wake_time = $realtime;
+
+  always begin
+    #(STEP);
+    if (pd !== 1'b0) begin
+      bias_ok = 1'b0;
+      output_current = 0.0;
+    end else if ($realtime - wake_time < t_start) begin
+      bias_ok = 1'b0;
+      output_current = 0.0;
+    end else begin
+      bias_ok = 1'b1;
+      output_current = settled_current(temp_c, vdda)
+                       * (1.0 - $exp(-($realtime - wake_time - t_start) / tau));
+    end
+  end
+
+  assign iout1 = output_current;
+  assign iout2 = output_current;
+  assign iout3 = output_current;
+  assign iout4 = output_current;
+
+endmodule
