@@ -1,0 +1,308 @@
+"""Model bench: fits the real-number model to the drawn core at one corner and compares it
+with the transistors of the whole circuit.
+
+Runs from the project's root under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST (the
+core, extracted from its layout), SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and
+SIGNOFF_VCCD. Prints err_pct, ready_model_us and ready_transistor_us.
+"""
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+ROOT = pathlib.Path.cwd()
+
+FIT_TEMPS = (-40.0, 27.0, 85.0)
+FIT_SUPPLIES = (1.62, 1.98)
+# -10 and 55 C lie between the fit's temperatures and take no part in it
+CHECK_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
+
+# Reset and en of the whole-circuit wake. en is off the clock's grid (edges at 50 ns + k 100 ns).
+RST_NS = 300.0
+EN_NS = 1023.7
+WAKE_END_NS = 8000.0
+MODEL_END_NS = 40000.0
+
+SIMULATOR_TIMEOUT = 600
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name}"] for name in
+                ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "VCCD")}
+    except KeyError as missing:
+        sys.exit(f"model: {missing} is not set; run this bench under signoff")
+
+
+# DECKS
+
+COMMON = """\
+.include {header}
+.include {netlist}
+.include {root}/build/xschem/oribias_ls.spice
+.include {root}/build/xschem/oribias_lsdn.spice
+.include {root}/build/seq/stdcells.spice
+.param loadnoise=1
+.include {root}/benches/lna_loads.spice
+* The header's .temp names the corner's temperature. The last .temp line is the one that
+* counts, so this one sets the point's.
+.temp {temp}
+vdda vdda 0 {vdda}
+vccd vccd 0 {vccd}
+vbias vlna 0 dc 1.0
+"""
+
+# The drawn core alone, its VDDA-domain inputs from kit buffers on VDDA, as in the core's
+# own bench. ok_a drives the down shifter, as in the macro.
+CORE_DRIVE = """\
+.param wake=1
+vpd pd_src 0 pwl(0 {{{vdda}*wake}} 1u {{{vdda}*wake}} 1.001u 0)
+vpdb pdb_src 0 pwl(0 {{{vdda}*(1-wake)}} 1u {{{vdda}*(1-wake)}} 1.001u {vdda})
+vbyp byp_src 0 pwl(0 {{{vdda}*wake}} {byp_off} {{{vdda}*wake}} {byp_off_edge} 0)
+vbypb bypb_src 0 pwl(0 {{{vdda}*(1-wake)}} {byp_off} {{{vdda}*(1-wake)}} {byp_off_edge} {vdda})
+xbuf_pd pd_src 0 0 vdda vdda pd_a sky130_fd_sc_hd__buf_1
+xbuf_pdb pdb_src 0 0 vdda vdda pd_ab sky130_fd_sc_hd__buf_1
+xbuf_byp byp_src 0 0 vdda vdda byp_a sky130_fd_sc_hd__buf_1
+xbuf_bypb bypb_src 0 0 vdda vdda byp_ab sky130_fd_sc_hd__buf_1
+xcore iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a vdda 0 vss_su oribias_core
+vsu vss_su 0 0
+xls_ok ok_a bias_ok vdda vccd 0 oribias_lsdn
+"""
+
+# Level shifters and core woken from logic-domain sources, as in the static benches
+# The restart script needs the wake's ".param wake=1" in the deck itself, so the two files
+# are copied in rather than included.
+MACRO_DRIVE = "".join((ROOT / "benches" / name).read_text().replace("{", "{{").replace("}", "}}")
+                      for name in ("core_drive.spice", "core_wake.spice"))
+
+STATIC_CONTROL = """\
+.control
+save all
+option interp
+set filetype=ascii
+tran 1u 8u
+write wake.raw
+meas tran ok_end find v(ok_a) at=8u
+set ok_end = $&ok_end
+shell python3 {root}/benches/restart.py
+source static.sp
+op
+let vb = v(xcore.vb)
+let ok = v(ok_a)
+let i1 = i(vs1)
+let i2 = i(vs2)
+let i3 = i(vs3)
+let i4 = i(vs4)
+echo "point $&vb $ok_end $&ok $&i1 $&i2 $&i3 $&i4"
+.endc
+.end
+"""
+
+WAKE_CONTROL = """\
+.control
+save v(pd_a) v(ok_a) i(vs1) i(vs2) i(vs3) i(vs4)
+tran 10n 8u
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(pd_a) v(ok_a) i(vs1) i(vs2) i(vs3) i(vs4)
+.endc
+.end
+"""
+
+# The whole circuit: core, level shifters and the sequencer's RTL in Icarus under d_cosim,
+# behind kit buffers, as in the ramp bench. The second sequencer in the same Icarus image is
+# held in reset.
+WHOLE = """\
+vrst rst_src 0 pwl(0 0 {rst_ns}n 0 {rst_edge}n {vccd})
+ven en_src 0 pwl(0 0 {en_ns}n 0 {en_edge}n {vccd})
+xbuf_rst rst_src 0 0 vccd vccd rst_n sky130_fd_sc_hd__buf_1
+xbuf_en en_src 0 0 vccd vccd en sky130_fd_sc_hd__buf_1
+xbuf_pd pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_1
+xbuf_byp byp_src 0 0 vccd vccd byp sky130_fd_sc_hd__buf_1
+xbuf_ready ready_src 0 0 vccd vccd ready sky130_fd_sc_hd__buf_1
+xbuf_ok bias_ok 0 0 vccd vccd ok_sync sky130_fd_sc_hd__buf_1
+xls_pd pd pd_a pd_ab vccd vdda 0 oribias_ls
+xls_byp byp byp_a byp_ab vccd vdda 0 oribias_ls
+xls_ok ok_a bias_ok vdda vccd 0 oribias_lsdn
+xcore iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a vdda 0 vss_su oribias_core
+vsu vss_su 0 0
+
+* Icarus cannot step back in time, so the longest time step stays within d_cosim's delay.
+.model to_logic adc_bridge in_low={half} in_high={half}
+.model from_logic dac_bridge out_low=0 out_high={vccd} out_undef=0 t_rise=1n t_fall=1n
+.model sequencers d_cosim simulation="ivlng" sim_args=["{root}/build/ramp/ramp_seq.vvp"] delay=50n
+abridge_in [rst_n en ok_sync zero zero zero] [d_rst d_en d_ok d_rst_off d_en_off d_ok_off] to_logic
+aseq [d_rst d_en d_ok d_rst_off d_en_off d_ok_off]
++ [d_pd d_byp d_rdy d_pd_off d_byp_off d_rdy_off] sequencers
+abridge_out [d_pd d_byp d_rdy d_pd_off d_byp_off d_rdy_off]
++ [pd_src byp_src ready_src pd_off byp_off ready_off] from_logic
+vzero zero 0 0
+
+.tran 10n {end_ns}n 0 50n
+.control
+save v(en) v(ready) i(vs1) i(vs2) i(vs3) i(vs4)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata whole.txt v(en) v(ready) i(vs1) i(vs2) i(vs3) i(vs4)
+.endc
+.end
+"""
+
+
+def run_spice(folder, title, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "point.sp"
+    deck.write_text(f"* {title}\n{body}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                            text=True, timeout=SIMULATOR_TIMEOUT)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise FitError(f"ngspice failed in {folder} (exit {result.returncode})")
+    return result.stdout
+
+
+def static_point(env, folder, drive, temperature, supply):
+    """Mean of the four outputs, and the four, at the operating point after a wake."""
+    values = dict(header=env["HEADER"], netlist=env["NETLIST"], root=ROOT, temp=temperature,
+                  vdda=supply, vccd=env["VCCD"], byp_off="5u", byp_off_edge="5.001u")
+    body = COMMON.format(**values) + drive.format(**values) + STATIC_CONTROL.format(**values)
+    output = run_spice(folder, f"oribias model bench, operating point at {temperature} C, {supply} V", body)
+    lines = [line.split()[1:] for line in output.splitlines() if line.startswith("point ")]
+    if len(lines) != 1 or len(lines[0]) != 7:
+        raise FitError(f"{folder}: no operating point line in the log")
+    vb, ok_end, ok, *currents = (float(field) for field in lines[0])
+    if not (0.3 < vb < 0.8 and ok_end > supply / 2 and ok > supply / 2):
+        raise FitError(f"{folder}: reference not running (vb {vb:.3f} V, ok_a {ok:.3f} V)")
+    return sum(currents) / 4, currents
+
+
+def core_wake(env, folder):
+    supply = float(env["VDD"])
+    values = dict(header=env["HEADER"], netlist=env["NETLIST"], root=ROOT, temp=env["TEMP"],
+                  vdda=supply, vccd=env["VCCD"], byp_off="1", byp_off_edge="1.001")
+    body = COMMON.format(**values) + CORE_DRIVE.format(**values) + WAKE_CONTROL
+    run_spice(folder, "oribias model bench, core wake with the filter bypassed", body)
+    columns = model_fit.read_columns((folder / "wake.txt").read_text())
+    outputs = [columns[f"i(vs{n})"] for n in range(1, 5)]
+    mean = [sum(values) / 4 for values in zip(*outputs)]
+    return model_fit.wake_timing(columns["time"], columns["v(pd_a)"], columns["v(ok_a)"], mean, supply)
+
+
+def whole_wake(env, folder):
+    """Transistors' ready time after en, in seconds, and the four outputs when ready rises."""
+    vccd = float(env["VCCD"])
+    values = dict(header=env["HEADER"], netlist=env["NETLIST"], root=ROOT, temp=env["TEMP"],
+                  vdda=env["VDD"], vccd=vccd, half=vccd / 2, rst_ns=RST_NS, rst_edge=RST_NS + 1,
+                  en_ns=EN_NS, en_edge=EN_NS + 1, end_ns=WAKE_END_NS)
+    body = COMMON.format(**values) + WHOLE.format(**values)
+    run_spice(folder, "oribias model bench, whole circuit wake with the sequencer's RTL", body)
+    columns = model_fit.read_columns((folder / "whole.txt").read_text())
+    times = columns["time"]
+    t_en = model_fit.crossing(times, columns["v(en)"], vccd / 2, rising=True)
+    t_ready = model_fit.crossing(times, columns["v(ready)"], vccd / 2, rising=True, after=t_en)
+    at_ready = []
+    for n in range(1, 5):
+        current = columns[f"i(vs{n})"]
+        k = next(k for k, t in enumerate(times) if t >= t_ready)
+        fraction = (t_ready - times[k - 1]) / (times[k] - times[k - 1])
+        at_ready.append(current[k - 1] + fraction * (current[k] - current[k - 1]))
+    return t_ready - t_en, at_ready
+
+
+# MODEL IN ICARUS
+
+def compile_model(folder):
+    image = folder / "model_tb.vvp"
+    sources = [ROOT / "rtl/oribias_seq.sv", ROOT / "model/oribias_core_model.sv",
+               ROOT / "model/oribias_model.sv", ROOT / "benches/model_tb.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(image)]
+                            + [str(s) for s in sources], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise FitError(f"iverilog failed: {result.stderr.strip()}")
+    return image
+
+
+def run_model(image, params_path, corner, temperature, supply):
+    """Model's ready time after en in seconds, its outputs at ready and at the end."""
+    result = subprocess.run(
+        ["vvp", "-n", str(image), f"+oribias_params={params_path}", f"+oribias_corner={corner}",
+         f"+temp_c={temperature}", f"+vdda={supply}", f"+rst_ns={RST_NS}", f"+en_ns={EN_NS}",
+         f"+end_ns={MODEL_END_NS}"],
+        capture_output=True, text=True, timeout=SIMULATOR_TIMEOUT)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise FitError(f"the model failed at {temperature} C, {supply} V: "
+                       f"{(result.stdout + result.stderr).strip()}")
+    fields = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, text = line.split(" = ", 1)
+            fields[name] = [float(value) for value in text.split()]
+    if set(fields) != {"ready_ns", "ready_a", "end_a"}:
+        raise FitError(f"the model printed {sorted(fields)} at {temperature} C, {supply} V")
+    return fields["ready_ns"][0] * 1e-9 - EN_NS * 1e-9, fields["ready_a"], fields["end_a"]
+
+
+# BENCH
+
+def main():
+    env = environment()
+    run_dir = pathlib.Path(env["DIR"])
+    corner = env["CORNER"]
+    corner_temp = float(env["TEMP"])
+    corner_vdd = float(env["VDD"])
+
+    # FIT ON THE DRAWN CORE
+    points = {}
+    for temperature in FIT_TEMPS:
+        for supply in FIT_SUPPLIES:
+            folder = run_dir / f"fit_{temperature:g}C_{supply:g}V"
+            points[(temperature, supply)], _ = static_point(env, folder, CORE_DRIVE, temperature, supply)
+    params = model_fit.fit_static(points)
+    t_start, tau = core_wake(env, run_dir / "wake")
+    params["t_start_ns"] = t_start * 1e9
+    params["tau_ns"] = tau * 1e9
+
+    params_path = run_dir / "oribias_params.txt"
+    model_fit.write_params(params_path, corner, params)
+    model_fit.read_params(params_path, corner)
+    print(f"fit at {corner}: " + ", ".join(f"{key} {params[key]:.5g}" for key in model_fit.KEYS))
+
+    # WHOLE CIRCUIT AGAINST THE MODEL
+    image = compile_model(run_dir)
+    check_points = [(t, corner_vdd) for t in CHECK_TEMPS]
+    check_points += [(corner_temp, v) for v in FIT_SUPPLIES if v != corner_vdd]
+    pairs = []
+    for temperature, supply in check_points:
+        folder = run_dir / f"check_{temperature:g}C_{supply:g}V"
+        _, transistors = static_point(env, folder, MACRO_DRIVE, temperature, supply)
+        _, _, model = run_model(image, params_path, corner, temperature, supply)
+        for n, (m, t) in enumerate(zip(model, transistors), start=1):
+            pairs.append((f"iout{n} at {temperature:g} C, {supply:g} V", m, t))
+        print(f"{temperature:g} C, {supply:g} V: transistors "
+              + " ".join(f"{1e6 * t:.4f}" for t in transistors)
+              + f" uA, model {1e6 * model[0]:.4f} uA")
+
+    ready_transistors, at_ready = whole_wake(env, run_dir / "whole")
+    ready_model, model_at_ready, _ = run_model(image, params_path, corner, corner_temp, corner_vdd)
+    for n, (m, t) in enumerate(zip(model_at_ready, at_ready), start=1):
+        pairs.append((f"iout{n} when ready rises at {corner_temp:g} C, {corner_vdd:g} V", m, t))
+    print(f"when ready rises: transistors " + " ".join(f"{1e6 * t:.4f}" for t in at_ready)
+          + f" uA, model {1e6 * model_at_ready[0]:.4f} uA")
+
+    error, where = model_fit.worst_error(pairs)
+    print(f"largest error: {error:.3f}% ({where})")
+    print(f"err_pct = {error:.4f}")
+    print(f"ready_transistor_us = {ready_transistors * 1e6:.4f}")
+    print(f"ready_model_us = {ready_model * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FitError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"model: {error}")

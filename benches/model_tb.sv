@@ -1,0 +1,42 @@
+`timescale 1ns/1ps
+// Testbench of the macro's real-number model for the model bench: one wake at one point.
+module model_tb;
+
+  // 10 MHz clock with its first rising edge at 50 ns, as the ramp testbench's sequencer
+  logic clk = 1'b0;
+  always #50 clk = ~clk;
+
+  logic rst_n = 1'b0;
+  logic en = 1'b0;
+  logic ready;
+  real  temp_c, vdda, rst_ns, en_ns, end_ns;
+  real  iout1, iout2, iout3, iout4;
+
+  oribias_model dut (.clk, .rst_n, .en, .temp_c, .vdda, .ready,
+                     .iout1, .iout2, .iout3, .iout4);
+
+  initial begin
+    if (!($value$plusargs("temp_c=%f", temp_c) && $value$plusargs("vdda=%f", vdda) &&
+          $value$plusargs("rst_ns=%f", rst_ns) && $value$plusargs("en_ns=%f", en_ns) &&
+          $value$plusargs("end_ns=%f", end_ns)))
+      $fatal(1, "model_tb: needs +temp_c +vdda +rst_ns +en_ns +end_ns");
+    fork
+      #(rst_ns) rst_n = 1'b1;
+      #(en_ns) en = 1'b1;
+    join
+  end
+
+  initial begin
+    @(posedge ready);
+    $display("ready_ns = %.3f", $realtime);
+    $display("ready_a = %.9e %.9e %.9e %.9e", iout1, iout2, iout3, iout4);
+  end
+
+  initial begin
+    #(end_ns);
+    if (ready !== 1'b1) $fatal(1, "model_tb: ready is %b at the end", ready);
+    $display("end_a = %.9e %.9e %.9e %.9e", iout1, iout2, iout3, iout4);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,192 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+# WAVEFORMS
+
+def wake_waveform(t_pd=1e-6, t_ok=1.5e-6, tau=0.4e-6, final=20e-6, supply=1.8, step=5e-9, end=8e-6):
+    times = [k * step for k in range(int(end / step) + 1)]
+    pd = [supply if t < t_pd else 0.0 for t in times]
+    ok = [supply if t >= t_ok else 0.0 for t in times]
+    current = [final * (1 - math.exp(-(t - t_ok) / tau)) if t > t_ok else 0.0 for t in times]
+    return times, pd, ok, current
+
+
+def test_wake_timing_known_answer():
+    times, pd, ok, current = wake_waveform()
+    t_start, tau = model_fit.wake_timing(times, pd, ok, current, 1.8)
+    assert t_start == pytest.approx(0.5e-6, rel=0.02)
+    assert tau == pytest.approx(0.4e-6, rel=0.02)
+
+
+def test_wake_timing_longer_constant():
+    times, pd, ok, current = wake_waveform(tau=0.8e-6, end=12e-6)
+    _, tau = model_fit.wake_timing(times, pd, ok, current, 1.8)
+    assert tau == pytest.approx(0.8e-6, rel=0.02)
+
+
+def test_wake_timing_swapped_edges_fail():
+    times, pd, ok, current = wake_waveform()
+    with pytest.raises(FitError):
+        model_fit.wake_timing(times, ok, pd, current, 1.8)
+
+
+def test_wake_timing_unsettled_output_fails():
+    times, pd, ok, current = wake_waveform(tau=3e-6)
+    with pytest.raises(FitError):
+        model_fit.wake_timing(times, pd, ok, current, 1.8)
+
+
+def test_crossing_direction():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 1.0, 0.0]
+    assert model_fit.crossing(times, values, 0.5, rising=True) == pytest.approx(0.5)
+    assert model_fit.crossing(times, values, 0.5, rising=False) == pytest.approx(2.5)
+
+
+def test_read_columns():
+    text = " time v(a) i(b)\n 0 1 2\n 1e-9 3 4\n"
+    columns = model_fit.read_columns(text)
+    assert columns["time"] == [0.0, 1e-9]
+    assert columns["i(b)"] == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("text", [
+    "", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 1 2 3\n", " time v(a)\n 0 1\n 1 nan?\n"])
+def test_read_columns_garbled(text):
+    with pytest.raises(FitError):
+        model_fit.read_columns(text)
+
+
+# STATIC FIT
+
+KNOWN = {"i0_a": 19.5e-6, "a1_per_k": -1.6e-3, "a2_per_k2": 4e-7, "s_per_v": 0.03}
+
+
+def known_points(params=KNOWN):
+    return {(t, v): model_fit.model_current(params, t, v) for t in (-40.0, 27.0, 85.0) for v in (1.62, 1.98)}
+
+
+def test_fit_known_answer():
+    fitted = model_fit.fit_static(known_points())
+    for key, value in KNOWN.items():
+        assert fitted[key] == pytest.approx(value, rel=1e-9)
+
+
+def test_fit_sign_of_supply_term():
+    params = dict(KNOWN, s_per_v=-0.03)
+    assert model_fit.fit_static(known_points(params))["s_per_v"] == pytest.approx(-0.03, rel=1e-9)
+
+
+def test_fit_needs_six_points():
+    points = known_points()
+    del points[(85.0, 1.98)]
+    with pytest.raises(FitError):
+        model_fit.fit_static(points)
+
+
+def test_fit_needs_supplies_about_nominal():
+    points = {(t, v + 0.1): i for (t, v), i in known_points().items()}
+    with pytest.raises(FitError):
+        model_fit.fit_static(points)
+
+
+def test_model_current_at_nominal():
+    assert model_fit.model_current(KNOWN, 27.0, 1.8) == pytest.approx(19.5e-6)
+    assert model_fit.model_current(KNOWN, 85.0, 1.8) == pytest.approx(19.5e-6 * (1 - 1.6e-3 * 58 + 4e-7 * 58 ** 2))
+
+
+# WORST ERROR
+
+def test_worst_error_both_orders():
+    low = ("low", 19.0e-6, 20.0e-6)     # 5% under
+    high = ("high", 20.4e-6, 20.0e-6)   # 2% over
+    assert model_fit.worst_error([low, high]) == (pytest.approx(5.0), "low")
+    assert model_fit.worst_error([high, low]) == (pytest.approx(5.0), "low")
+    assert model_fit.worst_error([("over", 21e-6, 20e-6), ("under", 19.5e-6, 20e-6)])[1] == "over"
+
+
+def test_worst_error_rejects_dead_transistors():
+    with pytest.raises(FitError):
+        model_fit.worst_error([("dead", 20e-6, 0.0)])
+    with pytest.raises(FitError):
+        model_fit.worst_error([])
+
+
+# PARAMETER FILE
+
+def test_params_round_trip(tmp_path):
+    params = dict(KNOWN, t_start_ns=545.0, tau_ns=349.0)
+    path = tmp_path / "params.txt"
+    model_fit.write_params(path, "tt", params)
+    assert model_fit.read_params(path, "tt") == pytest.approx(params)
+
+
+@pytest.mark.parametrize("name,corner", [
+    ("absent.txt", "tt"), ("params_garbled.txt", "tt"), ("params_short.txt", "tt"), ("params_tt.txt", "ss")])
+def test_params_refused(name, corner):
+    with pytest.raises(FitError):
+        model_fit.read_params(CASES / name, corner)
+
+
+def test_params_non_positive_time_refused(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text((CASES / "params_tt.txt").read_text().replace("tau_ns 349", "tau_ns -349"))
+    with pytest.raises(FitError):
+        model_fit.read_params(path, "tt")
+
+
+# THE MODEL ITSELF
+
+@pytest.fixture(scope="module")
+def model_image(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    image = tmp_path_factory.mktemp("model") / "model_tb.vvp"
+    sources = ["rtl/oribias_seq.sv", "model/oribias_core_model.sv", "model/oribias_model.sv", "benches/model_tb.sv"]
+    subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(image)] + [str(ROOT / s) for s in sources],
+                   check=True)
+    return image
+
+
+def run_model(image, params, corner, temperature=85.0, supply=1.98):
+    return subprocess.run(["vvp", "-n", str(image), f"+oribias_params={params}", f"+oribias_corner={corner}",
+                           f"+temp_c={temperature}", f"+vdda={supply}", "+rst_ns=300", "+en_ns=1023.7",
+                           "+end_ns=30000"], capture_output=True, text=True)
+
+
+def test_model_follows_its_equation(model_image):
+    result = run_model(model_image, CASES / "params_tt.txt", "tt")
+    assert result.returncode == 0, result.stdout + result.stderr
+    end = [float(v) for v in next(l for l in result.stdout.splitlines() if l.startswith("end_a")).split()[2:]]
+    expected = 1.95e-5 * (1 - 1.6e-3 * 58 + 2e-8 * 58 ** 2) * (1 + 0.033 * 0.18)
+    assert end == pytest.approx([expected] * 4, rel=1e-4)
+
+
+def test_model_ready_time(model_image):
+    result = run_model(model_image, CASES / "params_tt.txt", "tt")
+    ready = float(next(l for l in result.stdout.splitlines() if l.startswith("ready_ns")).split()[2])
+    # en is seen at 1150 ns and pd falls at 1250 ns. bias_ok rises at 1800 ns (545 ns on the
+    # model's 10 ns grid) and is seen at 1950 ns. The bypass count ends at 4450 ns and the
+    # settle count at 4950 ns.
+    assert ready == pytest.approx(4950.0)
+
+
+@pytest.mark.parametrize("name,corner", [
+    ("absent.txt", "tt"), ("params_garbled.txt", "tt"), ("params_short.txt", "tt"), ("params_tt.txt", "ss")])
+def test_model_refuses_bad_parameters(model_image, name, corner):
+    result = run_model(model_image, CASES / name, corner)
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
