@@ -11,7 +11,7 @@ SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
 STDCELLS := $(BUILD)/seq/stdcells.spice
 RAMP_SEQUENCER := $(BUILD)/ramp/ramp_seq.vvp
 
-.PHONY: all build netlists seq ramp test crossings clean
+.PHONY: all build netlists seq ramp test crossings records clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -65,6 +65,21 @@ crossing-%:
 	@mkdir -p build/crossings
 	signoff sim sweeps/crossings.toml $* --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
 	@tail -n 20 build/crossings/$*.log
+
+# Records for the datasheet, too long for CI. Each bench's table and log land in
+# build/records, failures too, with the commit and date of the run in build/records/run.txt.
+RECORD_BENCHES := temperature wakewave noisespec compcurve
+
+records: build
+	@mkdir -p build/records
+	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes'), $$(date -u +%Y-%m-%d)" \
+	  > build/records/run.txt
+	$(MAKE) -k $(RECORD_BENCHES:%=record-%)
+
+record-%:
+	@mkdir -p build/records
+	signoff sim sweeps/records.toml $* --out build/records/$* > build/records/$*.log 2>&1 || true
+	@tail -n 8 build/records/$*.log
 
 clean:
 	rm -rf $(BUILD)

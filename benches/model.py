@@ -144,11 +144,11 @@ vzero zero 0 0
 
 .tran 10n {end_ns}n 0 50n
 .control
-save v(en) v(ready) i(vs1) i(vs2) i(vs3) i(vs4)
+save v(en) v(ready) v(byp) v(bias_ok) i(vs1) i(vs2) i(vs3) i(vs4)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata whole.txt v(en) v(ready) i(vs1) i(vs2) i(vs3) i(vs4)
+wrdata whole.txt v(en) v(ready) v(byp) v(bias_ok) i(vs1) i(vs2) i(vs3) i(vs4)
 .endc
 .end
 """
@@ -227,36 +227,33 @@ def compile_model(folder):
     return image
 
 
-def run_model(image, params_path, corner, temperature, supply):
-    """Model's ready time after en in seconds, its outputs at ready and at the end."""
+def run_model(image, params_path, corner, temperature, supply, extra=()):
+    """Model's ready time after en in seconds, its outputs at ready and at the end, and the
+    lines that +trace_ns asks for (time in ns, ready, four outputs)."""
     result = subprocess.run(
         ["vvp", "-n", str(image), f"+oribias_params={params_path}", f"+oribias_corner={corner}",
          f"+temp_c={temperature}", f"+vdda={supply}", f"+rst_ns={RST_NS}", f"+en_ns={EN_NS}",
-         f"+end_ns={MODEL_END_NS}"],
+         f"+end_ns={MODEL_END_NS}", *extra],
         capture_output=True, text=True, timeout=SIMULATOR_TIMEOUT)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise FitError(f"the model failed at {temperature} C, {supply} V: "
                        f"{(result.stdout + result.stderr).strip()}")
-    fields = {}
+    fields, trace = {}, []
     for line in result.stdout.splitlines():
-        if " = " in line:
+        if line.startswith("trace "):
+            trace.append([float(value) for value in line.split()[1:]])
+        elif " = " in line:
             name, text = line.split(" = ", 1)
             fields[name] = [float(value) for value in text.split()]
     if set(fields) != {"ready_ns", "ready_a", "end_a"}:
         raise FitError(f"the model printed {sorted(fields)} at {temperature} C, {supply} V")
-    return fields["ready_ns"][0] * 1e-9 - EN_NS * 1e-9, fields["ready_a"], fields["end_a"]
+    return fields["ready_ns"][0] * 1e-9 - EN_NS * 1e-9, fields["ready_a"], fields["end_a"], trace
 
 
 # BENCH
 
-def main():
-    env = environment()
-    run_dir = pathlib.Path(env["DIR"])
-    corner = env["CORNER"]
-    corner_temp = float(env["TEMP"])
-    corner_vdd = float(env["VDD"])
-
-    # FIT ON THE DRAWN CORE
+def fit(env, run_dir):
+    """Fits the model to the drawn core at the corner; returns the parameter file's path."""
     points = {}
     for temperature in FIT_TEMPS:
         for supply in FIT_SUPPLIES:
@@ -268,9 +265,19 @@ def main():
     params["tau_ns"] = tau * 1e9
 
     params_path = run_dir / "oribias_params.txt"
-    model_fit.write_params(params_path, corner, params)
-    model_fit.read_params(params_path, corner)
-    print(f"fit at {corner}: " + ", ".join(f"{key} {params[key]:.5g}" for key in model_fit.KEYS))
+    model_fit.write_params(params_path, env["CORNER"], params)
+    model_fit.read_params(params_path, env["CORNER"])
+    print(f"fit at {env['CORNER']}: " + ", ".join(f"{key} {params[key]:.5g}" for key in model_fit.KEYS))
+    return params_path
+
+
+def main():
+    env = environment()
+    run_dir = pathlib.Path(env["DIR"])
+    corner = env["CORNER"]
+    corner_temp = float(env["TEMP"])
+    corner_vdd = float(env["VDD"])
+    params_path = fit(env, run_dir)
 
     # WHOLE CIRCUIT AGAINST THE MODEL
     image = compile_model(run_dir)
@@ -280,7 +287,7 @@ def main():
     for temperature, supply in check_points:
         folder = run_dir / f"check_{temperature:g}C_{supply:g}V"
         _, transistors = static_point(env, folder, MACRO_DRIVE, temperature, supply)
-        _, _, model = run_model(image, params_path, corner, temperature, supply)
+        _, _, model, _ = run_model(image, params_path, corner, temperature, supply)
         for n, (m, t) in enumerate(zip(model, transistors), start=1):
             pairs.append((f"iout{n} at {temperature:g} C, {supply:g} V", m, t))
         print(f"{temperature:g} C, {supply:g} V: transistors "
@@ -288,10 +295,10 @@ def main():
               + f" uA, model {1e6 * model[0]:.4f} uA")
 
     ready_transistors, at_ready = whole_wake(env, run_dir / "whole")
-    ready_model, model_at_ready, _ = run_model(image, params_path, corner, corner_temp, corner_vdd)
+    ready_model, model_at_ready, _, _ = run_model(image, params_path, corner, corner_temp, corner_vdd)
     for n, (m, t) in enumerate(zip(model_at_ready, at_ready), start=1):
         pairs.append((f"iout{n} when ready rises at {corner_temp:g} C, {corner_vdd:g} V", m, t))
-    print(f"when ready rises: transistors " + " ".join(f"{1e6 * t:.4f}" for t in at_ready)
+    print("when ready rises: transistors " + " ".join(f"{1e6 * t:.4f}" for t in at_ready)
           + f" uA, model {1e6 * model_at_ready[0]:.4f} uA")
 
     error, where = model_fit.worst_error(pairs)

@@ -32,6 +32,16 @@ module model_tb;
     $display("ready_a = %.9e %.9e %.9e %.9e", iout1, iout2, iout3, iout4);
   end
 
+  // Optional trace for the datasheet's wake waveform
+  real trace_ns;
+
+  initial
+    if ($value$plusargs("trace_ns=%f", trace_ns))
+      forever begin
+        $display("trace %.3f %0d %.9e %.9e %.9e %.9e", $realtime, ready === 1'b1, iout1, iout2, iout3, iout4);
+        #(trace_ns);
+      end
+
   initial begin
     #(end_ns);
     if (ready !== 1'b1) $fatal(1, "model_tb: ready is %b at the end", ready);

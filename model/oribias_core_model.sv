@@ -31,7 +31,7 @@ module oribias_core_model (
 
   function automatic void load_parameters();
     int    file, count;
-    string key, line;
+    string key, line, rest;
     real   value;
     bit    seen_corner, seen_i0, seen_a1, seen_a2, seen_s, seen_start, seen_tau;
 
@@ -53,7 +53,7 @@ module oribias_core_model (
         seen_corner = 1;
         continue;
       end
-      count = $sscanf(line, "%s %f", key, value);
+      count = $sscanf(line, "%s %f %s", key, value, rest);
       if (count != 2) $fatal(1, "oribias_core_model: garbled line in %s: %s", path, line);
       if      (key == "i0_a")       begin i0 = value;      seen_i0 = 1;    end
       else if (key == "a1_per_k")   begin a1 = value;      seen_a1 = 1;    end
