@@ -44,6 +44,11 @@ $(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
 	python3 scripts/verilog_to_spice.py $(@D)/oribias_seq.v \
 	  $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
 
+# The sequencer's testbench and reset test in Icarus, as the seq bench runs them
+.PHONY: seq-bench
+seq-bench: seq
+	bash benches/seq/run.sh
+
 # The ramp testbench runs the sequencer's RTL in Icarus under ngspice's d_cosim
 ramp: $(RAMP_SEQUENCER)
 
