@@ -84,8 +84,9 @@ module oribias_core_model (
   endfunction
 
   // WAKE-UP
-  // bias_ok rises t_start after pd falls. The outputs then approach their settled value
-  // from zero with the bypass time constant, and drop to zero in power-down.
+  // bias_ok rises t_start after pd falls, at that exact time rather than on the update grid,
+  // so that a clock edge never meets it in a race. The outputs then approach their settled
+  // value from zero with the bypass time constant, and drop to zero in power-down.
   realtime wake_time;
   real     output_current;
 
@@ -94,21 +95,29 @@ module oribias_core_model (
     output_current = 0.0;
   end
 
-  always @(negedge pd) wake_time = $realtime;
+  always begin : run_flag
+    wait (pd === 1'b0);
+    wake_time = $realtime;
+    fork : timer
+      #(t_start) bias_ok = 1'b1;
+      wait (pd !== 1'b0);
+    join_any
+    disable timer;
+    wait (pd !== 1'b0);
+    bias_ok = 1'b0;
+  end
 
-  always begin
-    #(STEP);
-    if (pd !== 1'b0) begin
-      bias_ok = 1'b0;
-      output_current = 0.0;
-    end else if ($realtime - wake_time < t_start) begin
-      bias_ok = 1'b0;
-      output_current = 0.0;
-    end else begin
-      bias_ok = 1'b1;
+  always begin : outputs
+    if (bias_ok === 1'b1)
       output_current = settled_current(temp_c, vdda)
                        * (1.0 - $exp(-($realtime - wake_time - t_start) / tau));
-    end
+    else
+      output_current = 0.0;
+    fork : pause
+      #(STEP);
+      @(bias_ok);
+    join_any
+    disable pause;
   end
 
   assign iout1 = output_current;

@@ -178,8 +178,8 @@ def test_model_follows_its_equation(model_image):
 def test_model_ready_time(model_image):
     result = run_model(model_image, CASES / "params_tt.txt", "tt")
     ready = float(next(l for l in result.stdout.splitlines() if l.startswith("ready_ns")).split()[2])
-    # en is seen at 1150 ns and pd falls at 1250 ns. bias_ok rises at 1800 ns (545 ns on the
-    # model's 10 ns grid) and is seen at 1950 ns. The bypass count ends at 4450 ns and the
+    # en is seen at 1150 ns and pd falls at 1250 ns. bias_ok rises 545 ns later, at 1795 ns,
+    # and is seen at 1950 ns. The bypass count ends at 4450 ns and the
     # settle count at 4950 ns.
     assert ready == pytest.approx(4950.0)
 
