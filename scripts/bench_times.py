@@ -3,16 +3,21 @@
 
 Usage: bench_times.py SPEC_FOLDER
 SPEC_FOLDER is a run's spec folder (build/signoff/NAME/spec), which holds BENCH/RUN/ with
-run.sp, written as the run starts, and run.log, written until it ends. Each run is one
-ngspice process on one thread, so its wall time stands for its CPU time. Prints one table
-row a bench: runs, minutes summed over them, and the longest run in seconds.
+run.sp, written as the run starts, and run.log, written until it ends. A command bench's run
+holds command.log.cmd and command.log instead. Each run is one ngspice process on one thread,
+or a command that runs its simulators one after the other, so its wall time stands for its
+CPU time. Prints one table row a bench: runs, minutes summed over them, and the longest run
+in seconds.
 """
 import pathlib
 import sys
 
 
 def run_seconds(folder):
-    deck, log = folder / "run.sp", folder / "run.log"
+    if (folder / "run.sp").exists() or not (folder / "command.log.cmd").exists():
+        deck, log = folder / "run.sp", folder / "run.log"
+    else:
+        deck, log = folder / "command.log.cmd", folder / "command.log"
     for path in (deck, log):
         if not path.is_file():
             raise ValueError(f"{path} is missing")

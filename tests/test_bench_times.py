@@ -1,6 +1,8 @@
 import os
 import subprocess
 import sys
+
+import pytest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,6 +19,28 @@ def make_run(spec, bench, run, start, end):
     (folder / "run.log").write_text("log\n")
     os.utime(folder / "run.sp", (start, start))
     os.utime(folder / "run.log", (end, end))
+
+
+def make_command_run(spec, bench, run, start, end):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("cd . && python3 bench.py\n")
+    (folder / "command.log").write_text("err_pct = 1\n")
+    os.utime(folder / "command.log.cmd", (start, start))
+    os.utime(folder / "command.log", (end, end))
+
+
+def test_command_bench_runs(tmp_path):
+    make_command_run(tmp_path, "model", "tt", 1000, 1025)
+    make_command_run(tmp_path, "model", "ss", 1000, 1040)
+    assert bench_times(tmp_path) == {"model": [40.0, 25.0]}
+
+
+def test_command_run_without_its_log_fails(tmp_path):
+    make_command_run(tmp_path, "model", "tt", 1000, 1025)
+    (tmp_path / "model" / "tt" / "command.log").unlink()
+    with pytest.raises(ValueError):
+        bench_times(tmp_path)
 
 
 def test_known_times_summed_by_bench(tmp_path):
