@@ -22,9 +22,11 @@ FIT_SUPPLIES = (1.62, 1.98)
 CHECK_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
 
 # Reset and en of the whole-circuit wake. en is off the clock's grid (edges at 50 ns + k 100 ns).
+# The operating point at t = 0 has the core running, because the sequencer's outputs start
+# low; reset puts it in power-down within 0.2 us, and en comes 2.8 us after that.
 RST_NS = 300.0
-EN_NS = 1023.7
-WAKE_END_NS = 8000.0
+EN_NS = 3023.7
+WAKE_END_NS = 10000.0
 MODEL_END_NS = 40000.0
 
 SIMULATOR_TIMEOUT = 600
@@ -260,8 +262,9 @@ def fit(env, run_dir):
             folder = run_dir / f"fit_{temperature:g}C_{supply:g}V"
             points[(temperature, supply)], _ = static_point(env, folder, CORE_DRIVE, temperature, supply)
     params = model_fit.fit_static(points)
-    t_start, tau = core_wake(env, run_dir / "wake")
+    t_start, lag, tau = core_wake(env, run_dir / "wake")
     params["t_start_ns"] = t_start * 1e9
+    params["t_lag_ns"] = lag * 1e9
     params["tau_ns"] = tau * 1e9
 
     params_path = run_dir / "oribias_params.txt"

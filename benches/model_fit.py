@@ -2,14 +2,14 @@
 
 The model is I(T, V) = I0 (1 + a1 dT + a2 dT^2)(1 + s (V - 1.8)) with dT = T - 27 C, one
 value for every output, bias_ok rising t_start after pd falls, and the outputs approaching
-their settled value from zero with time constant tau once bias_ok has risen.
+their settled value from zero with time constant tau from t_lag after bias_ok has risen.
 """
 import math
 
 T_NOM = 27.0
 V_NOM = 1.8
 SETTLED_HOLD = 1e-6   # time in the band at the end that counts as settled, s
-KEYS = ("i0_a", "a1_per_k", "a2_per_k2", "s_per_v", "t_start_ns", "tau_ns")
+KEYS = ("i0_a", "a1_per_k", "a2_per_k2", "s_per_v", "t_start_ns", "t_lag_ns", "tau_ns")
 
 
 class FitError(ValueError):
@@ -49,12 +49,14 @@ def crossing(times, values, level, rising, after=0.0):
 
 
 def wake_timing(times, pd, ok, current, supply):
-    """t_start and tau in seconds from a wake with the filter bypassed throughout.
+    """t_start, t_lag and tau in seconds from a wake with the filter bypassed throughout.
 
-    t_start runs from pd falling to bias_ok rising, both at half the supply. tau is set so
-    that the model's output enters the 1% band about the run's last value when the
-    transistors' output does: (t_1% - t_ok) / ln(100). The output must then stay in the band
-    for the last SETTLED_HOLD of the run.
+    t_start runs from pd falling to bias_ok rising, both at half the supply. The model's
+    output, zero until t_lag after bias_ok and then first-order with tau, is made to pass
+    through the transistors' output where it crosses half its last value (t_50) and where it
+    enters the 1% band about that value for good (t_1%):
+    tau = (t_1% - t_50) / ln(50), t_lag = t_50 - t_ok - tau ln(2), and no less than zero.
+    The output must stay in the band for the last SETTLED_HOLD of the run.
     """
     t_pd = crossing(times, pd, supply / 2, rising=False)
     t_ok = crossing(times, ok, supply / 2, rising=True, after=t_pd)
@@ -67,9 +69,12 @@ def wake_timing(times, pd, ok, current, supply):
     t_settle = times[outside[-1] + 1]
     if t_settle > times[-1] - SETTLED_HOLD:
         raise FitError(f"the output stays in its 1% band for less than {SETTLED_HOLD:g} s at the end")
-    if t_settle <= t_ok:
-        raise FitError(f"the output settles at {t_settle:g} s, before bias_ok rises at {t_ok:g} s")
-    return t_ok - t_pd, (t_settle - t_ok) / math.log(100.0)
+    t_half = crossing(times, current, settled / 2, rising=True, after=t_ok)
+    if t_settle <= t_half:
+        raise FitError(f"the output settles at {t_settle:g} s, before it reaches half its value")
+    tau = (t_settle - t_half) / math.log(50.0)
+    lag = max(0.0, t_half - t_ok - tau * math.log(2.0))
+    return t_ok - t_pd, lag, tau
 
 
 # STATIC FIT
@@ -169,4 +174,6 @@ def read_params(path, corner):
     for key in ("i0_a", "t_start_ns", "tau_ns"):
         if found[key] <= 0:
             raise FitError(f"{path}: {key} is {found[key]:g}")
+    if found["t_lag_ns"] < 0:
+        raise FitError(f"{path}: t_lag_ns is {found['t_lag_ns']:g}")
     return found

@@ -21,6 +21,7 @@ module oribias_core_model (
   real a2;         // second-order temperature coefficient, 1/K^2
   real s;          // supply coefficient, 1/V
   real t_start;    // pd falling to bias_ok rising, ns
+  real t_lag;      // bias_ok rising to the outputs leaving zero, ns
   real tau;        // output approach with the filter bypassed, ns
 
   localparam real T_NOM = 27.0;
@@ -33,7 +34,7 @@ module oribias_core_model (
     int    file, count;
     string key, line, rest;
     real   value;
-    bit    seen_corner, seen_i0, seen_a1, seen_a2, seen_s, seen_start, seen_tau;
+    bit    seen_corner, seen_i0, seen_a1, seen_a2, seen_s, seen_start, seen_lag, seen_tau;
 
     if (!$value$plusargs("oribias_params=%s", path))
       $fatal(1, "oribias_core_model: no +oribias_params file given");
@@ -60,17 +61,18 @@ module oribias_core_model (
       else if (key == "a2_per_k2")  begin a2 = value;      seen_a2 = 1;    end
       else if (key == "s_per_v")    begin s = value;       seen_s = 1;     end
       else if (key == "t_start_ns") begin t_start = value; seen_start = 1; end
+      else if (key == "t_lag_ns")   begin t_lag = value;   seen_lag = 1;   end
       else if (key == "tau_ns")     begin tau = value;     seen_tau = 1;   end
       else $fatal(1, "oribias_core_model: unknown parameter %s in %s", key, path);
     end
     $fclose(file);
 
-    if (!(seen_corner && seen_i0 && seen_a1 && seen_a2 && seen_s && seen_start && seen_tau))
+    if (!(seen_corner && seen_i0 && seen_a1 && seen_a2 && seen_s && seen_start && seen_lag && seen_tau))
       $fatal(1, "oribias_core_model: %s lacks a parameter", path);
     if (corner != want_corner)
       $fatal(1, "oribias_core_model: %s was fitted at corner %s, not %s", path, corner, want_corner);
-    if (!(i0 > 0.0 && t_start > 0.0 && tau > 0.0))
-      $fatal(1, "oribias_core_model: %s holds a current or time that is not positive", path);
+    if (!(i0 > 0.0 && t_start > 0.0 && tau > 0.0 && t_lag >= 0.0))
+      $fatal(1, "oribias_core_model: %s holds a current or time out of range", path);
   endfunction
 
   initial load_parameters();
@@ -85,8 +87,9 @@ module oribias_core_model (
 
   // WAKE-UP
   // bias_ok rises t_start after pd falls, at that exact time rather than on the update grid,
-  // so that a clock edge never meets it in a race. The outputs then approach their settled
-  // value from zero with the bypass time constant, and drop to zero in power-down.
+  // so that a clock edge never meets it in a race. t_lag later the outputs leave zero and
+  // approach their settled value with the bypass time constant. They drop to zero in
+  // power-down.
   realtime wake_time;
   real     output_current;
 
@@ -107,10 +110,12 @@ module oribias_core_model (
     bias_ok = 1'b0;
   end
 
+  real rising_for;
+
   always begin : outputs
-    if (bias_ok === 1'b1)
-      output_current = settled_current(temp_c, vdda)
-                       * (1.0 - $exp(-($realtime - wake_time - t_start) / tau));
+    rising_for = $realtime - wake_time - t_start - t_lag;
+    if (bias_ok === 1'b1 && rising_for > 0.0)
+      output_current = settled_current(temp_c, vdda) * (1.0 - $exp(-rising_for / tau));
     else
       output_current = 0.0;
     fork : pause

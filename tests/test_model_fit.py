@@ -16,24 +16,28 @@ CASES = ROOT / "tests" / "cases" / "model"
 
 # WAVEFORMS
 
-def wake_waveform(t_pd=1e-6, t_ok=1.5e-6, tau=0.4e-6, final=20e-6, supply=1.8, step=5e-9, end=8e-6):
+def wake_waveform(t_pd=1e-6, t_ok=1.5e-6, lag=0.0, tau=0.4e-6, final=20e-6, supply=1.8, step=5e-9, end=8e-6):
     times = [k * step for k in range(int(end / step) + 1)]
     pd = [supply if t < t_pd else 0.0 for t in times]
     ok = [supply if t >= t_ok else 0.0 for t in times]
-    current = [final * (1 - math.exp(-(t - t_ok) / tau)) if t > t_ok else 0.0 for t in times]
+    start = t_ok + lag
+    current = [final * (1 - math.exp(-(t - start) / tau)) if t > start else 0.0 for t in times]
     return times, pd, ok, current
 
 
 def test_wake_timing_known_answer():
     times, pd, ok, current = wake_waveform()
-    t_start, tau = model_fit.wake_timing(times, pd, ok, current, 1.8)
+    t_start, lag, tau = model_fit.wake_timing(times, pd, ok, current, 1.8)
     assert t_start == pytest.approx(0.5e-6, rel=0.02)
+    assert lag == pytest.approx(0.0, abs=0.02e-6)
     assert tau == pytest.approx(0.4e-6, rel=0.02)
 
 
-def test_wake_timing_longer_constant():
-    times, pd, ok, current = wake_waveform(tau=0.8e-6, end=12e-6)
-    _, tau = model_fit.wake_timing(times, pd, ok, current, 1.8)
+def test_wake_timing_lag_and_longer_constant():
+    times, pd, ok, current = wake_waveform(lag=0.6e-6, tau=0.8e-6, end=12e-6)
+    t_start, lag, tau = model_fit.wake_timing(times, pd, ok, current, 1.8)
+    assert t_start == pytest.approx(0.5e-6, rel=0.02)
+    assert lag == pytest.approx(0.6e-6, rel=0.03)
     assert tau == pytest.approx(0.8e-6, rel=0.02)
 
 
@@ -128,7 +132,7 @@ def test_worst_error_rejects_dead_transistors():
 # PARAMETER FILE
 
 def test_params_round_trip(tmp_path):
-    params = dict(KNOWN, t_start_ns=545.0, tau_ns=349.0)
+    params = dict(KNOWN, t_start_ns=545.0, t_lag_ns=480.0, tau_ns=349.0)
     path = tmp_path / "params.txt"
     model_fit.write_params(path, "tt", params)
     assert model_fit.read_params(path, "tt") == pytest.approx(params)
@@ -141,9 +145,10 @@ def test_params_refused(name, corner):
         model_fit.read_params(CASES / name, corner)
 
 
-def test_params_non_positive_time_refused(tmp_path):
+@pytest.mark.parametrize("old,new", [("tau_ns 349", "tau_ns -349"), ("t_lag_ns 480", "t_lag_ns -1")])
+def test_params_negative_time_refused(tmp_path, old, new):
     path = tmp_path / "params.txt"
-    path.write_text((CASES / "params_tt.txt").read_text().replace("tau_ns 349", "tau_ns -349"))
+    path.write_text((CASES / "params_tt.txt").read_text().replace(old, new))
     with pytest.raises(FitError):
         model_fit.read_params(path, "tt")
 
