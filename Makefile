@@ -91,3 +91,14 @@ layout-png: doc/oribias_core_layout.png
 
 doc/oribias_core_layout.png: $(LAYOUT) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# SEQUENCER FLOW
+# The kit's OpenROAD flow places and routes the sequencer in build/flow.
+FLOW_RESULT := $(BUILD)/flow/results/sky130hd/oribias_seq/base/6_final.odb
+.PHONY: flow
+build: flow
+
+flow: $(FLOW_RESULT)
+
+$(FLOW_RESULT): rtl/oribias_seq.sv flow/config.mk flow/oribias_seq.sdc flow/run.sh
+	flow/run.sh

@@ -1,0 +1,19 @@
+current_design oribias_seq
+
+set period 100.0
+create_clock -name clk -period $period [get_ports clk]
+
+# INPUTS
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
+
+# en, rst_n and bias_ok change with no relation to clk and each lands on the first stage
+# of its own two-stage synchroniser, so no path from them is timed.
+set_false_path -from [get_ports {en rst_n bias_ok}]
+
+# OUTPUTS
+set_load 0.01 [all_outputs]
+set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
