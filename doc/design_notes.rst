@@ -383,3 +383,58 @@ ngspice stops with "Too few parameters for subcircuit type oribias_core", so cor
 value and ``signoff run signoff/oribias_core.toml`` on commit b82b689 ends SIGNOFF FAIL with
 every other check passed. The bench's instance now ties vss_su to ground, and the run ends
 SIGNOFF PASS (commit ce00803 and the CI run named in the README).
+
+Slow timing corner taken hot
+----------------------------
+
+The sequencer's flow first took the kit's ss, 100 C, 1.60 V view as its slow corner. Timed
+on the same routed layout with ``flow/timing.tcl`` and each kit view in turn (scratch), the
+worst setup slack read 77.65 ns with that view and 77.31 ns with the ss, -40 C, 1.60 V
+view, because these cells are slower cold than hot at 1.60 V. The slow corner is now the
+-40 C view. The fast corner stays at ff, -40 C, 1.95 V, which gave the least hold slack
+of the fast views tried (0.210 ns, against 0.224 ns at 100 C).
+
+Sequencer flow run
+------------------
+
+``make flow`` takes the sequencer through the kit's OpenROAD flow on sky130hd in
+build/flow, with the Liberty corners slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V), a derate of 0.95 early and 1.05 late, and a 50 x 50 um die. The flow bench
+(``flow/check.sh``) then times 6_final.odb with 6_final.spef in one openroad run for each
+corner and reads the router's last violation count from its log. The kit has no view at
+1.98 V, so the fast corner sits 30 mV below the top of the logic supply. The worst hold
+paths carry about 0.6 ns of cell delay, so the missing 30 mV is worth a few ps against
+0.2 ns of slack.
+
+The figures below come from a clean clone of commit 93c4c16, by ``make flow`` and
+``signoff sim signoff/oribias.toml flow --corner tt --out build/flow_ci``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Reported
+   * - Worst setup slack
+     - 77.33 ns
+     - 79.23 ns
+     - 77.3275 ns
+   * - Worst hold slack
+     - 0.691 ns
+     - 0.207 ns
+     - 0.2067 ns
+   * - Routing violations
+     -
+     -
+     - 0
+
+The flow's own finish report gives the same setup slack and 0.208 ns of hold slack with
+both corners in one session. The netlist has 45 cells after synthesis and 73 instances
+after place and route, with taps, the clock tree and one hold buffer, which the flow put on
+the synchronised reset to meet the removal checks at the fast corner. The worst setup path
+ends at an output, whose delay of 20 ns is a bound on clock to output rather than a timing
+budget of the level shifters, which are not clocked.
+
+The flow took 61.7 s of wall time and 75.8 s of CPU time (65.7 s user, 10.1 s system) on
+two cores, from build/flow/time.txt. The flow bench takes about 1 s.
