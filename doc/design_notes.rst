@@ -403,8 +403,8 @@ build/flow, with the Liberty corners slow (ss, -40 C, 1.60 V) and fast (ff, -40 
 (``flow/check.sh``) then times 6_final.odb with 6_final.spef in one openroad run for each
 corner and reads the router's last violation count from its log. The kit has no view at
 1.98 V, so the fast corner sits 30 mV below the top of the logic supply. The worst hold
-paths carry about 0.6 ns of cell delay, so the missing 30 mV is worth a few ps against
-0.2 ns of slack.
+path runs from the first to the second stage of the en synchroniser through 0.19 ns of
+clock to Q, so the missing 30 mV is worth a few ps against 0.2 ns of slack.
 
 The figures below come from a clean clone of commit 93c4c16, by ``make flow`` and
 ``signoff sim signoff/oribias.toml flow --corner tt --out build/flow_ci``:
