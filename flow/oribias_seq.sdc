@@ -11,6 +11,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_false_path -from [get_ports {en rst_n bias_ok}]
 
 # OUTPUTS
+# The level shifters that take pd, byp and ready are not clocked, so the output delay of a
+# fifth of the period only bounds clock to output.
 set_load 0.01 [all_outputs]
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 
