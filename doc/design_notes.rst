@@ -438,3 +438,59 @@ budget of the level shifters, which are not clocked.
 
 The flow took 61.7 s of wall time and 75.8 s of CPU time (65.7 s user, 10.1 s system) on
 two cores, from build/flow/time.txt. The flow bench takes about 1 s.
+
+Real-number model
+-----------------
+
+The model bench fits the core model to the drawn core at each corner. Six operating points
+of the core alone (-40, 27 and 85 C at 1.62 and 1.98 V, each after a wake from power-down)
+give I0, a1, a2 and s: the mean of the two supplies at each temperature is the model at
+1.8 V, a quadratic through those three means gives I0, a1 and a2, and the slope between the
+supplies gives s. One wake of the core with the filter bypassed throughout gives t_start
+(pd_a falling to ok_a rising), and the model's output is made to cross half its final value
+and enter the 1% band at the same times as the transistors' output, which sets t_lag and
+tau. The parameters are written to the run folder as oribias_params.txt, read back and
+checked, and then the model runs in Icarus against the whole circuit: the core with its
+level shifters at -40, -10, 27, 55 and 85 C, and one wake with the sequencer's RTL under
+d_cosim, whose ready time and output currents at ready are compared too.
+
+With ``signoff sim signoff/oribias.toml model --corner C`` on commit d990010 the worst error
+was 0.032% at tt, 0.13% at ss and 0.16% at ff, against the limit of 3%. The transistors'
+ready time reads 50 to 150 ns later than the model's, from the bridge delay of d_cosim and
+the level shifters between the sequencer and the core.
+
+Model's run flag raced the clock
+--------------------------------
+
+The first core model updated bias_ok and the outputs together on a 10 ns grid from time
+zero, so a testbench whose clock edges fall on that grid (a 10 MHz clock started at zero,
+as in the model bench) sampled bias_ok in a race between two processes at the same time.
+The sequencer's bench found it and moved its own clock edges off the grid. The model now
+raises bias_ok at exactly t_start after pd falls, in a process of its own, and only the
+output currents keep the 10 ns update.
+
+Whole-circuit wake started with the core running
+------------------------------------------------
+
+The model bench's first whole-circuit wake released reset at 0.3 us and raised en at
+1.02 us. The operating point at t = 0 had the core running, because the sequencer's bridged
+outputs start low, so the core had under 1 us of power-down before the wake (outputs at
+0.02 uA when en rose). en now rises at 3.02 us, which leaves the core 2.9 us in power-down.
+
+Model outputs rose too early
+----------------------------
+
+The first model let the outputs rise from zero with tau as soon as bias_ok rose, with tau
+set by the 1% settling time alone. Its settling time matched the transistors', but its
+wake waveform rose about 0.6 us ahead of theirs (datasheet wake plot, tt), because the
+outputs wait for the reference and vbn to slew after ok_a. The model gained t_lag, the time
+from bias_ok to the outputs leaving zero, fitted from the transistors' half-value crossing
+(644 ns at tt, with tau 209 ns).
+
+Model fault
+-----------
+
+The planted model fault gives output 4 three bottom fingers in the core netlist and in the
+layout script's array row, so that LVS still matches. ``signoff sim signoff/oribias.toml
+model --corner ss`` on the patched tree read 24.9% (output 4 at 14.72 uA against 19.60 uA
+for the others), and the dc bench's iout row stayed met at 14.69 uA.

@@ -22,8 +22,8 @@ the pending list.
      - serious
      - en low or reset sends the sequencer to OFF in the next cycle, with pd = 1, byp = 1,
        ready = 0 and the counter cleared.
-     - wake bench, bursts 2 and 3 (settle row on every burst); the sequencer's own bench
-       is pending.
+     - wake bench, bursts 2 and 3 (settle row on every burst); seq bench, the one-cycle en
+       gap and the en dropout in the bypass window, checked cycle by cycle.
    * - R2
      - ss, 1.62 V, -40 C: the slew into 27 pF, a PMOS switch half that is off at vbn near
        0.7 V and 1% = 0.65 mV leave 2 to 6% error at release.
@@ -93,24 +93,27 @@ the pending list.
      - A headroom detector (M9, M10) holds ok_a low while M4 is starved; the bypass switch
        is a low-Vt NMOS so that it conducts on a slow ramp.
      - ramp bench, ramp_ready row (output at the rise of ready within 1% of its final
-       value). In the CI run of commit 3f80b1c it is met at ss (0.58%) but missed at tt
-       (4.75%) and ff (10.4%) on the 100 us ramp, where the detector lets ok_a rise near
-       1.07 V; the row is on the pending list, with two attempts recorded in "Attempts on
-       unmet rows".
+       value). It is met at ss but missed at tt and ff on the 100 us ramp, where the
+       detector lets ok_a rise while the outputs still follow VDDA. The row stays on the
+       pending list with its three attempts, recorded in "Attempts on unmet rows" and named
+       on the row.
    * - R12
      - One-cycle en gap from READY: the synchroniser still shows the old bias_ok in WAKE and
        the bypass count starts 0.9 us early.
      - serious
      - The bias_ok synchroniser is held cleared in OFF, and the N_BYP counter is cleared in
        every WAKE cycle in which bias_ok is low.
-     - wake bench, burst 3; the sequencer's own bench is pending.
+     - wake bench, burst 3; seq bench, where the logic fault (the synchroniser not cleared
+       in OFF) is caught by logic_bench.
    * - R13
      - The model fits one temperature per corner, so a model with no temperature
        dependence passes the 3% row while the transistors fall by about 9% from 27 to 85 C.
      - moderate
      - The model must be fitted over -40 to 85 C at each process corner, and model.err_pct
        must be the worst error over several temperatures, some of them outside the fit.
-     - pending with the model.
+     - model bench: the parameters come from the drawn core at -40, 27 and 85 C and both
+       supply ends, and model.err_pct is the worst output against the whole circuit at
+       -40, -10, 27, 55 and 85 C, where -10 and 55 C take no part in the fit.
 
 Review of the first cut
 -----------------------
@@ -209,6 +212,16 @@ and its benches were rerun at tt and at further corners. Its findings continue t
      - minor
      - They cite the design review row or the design note instead.
      - reading the tree; the before-stop house checks.
+   * - R25
+     - Once the core is drawn, block runs of the reference would fail or read the
+       schematic, and a slip carried into netlist and layout moves the fit and the
+       transistors alike, so no circuit slip could fail the model row.
+     - serious
+     - The model bench's cell is oribias_core and its parameters come from the drawn
+       core's own runs, with one value for all four outputs. The model fault gives output
+       4 three bottom fingers in the core netlist and the layout script alike.
+     - model bench; the model fault, caught by the model row while iout still passes
+       (24.9% at ss against 3%, output 4 at 14.7 uA).
    * - R26
      - The layout as first planned could not match LVS: the bias branch's fingers shared
        the vbn line, the MIM's plates had no wires, and the core's netlist named children
@@ -224,6 +237,22 @@ and its benches were rerun at tt and at further corners. Its findings continue t
      - The ramp bench runs the sequencer as its RTL under d_cosim, and the clock stops one
        cycle after ready.
      - CPU time of each bench in the README.
+   * - R28
+     - A model that wraps the sequencer raises bias_ok after pd falls and drops it only
+       after en, so the cases in which bias_ok drops in SETTLE or READY never run.
+     - serious
+     - The core model is its own module. The seq bench gates its bias_ok low or holds it
+       high at any cycle, and checks pd, byp and ready every cycle against a reference
+       written from the state table, with the N_BYP restart and latencies counted apart.
+     - seq bench (logic_bench and logic_reset rows); the logic fault.
+   * - R29
+     - The model's wake-up times would have been typed in, equal at every corner, while
+       the settle time moves over the corners.
+     - moderate
+     - One wake of the drawn core at each corner, with the filter bypassed, gives t_start,
+       the lag of the outputs behind bias_ok and their time constant.
+     - model bench, which prints the model's and the transistors' ready times at each
+       corner.
    * - R30
      - At ss 85 C and ss -40 C with passives low the noise bench's operating point fell to
        the zero-current state, and at ff 85 C with both supplies at 1.62 V the line bench's
