@@ -455,7 +455,7 @@ level shifters at -40, -10, 27, 55 and 85 C, and one wake with the sequencer's R
 d_cosim, whose ready time and output currents at ready are compared too.
 
 With ``signoff sim signoff/oribias.toml model --corner C`` on commit d990010 the worst error
-was 0.032% at tt, 0.13% at ss and 0.16% at ff, against the limit of 3%. The transistors'
+was 0.032% at tt, 0.11% at ss and 0.16% at ff, against the limit of 3%. The transistors'
 ready time reads 50 to 150 ns later than the model's, from the bridge delay of d_cosim and
 the level shifters between the sequencer and the core.
 
