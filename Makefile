@@ -11,7 +11,7 @@ SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
 STDCELLS := $(BUILD)/seq/stdcells.spice
 RAMP_SEQUENCER := $(BUILD)/ramp/ramp_seq.vvp
 
-.PHONY: all build netlists seq ramp test crossings records clean
+.PHONY: all build netlists seq ramp test crossings records model-params datasheet-plots clean
 .DELETE_ON_ERROR:
 
 all: build
@@ -71,6 +71,13 @@ crossing-%:
 	signoff sim sweeps/crossings.toml $* --out build/crossings/$* > build/crossings/$*.log 2>&1 || true
 	@tail -n 20 build/crossings/$*.log
 
+# Parameters of the real-number model at one corner, for a chip's simulations:
+# build/model/CORNER/spec/model/CORNER/oribias_params.txt
+CORNER ?= tt
+
+model-params: build
+	signoff sim signoff/oribias.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
 # Records for the datasheet, too long for CI. Each bench's table and log land in
 # build/records, failures too, with the commit and date of the run in build/records/run.txt.
 RECORD_BENCHES := temperature wakewave noisespec compcurve
@@ -80,6 +87,9 @@ records: build
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes'), $$(date -u +%Y-%m-%d)" \
 	  > build/records/run.txt
 	$(MAKE) -k $(RECORD_BENCHES:%=record-%)
+
+datasheet-plots:
+	/usr/bin/python3 scripts/datasheet_plots.py build/records doc
 
 record-%:
 	@mkdir -p build/records

@@ -30,13 +30,22 @@ ROWS = [
     ("ramp_ready", "Outputs at ready against final, VDDA ramp (project row)", "at most 1%"),
     ("startup_mismatch", "Start-up from power-down, 30 mismatch samples, ss and ff (project row)", "every sample"),
     ("release_err", "Outputs at ready against settled, every burst (project row)", "at most 0.25%"),
+    ("model", "Model against the transistors, -40 to 85 C", "at most 3%"),
+    ("logic_bench", "Failures in the sequencer's bench", "none"),
+    ("logic_reset", "Unknown sequencer outputs after reset", "none"),
+    ("slack_setup", "Setup slack of the routed sequencer, slow and fast", "at least 0 ns"),
+    ("slack_hold", "Hold slack of the routed sequencer, slow and fast", "at least 0 ns"),
+    ("route", "Routing violations of the sequencer", "none"),
 ]
-NOT_BUILT = ["model", "logic_bench", "logic_reset", "slack_setup", "slack_hold", "route"]
 
 
 def values(spec, bench, corner, name):
+    """Every value that a bench printed under name at a corner; a command bench's log is
+    command.log."""
+    folder = spec / bench / corner
+    log = folder / "run.log" if (folder / "run.log").exists() else folder / "command.log"
     found = []
-    for line in open(spec / bench / corner / "run.log"):
+    for line in open(log):
         match = re.match(rf"^{name} = ([-0-9.eE+]+)$", line.strip())
         if match:
             found.append(float(match.group(1)))
@@ -73,6 +82,9 @@ def main():
     settle = values(spec, "wake", "tt", "settle_us")
     ready = values(spec, "wake", "tt", "ready_us")
     release = values(spec, "wake", "tt", "release_err_pct")
+    model_err = values(spec, "model", "tt", "err_pct")
+    ready_model = values(spec, "model", "tt", "ready_model_us")
+    ready_transistor = values(spec, "model", "tt", "ready_transistor_us")
     print("At the typical corner:")
     print()
     print("| Figure | Target or limit | Result |")
@@ -83,6 +95,9 @@ def main():
     print(f"| Settle time, bursts 1 to 3 | at most 5 us | {', '.join(f'{v:.2f}' for v in settle)} us |")
     print(f"| ready after en, bursts 1 to 3 | | {', '.join(f'{v:.2f}' for v in ready)} us |")
     print(f"| Output error at ready, bursts 1 to 3 | at most 0.25% | {', '.join(f'{v:.3f}' for v in release)} % |")
+    print(f"| Model against the transistors, -40 to 85 C (model bench) | at most 3% | {model_err[0]:.3f} % |")
+    print(f"| ready after en, transistors and model (model bench, sequencer RTL) | | "
+          f"{ready_transistor[0]:.2f} and {ready_model[0]:.2f} us |")
     print()
 
     # ROWS
@@ -102,8 +117,6 @@ def main():
             text = found[0].split(", ", 1)[1]
             status = "stretch, reported"
         print(f"| {name} | {what} | {limit} | {text} | {status} |")
-    for name in NOT_BUILT:
-        print(f"| {name} | not built yet | | {items[name]['text']} | pending |")
     print()
 
     # FAULTS AND THE CORE

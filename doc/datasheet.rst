@@ -1,0 +1,188 @@
+oribias datasheet
+=================
+
+oribias sinks four 20 uA bias currents for a receiver's LNA and mixer on SKY130. A
+bootstrapped, self-biased threshold-voltage reference sets one current as VGS/R_S with a
+res_high_po resistor and mirrors it back into its own reference branch. A wide-swing
+cascode generator turns that current into two gate voltages, and four cascoded NMOS mirrors
+copy it to the outputs through an RC gate filter (about 4 MOhm and 10 pF). A sequencer on
+sky130_fd_sc_hd, on its own logic supply and clocked at 10 MHz, powers the core down
+between receive bursts. On wake-up it closes the filter's bypass switch until the reference
+reports that it runs, releases the bypass after a fixed count and raises ready once the
+outputs have settled.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply
+   * - VCCD
+     - supply
+     - 0 or 1.62 to 1.98 V
+     - logic supply, independent of VDDA
+   * - VSS
+     - ground
+     -
+     - common ground
+   * - clk
+     - input
+     - VCCD
+     - 10 MHz sequencer clock
+   * - rst_n
+     - input
+     - VCCD
+     - asynchronous reset, active low
+   * - en
+     - input
+     - VCCD
+     - bias request, asynchronous to clk
+   * - ready
+     - output
+     - VCCD
+     - outputs settled to 1%
+   * - iout1 to iout4
+     - analog
+     - 0.4 to 1.6 V
+     - 20 uA sink each
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - VCCD, when on
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - clk frequency
+     -
+     - 10
+     -
+     - MHz
+   * - Output pin voltage
+     - 0.4
+     -
+     - 1.6
+     - V
+
+VCCD may be absent while VDDA is up, and the core then stays in power-down. Each output is
+meant for a bias input of about 1 kOhm and 1 pF, which is the load in every testbench.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the CI run named in the table's first line, at the
+specification's three corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
+capacitors high) and ff (1.98 V, 85 C, low). Min and max are taken over the corners and over
+every output and burst, and typ is the mean at tt (or the value at the one corner where a
+row is run). "Extracted core" means the drawn core as extracted from its layout, with the
+level shifters and the sequencer's kit cells as schematic netlists around it.
+
+.. include:: datasheet_table.inc
+
+Output current over temperature
+-------------------------------
+
+The output current falls by about 0.16% per kelvin at every process corner, with the
+supply held at the corner's value. The model, fitted to the drawn core at -40, 27 and 85 C
+and both supply ends, follows the transistors to within the figure printed on the plot's
+run.
+
+.. image:: datasheet_temperature.png
+
+Wake-up timing
+--------------
+
+en is synchronised by two flops, and pd falls on the next clock edge. The reference then
+starts within t_start (0.4 us at ff to 0.8 us at ss, model bench) and raises bias_ok, which
+is synchronised too. The bypass stays closed for 25 more cycles, and ready rises 5 cycles
+after its release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Clock edges after the previous event
+   * - pd falls
+     - 2 after en is first sampled high
+   * - bias_ok seen
+     - t_start later, then 2
+   * - byp falls (bypass released)
+     - 26 after bias_ok is first sampled high
+   * - ready rises
+     - 5 after the release
+
+bias_ok falling in any state closes the bypass again and restarts the count, and en low or
+reset returns the macro to power-down in the next cycle. If the reference never starts,
+ready never rises. The plot shows one wake at tt, the whole circuit with the sequencer's RTL
+beside the real-number model.
+
+.. image:: datasheet_wake.png
+
+Noise and compliance
+--------------------
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_compliance.png
+
+Layout
+------
+
+The core is drawn in Magic from the kit's own device generators (34171 um2), with the 16
+output fingers and the bias branch in one common-centroid array and C_F over it.
+
+.. image:: oribias_core_layout.png
+
+Real-number model
+-----------------
+
+``model/oribias_model.sv`` stands for the whole macro in a chip's simulations: the
+sequencer's own RTL drives ``model/oribias_core_model.sv``, whose outputs are ``real``
+currents in amperes,
+
+   I(T, VDDA) = I0 (1 + a1 (T - 27) + a2 (T - 27)^2)(1 + s (VDDA - 1.8)),
+
+the same for every output, zero in power-down, with bias_ok rising t_start after pd falls
+and the outputs rising with time constant tau from t_lag after bias_ok. Temperature and
+VDDA are ``real`` inputs. The parameters are fitted to the drawn core at one corner by
+``make model-params CORNER=tt`` (or ss, ff), which writes ``oribias_params.txt`` in its run
+folder. The model refuses to run without that file, with a line it cannot read, or with a
+file of another corner.
+
+Known limitations
+-----------------
+
+- On a 100 us VDDA ramp with en already high, ready can rise while the outputs still follow
+  the supply: 8.05% at ff and 1.80% at tt against the project's own 1% row. Three attempts
+  are recorded in "Attempts on unmet rows", and the row stays on the pending list.
+- On the extracted core the bypass release moves the outputs past 1% for a few ns before
+  ready rises, and the settle figure counts it.
+- The fast timing corner of the sequencer is the kit's 1.95 V view, 30 mV below the top of
+  the logic supply.
