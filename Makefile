@@ -11,7 +11,7 @@ SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
 STDCELLS := $(BUILD)/seq/stdcells.spice
 RAMP_SEQUENCER := $(BUILD)/ramp/ramp_seq.vvp
 
-.PHONY: all build netlists seq ramp test crossings clean
+.PHONY: all build netlists seq ramp test crossings clean schematic-png schematic-check
 .DELETE_ON_ERROR:
 
 all: build
@@ -91,3 +91,28 @@ layout-png: doc/oribias_core_layout.png
 
 doc/oribias_core_layout.png: $(LAYOUT) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# SCHEMATIC DRAWINGS
+# Made by hand, outside CI. Needs Debian's librsvg2-bin and pngquant besides xschem.
+SCHEMATIC_PNGS := $(CELLS:%=doc/schematic_%.png)
+
+schematic-png: $(SCHEMATIC_PNGS)
+
+doc/schematic_%.png: xschem/%.sch scripts/schematic_png.py
+	@mkdir -p $(HOME)/.xschem
+	python3 scripts/schematic_png.py --rcfile $(XSCHEMRC) $< $@
+
+# Each cell's netlist against the one drawn at BASE: same ports in the same order,
+# same devices and parameters, same connections (inner nets may be renamed).
+BASE ?= f6e9a1a
+BASE_DIR := $(BUILD)/xschem_base
+
+schematic-check: $(CELL_NETLISTS)
+	@rm -rf $(BASE_DIR); mkdir -p $(BASE_DIR) $(HOME)/.xschem
+	@status=0; for cell in $(CELLS); do \
+	  git show $(BASE):xschem/$$cell.sch > $(BASE_DIR)/$$cell.sch && \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(BASE_DIR) $(BASE_DIR)/$$cell.sch > $(BASE_DIR)/$$cell.log 2>&1 && \
+	  python3 scripts/compare_netlists.py $(BASE_DIR)/$$cell.spice $(BUILD)/xschem/$$cell.spice $$cell \
+	  || status=1; \
+	done; exit $$status
