@@ -4,39 +4,47 @@ K {}
 V {}
 S {}
 E {}
-T {WIDE-SWING CASCODE BIAS} -400 -560 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -480 0 0 {name=p1 lab=vbn_raw}
-C {devices/iopin.sym} -400 -450 0 0 {name=p2 lab=vbc}
-C {devices/ipin.sym} -400 -420 0 0 {name=p3 lab=pd_a}
-C {devices/iopin.sym} -400 -390 0 0 {name=p4 lab=VSS}
-
-T {BIAS BRANCH, 10 uA IN AT vbn_raw} 0 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -450 0 0 {name=MC W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -480 0 1 {name=l1 lab=vbn_raw}
-C {devices/lab_pin.sym} -20 -450 0 0 {name=l2 lab=vbc}
-C {devices/lab_pin.sym} 20 -420 0 1 {name=l3 lab=mid}
-C {devices/lab_pin.sym} 20 -450 0 1 {name=l4 lab=VSS}
-T {one unit of the output cascode} 60 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MB W=20 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l5 lab=mid}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l6 lab=vbn_raw}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l8 lab=VSS}
+N -360 -260 -60 -260 {}
+N -60 -260 20 -260 {}
+N 20 -260 20 -180 {}
+N -60 -260 -60 -60 {}
+N -60 -60 -20 -60 {}
+N 20 -120 20 -90 {}
+N 220 -220 220 -150 {}
+N 220 -150 220 -120 {}
+N 220 -120 220 -90 {}
+N 220 -220 560 -220 {}
+N 160 -60 180 -60 {}
+N 160 -120 160 -60 {}
+N 160 -120 220 -120 {}
+N 60 -150 220 -150 {}
+N 220 -150 480 -150 {}
+N 480 -150 480 -90 {}
+N 380 -60 440 -60 {}
+N -360 0 20 0 {}
+N 20 0 220 0 {}
+N 220 0 480 0 {}
+N 20 -30 20 0 {}
+N 220 -30 220 0 {}
+N 480 -30 480 0 {}
+C {devices/iopin.sym} -360 -260 0 1 {name=p1 lab=vbn_raw}
+C {devices/iopin.sym} 560 -220 0 0 {name=p2 lab=vbc}
+C {devices/ipin.sym} 380 -60 0 0 {name=p3 lab=pd_a}
+C {devices/iopin.sym} -360 0 0 1 {name=p4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MB W=20 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -150 0 1 {name=MC W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=MD W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -60 0 0 {name=MPD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 -60 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -150 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {WIDE-SWING CASCODE BIAS} -360 -420 0 0 0.4 0.4 {}
+T {BIAS BRANCH, 10 uA IN AT vbn_raw} -360 -350 0 0 0.3 0.3 {}
+T {one unit of the output cascode} -360 -170 0 0 0.2 0.2 {}
 T {one unit of the output bottom device, W/L 2.5 per unit
-keeps gm low for noise} 60 -350 0 0 0.2 0.2 {}
-
-T {CASCODE GATE, 10 uA IN AT vbc} 400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -450 0 0 {name=MD W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -480 0 1 {name=l9 lab=vbc}
-C {devices/lab_pin.sym} 380 -450 0 0 {name=l10 lab=vbc}
-C {devices/lab_pin.sym} 420 -420 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 420 -450 0 1 {name=l12 lab=VSS}
+keeps gm low for noise} -360 -110 0 0 0.2 0.2 {}
+T {CASCODE GATE, 10 uA IN AT vbc} 160 -350 0 0 0.3 0.3 {}
 T {W/L 0.5 puts every bottom device 0.2 to 0.3 V into saturation.
-18 um2 of gate, because its flicker noise reaches the outputs.} 460 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MPD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l13 lab=vbc}
-C {devices/lab_pin.sym} 380 -300 0 0 {name=l14 lab=pd_a}
-C {devices/lab_pin.sym} 420 -270 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l16 lab=VSS}
-T {vbc to VSS in power-down turns every output off} 460 -280 0 0 0.2 0.2 {}
-
+18 um2 of gate, because its flicker noise reaches the outputs.} 160 -310 0 0 0.2 0.2 {}
+T {vbc to VSS in power-down turns every output off} 580 -80 0 0 0.2 0.2 {}
