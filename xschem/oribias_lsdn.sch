@@ -4,110 +4,148 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -380 0 0 {name=p1 lab=in}
-C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=VDDA}
-C {devices/iopin.sym} -400 -320 0 0 {name=p4 lab=VCCD}
-C {devices/iopin.sym} -400 -300 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MPinv W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N -560 -400 -320 -400 {}
+N -320 -400 -320 -350 {}
+N -560 -240 -380 -240 {}
+N -380 -320 -380 -240 {}
+N -380 -320 -360 -320 {}
+N -380 -240 -380 -160 {}
+N -380 -160 -360 -160 {}
+N -320 -290 -320 -240 {}
+N -320 -240 -320 -190 {}
+N -320 -240 -200 -240 {}
+N -200 -240 -200 -160 {}
+N -200 -160 60 -160 {}
+N -200 -160 -200 -110 {}
+N 100 -290 100 -270 {}
+N 100 -270 100 -230 {}
+N 100 -230 100 -200 {}
+N 100 -200 100 -190 {}
+N 360 -290 360 -250 {}
+N 360 -250 360 -230 {}
+N 360 -230 360 -210 {}
+N 360 -210 360 -190 {}
+N 140 -320 160 -320 {}
+N 160 -320 160 -250 {}
+N 160 -250 360 -250 {}
+N 300 -320 320 -320 {}
+N 300 -320 300 -270 {}
+N 100 -270 300 -270 {}
+N 100 -200 100 -190 {}
+N 100 -200 160 -200 {}
+N 160 -200 160 -110 {}
+N 360 -230 440 -230 {}
+N 440 -230 440 -110 {}
+N 540 -290 540 -230 {}
+N 480 -230 540 -230 {}
+N 440 -230 480 -230 {}
+N 480 -230 480 -160 {}
+N 480 -160 500 -160 {}
+N 540 -230 640 -230 {}
+N 640 -320 640 -230 {}
+N 640 -320 660 -320 {}
+N 640 -230 640 -160 {}
+N 640 -160 660 -160 {}
+N 700 -290 700 -240 {}
+N 700 -240 700 -190 {}
+N 700 -240 840 -240 {}
+N -560 -460 100 -460 {}
+N 100 -460 360 -460 {}
+N 360 -460 540 -460 {}
+N 540 -460 700 -460 {}
+N 100 -460 100 -350 {}
+N 360 -460 360 -350 {}
+N 540 -460 540 -350 {}
+N 700 -460 700 -350 {}
+N -560 0 -320 0 {}
+N -320 0 -200 0 {}
+N -200 0 100 0 {}
+N 100 0 160 0 {}
+N 160 0 360 0 {}
+N 360 0 440 0 {}
+N 440 0 540 0 {}
+N 540 0 700 0 {}
+N -320 -130 -320 0 {}
+N 100 -130 100 0 {}
+N 360 -130 360 0 {}
+N 540 -130 540 0 {}
+N 700 -130 700 0 {}
+N -200 -50 -200 0 {}
+N 160 -50 160 0 {}
+N 440 -50 440 0 {}
+C {devices/ipin.sym} -560 -240 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 840 -240 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -560 -400 0 1 {name=p3 lab=VDDA}
+C {devices/iopin.sym} -560 -460 0 1 {name=p4 lab=VCCD}
+C {devices/iopin.sym} -560 0 0 1 {name=p5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -340 -320 0 0 {name=MPinv W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -280 -70 0 1 {name=l1 lab=inb}
-C {devices/lab_pin.sym} -320 -100 0 0 {name=l2 lab=in}
-C {devices/lab_pin.sym} -280 -130 0 1 {name=l3 lab=VDDA}
-C {devices/lab_pin.sym} -280 -100 0 1 {name=l4 lab=VDDA}
-T {MPinv 0.84/0.5: L 0.5 for leakage} -240 -145 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 100 0 0 {name=MNinv W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -340 -160 0 0 {name=MNinv W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -280 70 0 1 {name=l5 lab=inb}
-C {devices/lab_pin.sym} -320 100 0 0 {name=l6 lab=in}
-C {devices/lab_pin.sym} -280 130 0 1 {name=l7 lab=VSS}
-C {devices/lab_pin.sym} -280 100 0 1 {name=l8 lab=VSS}
-T {MNinv 0.42/0.5: L 0.5 for leakage} -240 55 0 0 0.25 0.25 {}
-C {devices/capa.sym} -300 300 0 0 {name=C_est_inb value=2f m=1}
-C {devices/lab_pin.sym} -300 270 0 1 {name=l9 lab=inb}
-C {devices/lab_pin.sym} -300 330 0 1 {name=l10 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPlatch W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/capa.sym} -200 -80 0 0 {name=C_est_inb value=2f m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -320 0 1 {name=MPlatch W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -170 0 1 {name=l11 lab=y}
-C {devices/lab_pin.sym} 180 -200 0 0 {name=l12 lab=yb}
-C {devices/lab_pin.sym} 220 -230 0 1 {name=l13 lab=VCCD}
-C {devices/lab_pin.sym} 220 -200 0 1 {name=l14 lab=VCCD}
-T {MPlatch 0.42/0.5: narrow so the input NMOS wins at ss} 260 -245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -200 0 0 {name=MPlatchb W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 0 {name=MPlatchb W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 -170 0 1 {name=l15 lab=yb}
-C {devices/lab_pin.sym} 680 -200 0 0 {name=l16 lab=y}
-C {devices/lab_pin.sym} 720 -230 0 1 {name=l17 lab=VCCD}
-C {devices/lab_pin.sym} 720 -200 0 1 {name=l18 lab=VCCD}
-T {MPlatchb 0.42/0.5: narrow so the input NMOS wins at ss} 760 -245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNinb W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 80 -160 0 0 {name=MNinb W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l19 lab=y}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l20 lab=inb}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l21 lab=VSS}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l22 lab=VSS}
-T {MNinb 2/0.5: 5x the latch PMOS at VDDA 1.62 V} 260 155 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 200 0 0 {name=MNin W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 340 -160 0 0 {name=MNin W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 170 0 1 {name=l23 lab=yb}
-C {devices/lab_pin.sym} 680 200 0 0 {name=l24 lab=in}
-C {devices/lab_pin.sym} 720 230 0 1 {name=l25 lab=VSS}
-C {devices/lab_pin.sym} 720 200 0 1 {name=l26 lab=VSS}
-T {MNin 2/0.5: 5x the latch PMOS at VDDA 1.62 V} 760 155 0 0 0.25 0.25 {}
-C {devices/capa.sym} 200 450 0 0 {name=C_est_y value=2f m=1}
-C {devices/lab_pin.sym} 200 420 0 1 {name=l27 lab=y}
-C {devices/lab_pin.sym} 200 480 0 1 {name=l28 lab=VSS}
-C {devices/capa.sym} 700 450 0 0 {name=C_est_yb value=2f m=1}
-C {devices/lab_pin.sym} 700 420 0 1 {name=l29 lab=yb}
-C {devices/lab_pin.sym} 700 480 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPdefault W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 320 -160 0 0 {name=l1 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 100 -230 0 0 {name=l2 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 360 -210 0 1 {name=l3 sig_type=std_logic lab=yb}
+C {devices/capa.sym} 160 -80 0 0 {name=C_est_y value=2f m=1}
+C {devices/capa.sym} 440 -80 0 0 {name=C_est_yb value=2f m=1}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -320 0 0 {name=MPdefault W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=l31 lab=yb}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l32 lab=VDDA}
-C {devices/lab_pin.sym} 1220 -230 0 1 {name=l33 lab=VCCD}
-C {devices/lab_pin.sym} 1220 -200 0 1 {name=l34 lab=VCCD}
-T {MPdefault 0.42/1: weak pull-up, on only without VDDA} 1260 -245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNdefault W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 520 -160 0 0 {name=MNdefault W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 170 0 1 {name=l35 lab=y}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l36 lab=yb}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} 1220 200 0 1 {name=l38 lab=VSS}
-T {MNdefault 0.42/1: weak pull-down, follows yb} 1260 155 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 540 -190 0 1 {name=l4 sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 500 -320 0 0 {name=l5 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 680 -320 0 0 {name=MPout W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 680 -160 0 0 {name=MNout W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 100 -320 0 0 {name=l6 sig_type=std_logic lab=VCCD}
+C {devices/lab_pin.sym} 360 -320 0 1 {name=l7 sig_type=std_logic lab=VCCD}
+C {devices/lab_pin.sym} 540 -320 0 1 {name=l8 sig_type=std_logic lab=VCCD}
+C {devices/lab_pin.sym} 700 -320 0 1 {name=l9 sig_type=std_logic lab=VCCD}
+C {devices/lab_pin.sym} -320 -320 0 1 {name=l10 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -320 -160 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 -160 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 -160 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 -160 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -160 0 1 {name=l15 sig_type=std_logic lab=VSS}
+T {MPinv 0.84/0.5: L 0.5 for leakage} -520 -560 0 0 0.25 0.25 {}
+T {MNinv 0.42/0.5: L 0.5 for leakage} -520 40 0 0 0.25 0.25 {}
+T {MPlatch 0.42/0.5: narrow so the input NMOS wins at ss} 60 -620 0 0 0.25 0.25 {}
+T {MPlatchb 0.42/0.5: narrow so the input NMOS wins at ss} 60 -590 0 0 0.25 0.25 {}
+T {MNinb 2/0.5: 5x the latch PMOS at VDDA 1.62 V} 60 40 0 0 0.25 0.25 {}
+T {MNin 2/0.5: 5x the latch PMOS at VDDA 1.62 V} 60 70 0 0 0.25 0.25 {}
+T {MPdefault 0.42/1: weak pull-up, on only without VDDA} 60 -560 0 0 0.25 0.25 {}
+T {MNdefault 0.42/1: weak pull-down, follows yb} 380 100 0 0 0.25 0.25 {}
 T {MPdefault has its gate on VDDA, so it forces yb high and out low only when VDDA is absent.
 With VDDA up its Vgs is at most -0.36 V and it leaks in the pA range.
-MNdefault clears y once yb is high and carries no static current.} 1200 320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=MPout W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 -170 0 1 {name=l39 lab=out}
-C {devices/lab_pin.sym} 1680 -200 0 0 {name=l40 lab=yb}
-C {devices/lab_pin.sym} 1720 -230 0 1 {name=l41 lab=VCCD}
-C {devices/lab_pin.sym} 1720 -200 0 1 {name=l42 lab=VCCD}
-T {MPout 0.84/0.5: drives one flop D input} 1760 -245 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MNout W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 170 0 1 {name=l43 lab=out}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l44 lab=yb}
-C {devices/lab_pin.sym} 1720 230 0 1 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} 1720 200 0 1 {name=l46 lab=VSS}
-T {MNout 0.42/0.5: drives one flop D input} 1760 155 0 0 0.25 0.25 {}
+MNdefault clears y once yb is high and carries no static current.} 380 140 0 0 0.25 0.25 {}
+T {MPout 0.84/0.5: drives one flop D input} 660 -620 0 0 0.25 0.25 {}
+T {MNout 0.42/0.5: drives one flop D input} 660 40 0 0 0.25 0.25 {}
