@@ -383,3 +383,83 @@ ngspice stops with "Too few parameters for subcircuit type oribias_core", so cor
 value and ``signoff run signoff/oribias_core.toml`` on commit b82b689 ends SIGNOFF FAIL with
 every other check passed. The bench's instance now ties vss_su to ground, and the run ends
 SIGNOFF PASS (commit ce00803 and the CI run named in the README).
+
+Schematics drawn with wires
+---------------------------
+
+Design review R18 found every leaf schematic drawn as a grid of devices with a net label on
+each pin. We redrew the seven leaf cells with wires. The supply rail (VDDA, and VCCD in the
+level shifters) runs along the top, VSS and vss_su along the bottom, inputs enter on the
+left and outputs leave on the right. Labels remain on ports, on device bodies and on a few
+long nets that would otherwise cross a whole block (vb at M12, the bypass and power-down
+controls in the reference and filter, q and qb at the level shifters' output stages). Every
+device keeps its instance name, symbol, parameters and sizing note. ``make schematic-png``
+draws the pictures in doc from the schematics. It runs outside CI and needs Debian's
+librsvg2-bin and pngquant.
+
+MEN in the start-up schematic keeps its four pin labels and the two notes beside it line for
+line, because the planted start-up fault patches those lines. Its gate has no wire, so the
+fault's VDDA label cannot short pd_ab.
+
+``make schematic-check`` on commit b1235ad netlists every cell as drawn there and as drawn
+at f6e9a1a, the last commit with the old drawings, and compares the two with
+scripts/compare_netlists.py. It requires the same .subckt line, the same devices with the
+same model and parameters, and a one-to-one map of nets that takes every port onto itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - Nets
+     - Inner nets renamed
+     - Result
+   * - oribias_ref
+     - 23
+     - 20
+     - 5
+     - same circuit
+   * - oribias_startup
+     - 9
+     - 11
+     - 2
+     - same circuit
+   * - oribias_casbias
+     - 4
+     - 5
+     - 1
+     - same circuit
+   * - oribias_filter
+     - 51
+     - 45
+     - 39
+     - same circuit
+   * - oribias_mirror
+     - 2
+     - 5
+     - 1
+     - same circuit
+   * - oribias_ls
+     - 15
+     - 9
+     - 1
+     - same circuit
+   * - oribias_lsdn
+     - 13
+     - 8
+     - 1
+     - same circuit
+
+netgen agrees: ``netgen -batch lvs "build/xschem_base/CELL.spice CELL"
+"build/xschem/CELL.spice CELL" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl``
+ends "Circuits match uniquely" for all seven. Note that netgen merges series resistors and
+parallel capacitors first, so it compares the filter as 7 devices and the reference as 20.
+A resistor moved within the chain would pass it, and only the device-by-device check
+catches that. That check did catch the first filter drawing, whose capacitor bus missed CF1
+and split vbn in two.
+
+The unlabelled inner nets now carry xschem's names (net1 and on), and the extracted core's
+inner nets follow them (xstartup_x is now xstartup_net1). No bench probes an inner net of a
+leaf cell. On the same commit ``signoff extract signoff/oribias.toml oribias_core`` matches
+the layout, and ``signoff sim signoff/oribias.toml dc --corner tt`` reads 19.5396 uA per
+output and 38.7708 uA of active current, as in the run that the README names.
