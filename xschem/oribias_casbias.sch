@@ -35,10 +35,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MB W=20 L=8 nf=2 mult=1 model=nfe
 C {sky130_fd_pr/nfet_01v8.sym} 40 -150 0 1 {name=MC W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=MD W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -60 0 0 {name=MPD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=l1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -60 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -60 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -150 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l1 lab=VSS}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 480 -60 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 20 -150 0 0 {name=l4 lab=VSS}
 T {WIDE-SWING CASCODE BIAS} -360 -420 0 0 0.4 0.4 {}
 T {BIAS BRANCH, 10 uA IN AT vbn_raw} -360 -350 0 0 0.3 0.3 {}
 T {one unit of the output cascode} -360 -170 0 0 0.2 0.2 {}

@@ -147,7 +147,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 -1160 3 0 {name=RF5 L=99.2 model=res_h
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 -1160 3 0 {name=RF6 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1160 3 0 {name=RF7 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 -1160 3 0 {name=RF8 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -1140 0 0 {name=l1 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 -1140 0 0 {name=l1 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 -1010 1 1 {name=RF9 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -1010 1 1 {name=RF10 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 -1010 1 1 {name=RF11 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -156,7 +156,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 -1010 1 1 {name=RF13 L=99.2 model=res_
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -1010 1 1 {name=RF14 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 -1010 1 1 {name=RF15 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -1010 1 1 {name=RF16 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 -990 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -990 0 1 {name=l2 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -860 3 0 {name=RF17 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 -860 3 0 {name=RF18 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -860 3 0 {name=RF19 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -165,7 +165,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 -860 3 0 {name=RF21 L=99.2 model=res_h
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 -860 3 0 {name=RF22 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -860 3 0 {name=RF23 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 -860 3 0 {name=RF24 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -840 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 -840 0 0 {name=l3 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 -710 1 1 {name=RF25 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -710 1 1 {name=RF26 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 -710 1 1 {name=RF27 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -174,7 +174,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 300 -710 1 1 {name=RF29 L=99.2 model=res_h
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -710 1 1 {name=RF30 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 -710 1 1 {name=RF31 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -710 1 1 {name=RF32 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 -690 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -690 0 1 {name=l4 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -560 3 0 {name=RF33 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 -560 3 0 {name=RF34 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -560 3 0 {name=RF35 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -183,30 +183,30 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 400 -560 3 0 {name=RF37 L=99.2 model=res_h
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 -560 3 0 {name=RF38 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 -560 3 0 {name=RF39 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 -560 3 0 {name=RF40 L=99.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 -540 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 -540 0 0 {name=l5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -330 0 0 {name=MDM1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -330 0 0 {name=MSW W=8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -330 0 0 {name=MDM2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -80 -300 0 1 {name=l6 sig_type=std_logic lab=vbn_raw}
-C {devices/lab_pin.sym} 420 -360 0 1 {name=l7 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 120 -330 0 0 {name=l8 sig_type=std_logic lab=byp_a}
-C {devices/lab_pin.sym} -120 -330 0 0 {name=l9 sig_type=std_logic lab=byp_ab}
-C {devices/lab_pin.sym} 380 -330 0 0 {name=l10 sig_type=std_logic lab=byp_ab}
+C {devices/lab_pin.sym} -80 -300 0 1 {name=l6 lab=vbn_raw}
+C {devices/lab_pin.sym} 420 -360 0 1 {name=l7 lab=vbn}
+C {devices/lab_pin.sym} 120 -330 0 0 {name=l8 lab=byp_a}
+C {devices/lab_pin.sym} -120 -330 0 0 {name=l9 lab=byp_ab}
+C {devices/lab_pin.sym} 380 -330 0 0 {name=l10 lab=byp_ab}
 C {sky130_fd_pr/nfet_01v8.sym} -220 -80 0 0 {name=MPD2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -110 0 0 {name=MPD1 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -240 -80 0 0 {name=l11 sig_type=std_logic lab=pd_a}
-C {devices/lab_pin.sym} 540 -110 0 0 {name=l12 sig_type=std_logic lab=pd_a}
+C {devices/lab_pin.sym} -240 -80 0 0 {name=l11 lab=pd_a}
+C {devices/lab_pin.sym} 540 -110 0 0 {name=l12 lab=pd_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -100 0 0 {name=CF1 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -100 0 0 {name=CF2 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -100 0 0 {name=CF3 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -100 0 0 {name=CF4 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -100 0 0 {name=CF5 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -100 0 0 {name=CF6 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} -80 -330 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 160 -330 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -330 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -200 -80 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 580 -110 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 -330 0 1 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 160 -330 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} -200 -80 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 580 -110 0 1 {name=l17 lab=VSS}
 T {GATE FILTER WITH BYPASS} -400 -1400 0 0 0.4 0.4 {}
 T {RF, 40 bars of 0.35 x 99.2 um in series, about 4 MOhm} -40 -1340 0 0 0.3 0.3 {}
 T {CF, six 28.87 x 28.87 um MIM units (the kit generator stops at 30 um), about 10 pF} 840 -420 0 0 0.3 0.3 {}

@@ -115,9 +115,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 340 -160 0 0 {name=MNin W=2 L=0.5 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 -160 0 0 {name=l1 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 100 -230 0 0 {name=l2 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 360 -210 0 1 {name=l3 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 320 -160 0 0 {name=l1 lab=in}
+C {devices/lab_pin.sym} 100 -230 0 0 {name=l2 lab=q}
+C {devices/lab_pin.sym} 360 -210 0 1 {name=l3 lab=qb}
 C {devices/capa.sym} 160 -80 0 0 {name=C_est_q value=2f m=1}
 C {devices/capa.sym} 440 -80 0 0 {name=C_est_qb value=2f m=1}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -320 0 0 {name=MPdefault W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -128,8 +128,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 520 -160 0 0 {name=MNdefault W=0.42 L=1 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 500 -160 0 0 {name=l4 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} -120 -320 0 0 {name=l5 sig_type=std_logic lab=VCCD}
+C {devices/lab_pin.sym} 500 -160 0 0 {name=l4 lab=q}
+C {devices/lab_pin.sym} -120 -320 0 0 {name=l5 lab=VCCD}
 C {sky130_fd_pr/pfet_01v8.sym} 680 -320 0 0 {name=MPout W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,19 +146,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 1020 -160 0 0 {name=MNoutb W=1 L=0.5 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 980 -240 0 0 {name=l6 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 100 -320 0 0 {name=l7 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 360 -320 0 1 {name=l8 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -80 -320 0 1 {name=l9 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 700 -320 0 1 {name=l10 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1040 -320 0 1 {name=l11 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -320 -320 0 1 {name=l12 sig_type=std_logic lab=VCCD}
-C {devices/lab_pin.sym} -320 -160 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 -160 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 360 -160 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 540 -160 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 -160 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1040 -160 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 -240 0 0 {name=l6 lab=q}
+C {devices/lab_pin.sym} 100 -320 0 0 {name=l7 lab=VDDA}
+C {devices/lab_pin.sym} 360 -320 0 1 {name=l8 lab=VDDA}
+C {devices/lab_pin.sym} -80 -320 0 1 {name=l9 lab=VDDA}
+C {devices/lab_pin.sym} 700 -320 0 1 {name=l10 lab=VDDA}
+C {devices/lab_pin.sym} 1040 -320 0 1 {name=l11 lab=VDDA}
+C {devices/lab_pin.sym} -320 -320 0 1 {name=l12 lab=VCCD}
+C {devices/lab_pin.sym} -320 -160 0 1 {name=l13 lab=VSS}
+C {devices/lab_pin.sym} 100 -160 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 360 -160 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 540 -160 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 700 -160 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 1040 -160 0 1 {name=l18 lab=VSS}
 T {MPinv 0.84/0.5: L 0.5 for leakage} -520 -560 0 0 0.25 0.25 {}
 T {MNinv 0.42/0.5: L 0.5 for leakage} -520 40 0 0 0.25 0.25 {}
 T {MPlatch 0.42/0.5: narrow so the input NMOS wins at ss} 60 -620 0 0 0.25 0.25 {}

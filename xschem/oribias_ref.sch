@@ -156,31 +156,31 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 -520 0 0 {name=M9 W=8.5 L=4 nf=1 mult=1 
 C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 0 {name=M10 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=MDL W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -520 0 0 {name=MHD W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -230 0 1 {name=l1 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 -200 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1360 -380 0 0 {name=l3 sig_type=std_logic lab=byp_ab}
-C {devices/lab_pin.sym} 1520 -520 0 0 {name=l4 sig_type=std_logic lab=byp_a}
-C {devices/lab_pin.sym} 1720 -450 0 1 {name=l5 sig_type=std_logic lab=hdcopy}
-C {devices/lab_pin.sym} 1720 -400 0 1 {name=l6 sig_type=std_logic lab=hdcopy}
-C {devices/lab_pin.sym} 1680 -400 0 0 {name=l7 sig_type=std_logic lab=vb}
-C {devices/lab_pin.sym} 2380 -520 0 0 {name=l8 sig_type=std_logic lab=pd_ab}
-C {devices/lab_pin.sym} -140 -520 0 1 {name=l9 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 20 -520 0 1 {name=l10 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 220 -520 0 1 {name=l11 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 860 -520 0 1 {name=l12 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1020 -520 0 1 {name=l13 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1400 -380 0 1 {name=l14 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1560 -520 0 1 {name=l15 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1720 -520 0 1 {name=l16 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2200 -520 0 1 {name=l17 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 2420 -520 0 1 {name=l18 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 20 -380 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 -380 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 660 -300 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 -380 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1720 -200 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2200 -200 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2420 -200 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 520 -230 0 1 {name=l1 lab=VSS}
+C {devices/lab_pin.sym} 520 -200 0 1 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 1360 -380 0 0 {name=l3 lab=byp_ab}
+C {devices/lab_pin.sym} 1520 -520 0 0 {name=l4 lab=byp_a}
+C {devices/lab_pin.sym} 1720 -450 0 1 {name=l5 lab=hdcopy}
+C {devices/lab_pin.sym} 1720 -400 0 1 {name=l6 lab=hdcopy}
+C {devices/lab_pin.sym} 1680 -400 0 0 {name=l7 lab=vb}
+C {devices/lab_pin.sym} 2380 -520 0 0 {name=l8 lab=pd_ab}
+C {devices/lab_pin.sym} -140 -520 0 1 {name=l9 lab=VDDA}
+C {devices/lab_pin.sym} 20 -520 0 1 {name=l10 lab=VDDA}
+C {devices/lab_pin.sym} 220 -520 0 1 {name=l11 lab=VDDA}
+C {devices/lab_pin.sym} 860 -520 0 1 {name=l12 lab=VDDA}
+C {devices/lab_pin.sym} 1020 -520 0 1 {name=l13 lab=VDDA}
+C {devices/lab_pin.sym} 1400 -380 0 1 {name=l14 lab=VDDA}
+C {devices/lab_pin.sym} 1560 -520 0 1 {name=l15 lab=VDDA}
+C {devices/lab_pin.sym} 1720 -520 0 1 {name=l16 lab=VDDA}
+C {devices/lab_pin.sym} 2200 -520 0 1 {name=l17 lab=VDDA}
+C {devices/lab_pin.sym} 2420 -520 0 1 {name=l18 lab=VDDA}
+C {devices/lab_pin.sym} 20 -380 0 1 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 220 -380 0 1 {name=l20 lab=VSS}
+C {devices/lab_pin.sym} 660 -300 0 1 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 1220 -380 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 1720 -200 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 2200 -200 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 2420 -200 0 1 {name=l25 lab=VSS}
 T {THRESHOLD-VOLTAGE REFERENCE, I = VGS(M1) / RS} -300 -840 0 0 0.4 0.4 {}
 T {PMOS MIRROR} -160 -760 0 0 0.3 0.3 {}
 T {L 4 for 1% line regulation, W/L 10 keeps VSG near 0.85 V at ss} -160 -700 0 0 0.2 0.2 {}

@@ -71,13 +71,13 @@ C {sky130_fd_pr/pfet_01v8.sym} 540 -340 0 0 {name=MNP1 W=0.84 L=0.5 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 540 -250 0 0 {name=MNP2 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -100 0 0 {name=MNN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MNN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -580 -350 0 1 {name=l101 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 560 -340 0 1 {name=l102 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 560 -250 0 1 {name=l103 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -580 -150 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 -200 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 560 -100 0 1 {name=l106 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 -100 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -580 -350 0 1 {name=l101 lab=VDDA}
+C {devices/lab_pin.sym} 560 -340 0 1 {name=l102 lab=VDDA}
+C {devices/lab_pin.sym} 560 -250 0 1 {name=l103 lab=VDDA}
+C {devices/lab_pin.sym} -580 -150 0 1 {name=l104 lab=VSS}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l105 lab=VSS}
+C {devices/lab_pin.sym} 560 -100 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 720 -100 0 1 {name=l107 lab=VSS}
 T {START-UP, INJECTOR AND RUN FLAG} -760 -620 0 0 0.4 0.4 {}
 T {PRESET AND SUPPLY COUPLING} -760 -540 0 0 0.3 0.3 {}
 T {presets x high in power-down, off when running} -760 -490 0 0 0.2 0.2 {}
