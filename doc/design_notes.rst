@@ -391,8 +391,9 @@ Design review R18 found every leaf schematic drawn as a grid of devices with a n
 each pin. We redrew the seven leaf cells with wires. The supply rail (VDDA, and VCCD in the
 level shifters) runs along the top, VSS and vss_su along the bottom, inputs enter on the
 left and outputs leave on the right. Labels remain on ports, on device bodies and on a few
-long nets that would otherwise cross a whole block (vb at M12, the bypass and power-down
-controls in the reference and filter, q and qb at the level shifters' output stages). Every
+nets that would otherwise cross a whole block (vb and hdcopy at M12, the bypass and
+power-down controls in the reference and filter, and the latch nodes at the level shifters'
+output stages). Every
 device keeps its instance name, symbol, parameters and sizing note. ``make schematic-png``
 draws the pictures in doc from the schematics. It runs outside CI and needs Debian's
 librsvg2-bin and pngquant.
@@ -401,7 +402,7 @@ MEN in the start-up schematic keeps its four pin labels and the two notes beside
 line, because the planted start-up fault patches those lines. Its gate has no wire, so the
 fault's VDDA label cannot short pd_ab.
 
-``make schematic-check`` on commit b1235ad netlists every cell as drawn there and as drawn
+``make schematic-check`` on commit 21f00a9 netlists every cell as drawn there and as drawn
 at f6e9a1a, the last commit with the old drawings, and compares the two with
 scripts/compare_netlists.py. It requires the same .subckt line, the same devices with the
 same model and parameters, and a one-to-one map of nets that takes every port onto itself.
@@ -461,5 +462,6 @@ and split vbn in two.
 The unlabelled inner nets now carry xschem's names (net1 and on), and the extracted core's
 inner nets follow them (xstartup_x is now xstartup_net1). No bench probes an inner net of a
 leaf cell. On the same commit ``signoff extract signoff/oribias.toml oribias_core`` matches
-the layout, and ``signoff sim signoff/oribias.toml dc --corner tt`` reads 19.5396 uA per
-output and 38.7708 uA of active current, as in the run that the README names.
+the layout (with MEN's gate moved to VDDA in the schematic alone it fails on pd_ab and
+VDDA), and ``signoff sim signoff/oribias.toml dc --corner tt`` reads 19.5396 uA per output
+and 38.7708 uA of active current, as in the run that the README names.
