@@ -393,10 +393,9 @@ level shifters) runs along the top, VSS and vss_su along the bottom, inputs ente
 left and outputs leave on the right. Labels remain on ports, on device bodies and on a few
 nets that would otherwise cross a whole block (vb and hdcopy at M12, the bypass and
 power-down controls in the reference and filter, and the latch nodes at the level shifters'
-output stages). Every
-device keeps its instance name, symbol, parameters and sizing note. ``make schematic-png``
-draws the pictures in doc from the schematics. It runs outside CI and needs Debian's
-librsvg2-bin and pngquant.
+output stages). Every device keeps its instance name, symbol, parameters and sizing note.
+``make schematic-png`` draws the pictures in doc from the schematics. It runs outside CI and
+needs Debian's librsvg2-bin and pngquant.
 
 MEN in the start-up schematic keeps its four pin labels and the two notes beside it line for
 line, because the planted start-up fault patches those lines. Its gate has no wire, so the
