@@ -514,8 +514,8 @@ catches that. That check did catch the first filter drawing, whose capacitor bus
 and split vbn in two.
 
 The unlabelled inner nets now carry xschem's names (net1 and on), and the extracted core's
-inner nets follow them (xstartup_x is now xstartup_net1). No bench probes an inner net of a
-leaf cell. On the same commit ``signoff extract signoff/oribias.toml oribias_core`` matches
+inner nets follow them. Node x of the start-up keeps its label, because the layout labels it
+as xstartup_x in the top cell. No bench probes an inner net of a leaf cell. On the same commit ``signoff extract signoff/oribias.toml oribias_core`` matches
 the layout (with MEN's gate moved to VDDA in the schematic alone it fails on pd_ab and
 VDDA), and ``signoff sim signoff/oribias.toml dc --corner tt`` reads 19.5396 uA per output
 and 38.7708 uA of active current, as in the run that the README names.

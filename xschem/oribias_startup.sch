@@ -88,3 +88,4 @@ T {sensor: empties x within 0.4 us once vb nears 0.5 V.
 Nothing pulls x up again while running, so the injector draws only leakage.} -560 -100 0 0 0.2 0.2 {}
 T {RUN FLAG, ok_a = not x and not lowhd} 440 -540 0 0 0.3 0.3 {}
 T {L 0.5 for leakage at ff, 85 C} 760 -60 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} -250 -290 0 0 {name=l108 lab=x}
