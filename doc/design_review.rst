@@ -159,6 +159,16 @@ and its benches were rerun at tt and at further corners. Its findings continue t
      - ``make crossings`` runs dc, line, comp, noise, loop, pd and wake at the five crossings
        of the architecture, each in its own folder.
      - design notes, "Crossing runs", with the run that made the table.
+   * - R18
+     - No leaf schematic held a wire. Each device sat in a grid with a net label on every
+       pin, so the design could not be read from its drawing.
+     - moderate
+     - Every leaf schematic redrawn with wires, rails at the top and bottom and signals
+       from left to right, with labels on ports and long nets only, and its netlist
+       unchanged device for device.
+     - ``make schematic-check`` (scripts/compare_netlists.py against the drawings of
+       f6e9a1a, and netgen): every cell the same circuit (design notes, "Schematics drawn
+       with wires"); a picture of each in doc.
    * - R19
      - signoff run took 215 CPU-minutes against a budget of 50 (100 once the core is drawn):
        every static bench clocked the transistor-level sequencer for 6.5 us to wake the
