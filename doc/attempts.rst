@@ -17,16 +17,9 @@ ff, ok_a rose with VDDA near 1.07 V and vb 7% below its final value; ready follo
 "Sequencer miscount at ff with 100 ns steps"), ``signoff sim`` read 10.38% at ff, 4.75% at
 tt and 0.58% at ss.
 
-Attempt 1, not kept. M9 widened to W = 9 um, so that lowhd falls only when M4 delivers
-about 0.9 of M3's current instead of 0.6. ``signoff sim`` runs on a copy of the tree: the
-100 us ramp read 1.68% at ff, where ready now rose at VDDA = 1.32 V, and 0.75% at tt (1 us
-ramps 0.29% and 0.22%), but at ss and
-1.62 V the wake of the dc bench never raised ready: lowhd settled at 0.73 V, on the trip
-point, with the reference running (vb 0.573 V).
+Attempt 1 is recorded on its own in "ramp_ready, attempt 1".
 
-Attempt 2, not kept. Attempt 1 with M2 doubled to W = 40 um (four fingers) to give M4 more
-VSD at ss. Node a fell by only 27 mV (1.237 V to 1.210 V), lowhd still settled at 0.70 V at
-ss and 1.62 V, and ready did not rise; the loop's phase margin at tt rose to 85.5 deg.
+Attempt 2 is recorded on its own in "ramp_ready, attempt 2".
 
 Analysis after attempt 2. At ss and 1.62 V, M4 keeps 0.38 V of VSD, enough for
 saturation, so the reference regulates there; the detector misreads the ratio because M10
@@ -45,56 +38,7 @@ at ff (``signoff sim signoff/oribias.toml ramp --corner tt --at tramp=1e-4``, an
 the start-up returns already on vss_su). The VCCD-late case read 0.47% at tt and 0.57% at
 ff, which is the step that the bypass release itself leaves (design review R21).
 
-Attempt 3, kept. M4 is copied at node a's voltage. M11, one M4 finger, feeds a PMOS cascode
-M12 (pfet_01v8_lvt, W = 2 um, L = 1 um) whose gate is on vb, so that M11's drain sits near
-vb + VGS2, which is node a. M13 and M10 (nfet_01v8, W = 5 um, L = 4 um) mirror that current
-onto lowhd against M9, now 0.9 of one M3 finger. lowhd therefore falls once M4 delivers 0.9
-of M3's current. The same change turns the detector off from the bypass release (design
-review R16): the gates of M9 and M11 (vpd) follow vp through a pass gate (MGN, MGP) while
-the bypass is closed, and are pulled to VDDA from the release on, while MDL holds lowhd low.
-The design notes ("Turning the headroom detector off") give the two ways of turning it off
-that were tried first.
-
-Figures on commit 702bc3b (schematic netlists), ``signoff sim signoff/oribias.toml ramp
---schematic --corner C --at tramp=T`` for each corner and ramp, 2026-12-25. Case "up" has
-VCCD from t = 0, case "late" raises VCCD after VDDA. In the late case, which wakes at the
-full supply, the error is the step that the bypass release leaves (design review R21).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 1 us, up
-     - 1 us, late
-     - 100 us, up
-     - 100 us, late
-     - Release on the 100 us ramp, up
-   * - tt
-     - 0.45%
-     - 0.45%
-     - 1.48%
-     - 0.45%
-     - 76.9 us (VDDA = 1.38 V)
-   * - ss
-     - 0.33%
-     - 0.33%
-     - 0.27%
-     - 0.33%
-     - 99.1 us (VDDA = 1.61 V)
-   * - ff
-     - 0.54%
-     - 0.54%
-     - 4.11%
-     - 0.54%
-     - 60.0 us (VDDA = 1.19 V)
-
-The last column gives the supply at which the release came on the 100 us ramp; the ramp
-bench prints it for each case.
-
-A variant with M12 at L = 2 um, which lifts M11's drain above node a, read 1.02% at tt and
-2.18% at ff on the 100 us ramp (on the tree of commit eca745c, whose detector was switched
-at its sources), but at ss (1.62 V, -40 C, with nominal and with low resistors) lowhd never
-fell and ready never rose, so it was not kept.
+Attempt 3 is recorded on its own in "ramp_ready, attempt 3".
 
 Analysis after attempt 3. At ff the row is out of the detector's reach. With the bypass
 held closed through a 100 us ramp at ff (scratch rerun of the bench), the outputs sit

@@ -23,8 +23,9 @@ raises `ready` when the outputs have settled.
 ```
 
 The tools this project needs are the machine's own: ngspice, xschem, Magic, netgen, Yosys,
-Icarus Verilog and the sign-off command `signoff`. `signoff` is the project's sign-off;
-only a run whose last line reads SIGNOFF PASS is signed off.
+Icarus Verilog, the OpenROAD flow scripts (under FLOW_HOME) and the sign-off command
+`signoff`. `signoff` is the project's sign-off; only a run whose last line reads SIGNOFF
+PASS is signed off. The datasheet is in `doc/datasheet.rst`.
 
 ## Results
 
@@ -183,6 +184,38 @@ generators, R_S became four 1.41 x 56.85 um bars, R_F 40 bars of 0.35 x 99.2 um 
 | ready | output | VCCD | outputs settled to 1% |
 | iout1..iout4 | analog | 0.4 to 1.6 V | 20 uA sink each |
 
+## Real-number model
+
+`model/oribias_model.sv` stands for the macro in a chip's simulations. It runs the
+sequencer's own RTL against `model/oribias_core_model.sv`, whose four outputs are `real`
+currents in amperes, so the wake-up timing is the logic's. Its parameters are fitted to the
+drawn core at one corner by the model bench, which writes `oribias_params.txt` in its run
+folder:
+
+    make model-params CORNER=ss      # build/model/ss/spec/model/ss/oribias_params.txt
+
+A chip testbench instantiates the model with the temperature and VDDA as `real` inputs,
+
+    oribias_model bias (.clk, .rst_n, .en, .temp_c(-40.0), .vdda(1.62), .ready,
+                        .iout1(i_lna), .iout2(i_mixer_i), .iout3(i_mixer_q), .iout4(i_spare));
+
+compiles it with `rtl/oribias_seq.sv`, `model/oribias_core_model.sv` and
+`model/oribias_model.sv`, and names the parameters and their corner at run time:
+
+    vvp -n chip_tb.vvp +oribias_params=build/model/ss/spec/model/ss/oribias_params.txt +oribias_corner=ss
+
+The model stops with a fatal error if the file is missing, holds a line that it cannot
+read, lacks a parameter or was fitted at another corner. The model bench compares it with
+the transistors over -40 to 85 C at every corner (model row, limit 3%).
+
+## Sequencer
+
+`rtl/oribias_seq.sv` is synthesised by `make seq` onto sky130_fd_sc_hd, and `make flow`
+places and routes it with the kit's OpenROAD flow in build/flow (design notes, "Sequencer
+flow run"). The seq bench (`benches/seq/run.sh`) runs its self-checking testbench around the
+core model and its reset test, the latter on the RTL and on the synthesised netlist with the
+kit's functional cell models.
+
 ## Commands
 
 The main job, the wake-up bench at the typical corner (it prints the four output currents
@@ -194,6 +227,18 @@ for each of three bursts; about 12 minutes on one core):
 The tests:
 
     make test
+
+Records too long for CI (output current from -40 to 85 C with the model beside the
+transistors, one wake, the noise spectrum and the compliance curve at the three corners)
+and the datasheet's plots from them. The plots need Debian's python3-matplotlib:
+
+    make records && make datasheet-plots
+
+The crossings of process, supply and temperature, the schematic pictures and the check of
+the schematics' netlists against their drawings before the redraw (design review R18):
+
+    make crossings
+    make schematic-png schematic-check
 
 CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints
 `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`, so that
@@ -222,10 +267,12 @@ whose code is the same but for the writer of these tables, gave the same figures
 | `xschem/` | leaf cells, netlisted by `make netlists` with the kit's xschemrc |
 | `netlist/` | the hand-written levels above them, `oribias_core` and `oribias` |
 | `rtl/` | the sequencer and its Yosys script; `make seq` writes its kit-cell SPICE netlist |
+| `model/` | the real-number model of the core and of the macro |
+| `flow/` | the sequencer's OpenROAD flow set-up, its constraints and its timing check |
 | `layout/` | the Magic Tcl script that draws the core `oribias_core`; `make layout` writes its GDS to build/layout |
-| `benches/` | ngspice decks, one a bench, and the restart script of the static benches |
+| `benches/` | ngspice decks, one a bench, the restart script of the static benches, the model bench and the sequencer's testbenches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `scripts/` | the Yosys-to-SPICE netlist writer, the writers of the README's tables and bench times, and the layout picture writer |
-| `sweeps/` | the crossings of process, supply and temperature that `make crossings` runs outside CI |
-| `doc/` | the design review table, the design notes and the attempts on unmet rows |
+| `scripts/` | the Yosys-to-SPICE netlist writer, the flow report reader, the netlist comparison, the writers of the README's and datasheet's tables and bench times, and the picture writers |
+| `sweeps/` | the crossings that `make crossings` runs and the records that `make records` runs, outside CI |
+| `doc/` | the datasheet, the design review table, the design notes, the attempts on unmet rows and the pictures |
 | `tests/` | tests of the project's scripts, their inputs and the planted faults |
