@@ -110,9 +110,11 @@ Output current over temperature
 -------------------------------
 
 The output current falls by about 0.16% per kelvin at every process corner, with the
-supply held at the corner's value. The model, fitted to the drawn core at -40, 27 and 85 C
-and both supply ends, follows the transistors to within the figure printed on the plot's
-run.
+supply held at the corner's value. The plot comes from ``make records`` on commit 5fa4495,
+in which the model, fitted to the drawn core at -40, 27 and 85 C and both supply ends, came
+within 0.034% of the transistors at tt, 0.074% at ss and 0.046% at ff, at eleven
+temperatures from -40 to 85 C. The transistors' output ranged from 16.02 uA (ss, 85 C) to
+24.78 uA (ff, -40 C).
 
 .. image:: datasheet_temperature.png
 
@@ -120,9 +122,11 @@ Wake-up timing
 --------------
 
 en is synchronised by two flops, and pd falls on the next clock edge. The reference then
-starts within t_start (0.4 us at ff to 0.8 us at ss, model bench) and raises bias_ok, which
-is synchronised too. The bypass stays closed for 25 more cycles, and ready rises 5 cycles
-after its release.
+starts and raises bias_ok after t_start, which the model bench fits at 0.41 us at ff,
+0.54 us at tt and 0.79 us at ss on the drawn core (the CI run named under Electrical
+characteristics). bias_ok is synchronised too, the bypass stays closed for 25 more cycles,
+and ready rises 5 cycles after its release. The settling time and the time from en to
+ready over the corners are in the table above.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +151,11 @@ beside the real-number model.
 
 Noise and compliance
 --------------------
+
+Both plots come from ``make records`` on commit 5fa4495, with output 1 of the extracted
+core. The noise at 100 kHz read 3.31 pA/rtHz at tt, 3.19 at ss and 3.48 at ff, and flicker
+noise takes over below about 30 kHz (51 to 54 pA/rtHz at 1 kHz). Each output keeps its
+current to within 0.09% from 0.4 to 1.6 V and holds it down to about 0.3 V.
 
 .. image:: datasheet_noise.png
 
