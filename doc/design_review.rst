@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before any design work, by reading and hand calculation, for ordinary
 operation, limits and mode changes, and budgets. A second reading of the plan added R10 to
 R13. Each finding below was worked as a concrete failing case. The last column names the
-bench or run that covers it in this repository; a case whose part is not built yet is on
-the pending list.
+bench or run that covers it in this repository.
 
 .. list-table::
    :header-rows: 1

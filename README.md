@@ -30,7 +30,7 @@ PASS is signed off. The datasheet is in `doc/datasheet.rst`.
 ## Results
 
 <!-- The tables below were written by scripts/results_table.py from the run they name. -->
-Every figure below comes from one run: `bash .ci/run` on a clean clone of commit d631826,
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit d3f9123,
 on 2026-12-25, whose `signoff run signoff/oribias.toml` wrote
 `build/signoff/oribias/report.json` and ended SIGNOFF OPEN. The core
 `oribias_core` is simulated as extracted from its layout; the level shifters and the
@@ -48,6 +48,8 @@ At the typical corner:
 | Settle time, bursts 1 to 3 | at most 5 us | 3.46, 3.46, 3.44 us |
 | ready after en, bursts 1 to 3 | | 3.95, 3.95, 3.93 us |
 | Output error at ready, bursts 1 to 3 | at most 0.25% | 0.008, 0.008, 0.007 % |
+| Model against the transistors, -40 to 85 C (model bench) | at most 3% | 0.032 % |
+| ready after en, transistors and model (model bench, sequencer RTL) | | 3.98 and 3.93 us |
 
 Every row, with its worst figure over the corners (signoff's own words):
 
@@ -57,31 +59,33 @@ Every row, with its worst figure over the corners (signoff's own words):
 | line | Output change, VDDA 1.62 to 1.98 V | at most 3% | 1.42769 % (at most 3) at ss; 3 values from 1.0175 to 1.4277 | met |
 | compliance | Output change, output 0.4 to 1.6 V | at most 1% | 0.089769 % (at most 1) at ff; 3 values from 0.056824 to 0.089769 | met |
 | noise | Output noise at 100 kHz | at most 6 pA/rtHz | 3.48451 pA/rtHz (at most 6) at ff; 10 values from 3.1932 to 3.4845 | met |
-| settle | Outputs within 1% after en, every burst | at most 5 us | 3.6585 us (at most 5) at ss; 9 values from 3.337 to 3.6585 | met |
+| settle | Outputs within 1% after en, every burst | at most 5 us | 3.6585 us (at most 5) at ss; 7 values from 3.337 to 3.6585 | met |
 | startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 19.5395 uA (at least 12, at most 28) at tt tramp=0.0001; 8 values from 19.54 to 20.167 | met |
 | startup_off | Start-up and detector current in steady state | at most 10 nA | 2.94705 nA (at most 10) at ff; 3 values from 0.0059937 to 2.947 | met |
 | stability | Phase margin of the reference loop | at least 60 deg | 81.6847 deg (at least 60) at ss; 3 values from 81.685 to 82.343 | met |
 | pd_current | VDDA current in power-down, ff, VCCD 0, 1.62, 1.98 V | at most 100 nA | 23.7082 nA (at most 100) at ff vccd=0; 3 values from 23.536 to 23.708 | met |
 | pd_logic | VCCD current in power-down, ff (stretch) | none | measured on the schematic: -0.13922 nA (no limit) at ff vccd=0; 3 values from -0.13922 to 5.6898 | stretch, reported |
 | active_current | VDDA current, outputs excluded, tt | at most 60 uA | 38.7708 uA (at most 60) at tt | met |
-| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.5379 uA (at least 12, at most 28) at tt; 3 values from 19.538 to 19.538 | met |
-| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.5379 uA (at least 12, at most 28) at tt; 9 values from 19.538 to 20.141 | met |
+| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.538 uA (at least 12, at most 28) at tt; 2 values from 19.538 to 19.538 | met |
+| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.538 uA (at least 12, at most 28) at tt; 7 values from 19.538 to 20.141 | met |
 | mismatch | Output mismatch, sigma of 30 samples, tt (stretch) | at most 0.5% | met on the schematic: 0.3330665 % (at most 0.5) at tt, sigma of 30 samples | stretch, reported |
-| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 8.05204 % (at most 1) at ff tramp=0.0001; 12 values from 0.0054761 to 8.052, 2 outside | missed, pending |
+| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 8.05204 % (at most 1) at ff tramp=0.0001; 12 values from 0.0055272 to 8.052, 2 outside | missed, pending |
 | startup_mismatch | Start-up from power-down, 30 mismatch samples, ss and ff (project row) | every sample | 1 (at least 1) at ss sample 1; 60 values from 1 to 1 | met |
-| release_err | Outputs at ready against settled, every burst (project row) | at most 0.25% | 0.181079 % (at most 0.25) at ss; 9 values from 0.0072161 to 0.18108 | met |
-| model | not built yet | | there is no [[bench]] named model yet | pending |
-| logic_bench | not built yet | | there is no [[bench]] named seq yet | pending |
-| logic_reset | not built yet | | there is no [[bench]] named seq yet | pending |
-| slack_setup | not built yet | | there is no [[bench]] named flow yet | pending |
-| slack_hold | not built yet | | there is no [[bench]] named flow yet | pending |
-| route | not built yet | | there is no [[bench]] named flow yet | pending |
+| release_err | Outputs at ready against settled, every burst (project row) | at most 0.25% | 0.181079 % (at most 0.25) at ss; 9 values from 0.0074208 to 0.18108 | met |
+| model | Model against the transistors, -40 to 85 C | at most 3% | 0.1637 % (at most 3) at ff; 3 values from 0.0316 to 0.1637 | met |
+| logic_bench | Failures in the sequencer's bench | none | 0 (at most 0) at tt | met |
+| logic_reset | Unknown sequencer outputs after reset | none | 0 (at most 0) at tt | met |
+| slack_setup | Setup slack of the routed sequencer, slow and fast | at least 0 ns | 77.3275 ns (at least 0) at tt | met |
+| slack_hold | Hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.2067 ns (at least 0) at tt | met |
+| route | Routing violations of the sequencer | none | 0 (at most 0) at tt | met |
 
 Planted faults in the same run:
 
 | Fault | Configuration | Result |
 |---|---|---|
+| seq_bias_sync_kept_in_off | oribias | pass: caught by spec:logic_bench: 24 (at most 0) at tt |
 | startup_enable_tied_high | oribias | pass: caught by spec:pd_current: 6712.48 nA (at most 100) at ff vccd=0 |
+| mirror4_three_fingers | oribias | pass: caught by spec:model: 25.0682 % (at most 3) at ff |
 | layout_cascode_gate_on_vss | oribias_core | pass: caught by lvs:oribias_core: nfet_01v8: 24 in the layout, 23 in the schematic (parallel ones as one) |
 
 `signoff run signoff/oribias_core.toml` in the same run ended SIGNOFF PASS:
@@ -98,25 +102,30 @@ CPU time of each bench in the same run, read from its run folders
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| wake | 3 | 37.3 | 775 s |
-| ramp | 6 | 2.1 | 24 s |
-| mcstart | 60 | 1.2 | 1 s |
-| pd | 3 | 0.8 | 19 s |
-| match | 30 | 0.6 | 1 s |
-| comp | 3 | 0.1 | 3 s |
-| dc | 3 | 0.1 | 2 s |
+| wake | 3 | 45.7 | 930 s |
+| ramp | 6 | 2.5 | 30 s |
+| mcstart | 60 | 1.3 | 2 s |
+| pd | 3 | 1.2 | 26 s |
+| model | 3 | 1.2 | 25 s |
+| match | 30 | 0.7 | 2 s |
+| comp | 3 | 0.2 | 4 s |
 | line | 3 | 0.1 | 2 s |
-| noise | 3 | 0.1 | 1 s |
-| loop | 3 | 0.1 | 1 s |
-| all | 117 | 42.5 | |
+| dc | 3 | 0.1 | 2 s |
+| loop | 3 | 0.1 | 2 s |
+| noise | 3 | 0.1 | 2 s |
+| flow | 1 | 0.0 | 1 s |
+| seq | 1 | 0.0 | 1 s |
+| all | 122 | 53.2 | |
 
 signoff's notes for the two stretch rows read "on the schematic", but the run folder of
 every match and pd run in build/signoff/oribias/spec holds the extracted core in its
-cells.spice. The mismatch sigma on the extracted core is 0.333% at tt, against 0.257% on
-the schematic before the core was drawn. The crossings of process, supply and temperature
-beyond the three corners are recorded in the design notes ("Crossing runs"). The rows
-still open, with their reasons, are in `signoff/pending`, which CI prints: ramp_ready, the
-model and the sequencer's bench and flow.
+cells.spice. The model bench compares the real-number model with the extracted core and
+its level shifters, and its ready times come from one wake with the sequencer's RTL under
+d_cosim, so the transistors' ready time includes the bridge's 50 ns delay. The crossings
+of process, supply and temperature beyond the three corners are recorded in the design
+notes ("Crossing runs"). The one row still open is ramp_ready, which three recorded
+attempts show out of reach with this detector; `signoff/pending` gives its reason, and the
+row names its three attempt records.
 
 ## Drawn core
 
@@ -246,19 +255,21 @@ its last line is the verdict.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit d631826, on this machine (8 cores) on
+`bash .ci/run` on a clean clone of commit d3f9123, on this machine (8 cores) on
 2026-12-25, with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin and an
-empty HOME, took 13 min 36 s of wall time and 44.0 CPU-minutes (2616 s of user time and
-25 s of system time, from `/usr/bin/time -v`). `signoff run signoff/oribias.toml` took
-779 s of it, and its benches 42.5 CPU-minutes, the table under Results, against the plan's
-budget of 100 CPU-minutes. The wake bench is most of it: it clocks the sequencer's
+empty HOME, took 17 min 43 s of wall time and 57.2 CPU-minutes (3375 s of user time and
+55 s of system time, from `/usr/bin/time -v`). `signoff run signoff/oribias.toml` spent
+936 s on its rows, and its benches 53.2 CPU-minutes, the table under Results, against the
+plan's budget of 100 CPU-minutes. The wake bench is most of it: it clocks the sequencer's
 transistor-level cells through three bursts at a charge tolerance of 1e-16 C (design notes,
-"Sequencer miscount at ff with 100 ns steps"), about 13 minutes a corner. The static
-benches wake the core from bench sources in a few seconds each, and the ramp bench runs the
-sequencer as its RTL under d_cosim. The planted fault reran pd_current in 24 s, and
-`signoff run signoff/oribias_core.toml` took about 14 s. An earlier run on commit b62339d,
-whose code is the same but for the writer of these tables, gave the same figures in
-12 min 56 s.
+"Sequencer miscount at ff with 100 ns steps"), 12 to 16 minutes a corner when it shares the
+cores with the other benches. The static benches and the model bench take seconds a run,
+and the ramp bench runs the sequencer as its RTL under d_cosim. The three planted faults of
+`signoff/oribias.toml` took 43 s, `signoff run signoff/oribias_core.toml` about 14 s, and
+`make flow` within `make build` 68 s of wall time and 84 s of CPU time
+(build/flow/time.txt). An earlier run on commit fccfa09, whose ramp_ready row named its
+attempts in a form that signoff could not read (it reported the row as an error, under the
+same pending entry), gave the same figures in 20 min 2 s.
 
 ## Layout of the repository
 
