@@ -2,8 +2,8 @@
 
 .subckt oribias_core iout1 iout2 iout3 iout4 pd_a pd_ab byp_a byp_ab ok_a VDDA VSS vss_su
 * REFERENCE AND START-UP
-xref vbn_raw vbc vp vb lowhd a a pd_a pd_ab byp_a byp_ab VDDA VSS vss_su oribias_ref
-xstartup vp vb lowhd ok_a pd_ab VDDA VSS vss_su oribias_startup
+xref vbn_raw vbc vp vb lowhd a a pd_a pd_ab byp_a byp_ab VDDA VSS vss_su lowleg oribias_ref
+xstartup vp vb lowhd ok_a pd_ab VDDA VSS vss_su lowleg oribias_startup
 
 * CASCODE BIAS AND FILTER
 xcasbias vbn_raw vbc pd_a VSS oribias_casbias

@@ -36,7 +36,6 @@ N 20 -170 20 -80 {}
 N -760 -350 -620 -350 {}
 N -760 -150 -620 -150 {}
 N 560 -310 560 -280 {}
-N 560 -220 560 -180 {}
 N 560 -180 720 -180 {}
 N 720 -180 860 -180 {}
 N 560 -180 560 -130 {}
@@ -86,6 +85,21 @@ A MOS cap would lose its value with no bias across it.} -280 -380 0 0 0.2 0.2 {}
 T {INJECTOR} -60 -540 0 0 0.3 0.3 {}
 T {sensor: empties x within 0.4 us once vb nears 0.5 V.
 Nothing pulls x up again while running, so the injector draws only leakage.} -560 -100 0 0 0.2 0.2 {}
-T {RUN FLAG, ok_a = not x and not lowhd} 440 -540 0 0 0.3 0.3 {}
+T {RUN FLAG, ok_a = not x, not lowhd and not lowleg} 440 -540 0 0 0.3 0.3 {}
 T {L 0.5 for leakage at ff, 85 C} 760 -60 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} -250 -290 0 0 {name=l108 lab=x}
+C {devices/lab_pin.sym} 560 -220 0 1 {name=ln1 lab=nor2}
+C {devices/lab_pin.sym} 560 -180 0 1 {name=ln2 lab=ok_a}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MNP3 W=0.84 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=ln3 lab=nor2}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=ln4 lab=ok_a}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=ln5 lab=lowleg}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=ln6 lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MNN3 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=ln7 lab=ok_a}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=ln8 lab=vss_su}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=ln9 lab=lowleg}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=ln10 lab=VSS}
+C {devices/ipin.sym} 380 -400 0 0 {name=p9 lab=lowleg}
+C {devices/lab_pin.sym} 380 -400 0 1 {name=ln11 lab=lowleg}
+T {third input: the leg check} 940 -380 0 0 0.2 0.2 {}
