@@ -258,12 +258,12 @@ C {devices/lab_pin.sym} 2880 -150 0 1 {name=ln52 lab=vss_su}
 C {devices/lab_pin.sym} 2840 -180 0 0 {name=ln53 lab=byp_a}
 C {devices/lab_pin.sym} 2880 -180 0 1 {name=ln54 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -560 0 0 {name=M16 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3200 -590 0 1 {name=ln55 lab=vddh}
+C {devices/lab_pin.sym} 3200 -590 0 1 {name=ln55 lab=vdet}
 C {devices/lab_pin.sym} 3200 -530 0 1 {name=ln56 lab=d15}
 C {devices/lab_pin.sym} 3160 -560 0 0 {name=ln57 lab=d15}
 C {devices/lab_pin.sym} 3200 -560 0 1 {name=ln58 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -560 0 0 {name=M17 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3360 -590 0 1 {name=ln59 lab=vddh}
+C {devices/lab_pin.sym} 3360 -590 0 1 {name=ln59 lab=vdet}
 C {devices/lab_pin.sym} 3360 -530 0 1 {name=ln60 lab=d13}
 C {devices/lab_pin.sym} 3320 -560 0 0 {name=ln61 lab=d15}
 C {devices/lab_pin.sym} 3360 -560 0 1 {name=ln62 lab=VDDA}
@@ -315,3 +315,9 @@ T {lowhd and lowleg stay high until both checks pass. The checks run only while 
 From the release on their PMOS gates sit at VDDA, above vddh, and MDL and MDL2 hold the flags low,
 so they draw only leakage.} 1640 -40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1660 -470 0 1 {name=ln99 lab=vpd}
+C {sky130_fd_pr/pfet_01v8.sym} 3260 -900 0 0 {name=MDS W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -930 0 1 {name=ln100 lab=vddh}
+C {devices/lab_pin.sym} 3280 -870 0 1 {name=ln101 lab=vdet}
+C {devices/lab_pin.sym} 3240 -900 0 0 {name=ln102 lab=byp_ab}
+C {devices/lab_pin.sym} 3280 -900 0 1 {name=ln103 lab=VDDA}
+T {regular Vt, opens at the release, so the low-Vt M16 and M17 at L 1 cannot leak 10 nA at ff, 85 C} 3320 -960 0 0 0.2 0.2 {}
