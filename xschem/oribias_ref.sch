@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-N -300 -600 -140 -600 {}
+N -140 -600 20 -600 {}
 N 20 -600 220 -600 {}
 N 220 -600 860 -600 {}
 N 860 -600 1020 -600 {}
@@ -177,7 +177,7 @@ T {wide low-Vt follower, leaves M2 0.2 V at ss and 1.62 V} -300 -290 0 0 0.2 0.2
 T {W/L 10 at 10 uA, VGS near 0.51 V at tt} 240 -310 0 0 0.2 0.2 {}
 T {RS, 4 bars of 1.41 x 56.85 um, about 52 kOhm for 10 uA} 150 -140 0 0 0.2 0.2 {}
 T {MOS cap, 0.8 pF dominant pole on node a} 500 -110 0 0 0.2 0.2 {}
-T {POWER-DOWN} 760 -330 0 0 0.3 0.3 {}
+T {POWER-DOWN, PULLS TO vddh SO NOTHING BYPASSES THE HEADER} 760 -330 0 0 0.3 0.3 {}
 T {regular Vt, L 0.5 and up for leakage} 760 -290 0 0 0.2 0.2 {}
 T {HEADROOM DETECTOR} 1120 -760 0 0 0.3 0.3 {}
 T {vpd follows vp while the bypass is closed and is pulled to VDDA from the release on.
@@ -189,7 +189,7 @@ T {compares M11's copy with M9} 1780 -140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=ln1 lab=vddh}
 C {devices/lab_pin.sym} 1720 -600 0 1 {name=ln2 lab=vddh}
 C {devices/lab_pin.sym} 1560 -600 0 1 {name=ln3 lab=VDDA}
-C {devices/lab_pin.sym} 2420 -600 0 1 {name=ln4 lab=VDDA}
+C {devices/lab_pin.sym} 2420 -600 0 1 {name=ln4 lab=vddh}
 C {devices/lab_pin.sym} 860 -490 0 1 {name=ln5 lab=n5}
 C {devices/lab_pin.sym} 1020 -490 0 1 {name=ln6 lab=n6}
 C {devices/lab_pin.sym} 860 -420 0 0 {name=ln7 lab=ib1}
@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 4040 -170 0 1 {name=ln84 lab=vss_su}
 C {devices/lab_pin.sym} 4000 -200 0 0 {name=ln85 lab=byp_ab}
 C {devices/lab_pin.sym} 4040 -200 0 1 {name=ln86 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4180 -560 0 0 {name=MHL W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4200 -590 0 1 {name=ln87 lab=VDDA}
+C {devices/lab_pin.sym} 4200 -590 0 1 {name=ln87 lab=vddh}
 C {devices/lab_pin.sym} 4200 -530 0 1 {name=ln88 lab=lowleg}
 C {devices/lab_pin.sym} 4160 -560 0 0 {name=ln89 lab=pd_ab}
 C {devices/lab_pin.sym} 4200 -560 0 1 {name=ln90 lab=VDDA}
