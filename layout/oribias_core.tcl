@@ -6,10 +6,18 @@ set devices {
     mb    {nfet_01v8      10    8    1}
     mc    {nfet_01v8      20    2    1}
     pm    {pfet_01v8_lvt  10    4    1}
+    pc    {pfet_01v8_lvt  10    1    1}
+    mhdr  {pfet_01v8_hvt  10    1    6}
     m1    {nfet_01v8_lvt   5    2    4}
     m2    {nfet_01v8_lvt  10    1    2}
     m9    {pfet_01v8_lvt   8.5  4    1}
-    m12   {pfet_01v8_lvt   2    1    1}
+    m9b   {pfet_01v8_lvt   9.3  4    1}
+    mpc   {pfet_01v8_lvt   0.42 4    1}
+    mpcs  {nfet_01v8_lvt   5    2    1}
+    m14   {nfet_01v8_lvt   5    1    1}
+    m12   {nfet_01v8_lvt   5    1    2}
+    mts   {nfet_01v8       2    0.5  1}
+    mdr   {nfet_01v8       0.42 8    1}
     m13   {nfet_01v8       5    4    1}
     mdl   {nfet_01v8       0.42 0.5  1}
     mgn   {nfet_01v8_lvt   0.42 1    1}
@@ -198,32 +206,56 @@ set mid_net {A mid1 B mid2 C mid3 D mid4 R midb}
 set out_net {A iout1 B iout2 C iout3 D iout4 R vbn_raw}
 set bottom_gate {A vbn B vbn C vbn D vbn R vbn_raw X VSS}
 
+# Leg cascodes M5C and M6C on a common centroid, the leg check's cascode M6CR beside them
+set cascode_order {R X 5 6 6 5 5 6 6 5 X}
+set cascode_strips {5 {n5 vbn_raw} 6 {n6 vbc} R {r6 rleg} X {VDDA VDDA}}
+set cascode_pitch 3.0
+
 # M3 to M6 interdigitated, M5 and M6 on a common centroid, dummies at the ends
 set pmos_order {X 3 4 5 6 6 5 4 3 3 4 5 6 6 5 4 3 X}
-set pmos_drain {3 vp 4 a 5 vbn_raw 6 vbc X VDDA}
+set pmos_drain {3 vp 4 a 5 n5 6 n6 X VDDA}
 set pmos_pitch 6.0
 
-# Small devices: type name gate strips. M9 and M11 copy fingers of M3 and M4, so they sit next
-# to the array. The start-up and detector NMOS return through their own port, vss_su.
+# Small devices: type name gate strips. M9, M9B, M11 and M6R copy fingers of M3, M4 and M6, so
+# they sit next to the array. The start-up and detector NMOS return through their own port,
+# vss_su. Every low-Vt PMOS has its source on vddh, behind the header MHDR.
 set pmos_small {
-    {m9   M9   vpd    {VDDA lowhd}}
-    {pm   M11  vpd    {VDDA hdcopy}}
+    {m9   M9   vpd    {vddh lowhd}}
+    {m9b  M9B  vpd    {vddh lowleg}}
+    {pm   M11  vpd    {vddh h}}
+    {pm   M6R  vpd    {vddh r6}}
+    {mpc  MPC  vpc    {vddh vpc}}
+    {pc   M16  d15    {vddh d15}}
+    {pc   M17  d15    {vddh d13}}
+    {mhdr MHDR pd_a   {VDDA vddh}}
     {mgu  MGU  byp_a  {VDDA vpd}}
     {mgp  MGP  byp_ab {vp vpd}}
     {mpu  MPU  pd_ab  {VDDA vp}}
     {mhd  MHD  pd_ab  {VDDA lowhd}}
+    {mhd  MHL  pd_ab  {VDDA lowleg}}
     {mpre MPRE pd_ab  {VDDA x}}
     {mnp  MNP1 x      {VDDA nor}}
-    {mnp  MNP2 lowhd  {nor ok_a}}
+    {mnp  MNP2 lowhd  {nor nor2}}
+    {mnp  MNP3 lowleg {nor2 ok_a}}
 }
 set nmos_small {
     {m1   M1   vb     {VSS a VSS a VSS}}
-    {m13  M13  hdmir  {vss_su hdmir}}
-    {m13  M10  hdmir  {vss_su lowhd}}
+    {m1   MT   vb     {t s}}
+    {m14  M14  h      {s h}}
+    {m12  M12  a      {s vddh s}}
+    {m14  M15  h      {s d15}}
+    {mts  MTS  byp_a  {vss_su t}}
+    {m13  M13  d13    {vss_su d13}}
+    {m13  M10  d13    {vss_su lowhd}}
     {mdl  MDL  byp_ab {vss_su lowhd}}
+    {mdr  MDR  rleg   {vss_su rleg}}
+    {mdr  MDR2 rleg   {vss_su lowleg}}
+    {mdl  MDL2 byp_ab {vss_su lowleg}}
     {m2   M2   a      {vb vp vb}}
     {cc   CC   a      {VSS VSS}}
     {mpa  MPA  pd_a   {VSS a}}
+    {mpcs MPCS vb     {VSS vpc}}
+    {mpd  MPCP pd_a   {VSS vpc}}
     {md   MD   vbc    {VSS vbc}}
     {mpd  MPD  pd_a   {VSS vbc}}
     {msw  MSW  byp_a  {vbn_raw vbn}}
@@ -237,6 +269,7 @@ set nmos_small {
     {minj MINJ x      {inj vp}}
     {mnn  MNN1 x      {vss_su ok_a}}
     {mnn  MNN2 lowhd  {vss_su ok_a}}
+    {mnn  MNN3 lowleg {vss_su ok_a}}
 }
 set small_gap 2.0
 
@@ -248,10 +281,10 @@ set track_lists {
     r2_gate   {vbn vbn_raw VSS}
     r3_gate   {vbc VSS}
     r3_strip  {mid1 mid2 mid3 mid4 midb iout1 iout2 iout3 iout4 vbn_raw VSS}
-    r4_gate   {vp VDDA pd_ab x lowhd vpd byp_a byp_ab vb}
-    r4_strip  {VDDA vp a vbn_raw vbc lowhd x nor ok_a vpd hdcopy hdmir}
-    r5_gate   {vb a pd_a pd_ab x lowhd vbc byp_a byp_ab hdmir}
-    r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn vpd hdmir vss_su}
+    r4_gate   {vp VDDA pd_a pd_ab x lowhd vpd byp_a byp_ab lowleg d15 vpc}
+    r4_strip  {vddh VDDA vp a n5 n6 vbn_raw vbc lowhd lowleg x nor nor2 ok_a vpd h r6 rleg vpc d15 d13}
+    r5_gate   {vb a pd_a pd_ab x lowhd vbc byp_a byp_ab d13 h rleg lowleg}
+    r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn vpd d13 vpc s t h d15 vddh rleg lowleg vss_su}
 }
 
 proc channel_height {low up} {
@@ -273,7 +306,7 @@ set r2_gate_edge [expr {$r2_bottom + [row_extent mb]}]
 set r3_gate_edge [expr {$r2_gate_edge + [channel_height r2_gate r3_gate]}]
 set r3_top [expr {$r3_gate_edge + [row_extent mc]}]
 set r4_gate_edge [expr {$r3_top + [channel_height r3_strip r4_gate]}]
-set r4_top [expr {$r4_gate_edge + [row_extent [concat pm [lmap item $pmos_small {lindex $item 0}]]]}]
+set r4_top [expr {$r4_gate_edge + [row_extent [concat pm pc [lmap item $pmos_small {lindex $item 0}]]]}]
 set r5_gate_edge [expr {$r4_top + [channel_height r4_strip r5_gate]}]
 set r5_top [expr {$r5_gate_edge + [row_extent [lmap item $nmos_small {lindex $item 0}]]}]
 set top_edge [expr {$r5_top + 2.4 + [llength [dict get $track_lists r5_strip]] * $track_pitch + 1.0}]
@@ -318,13 +351,22 @@ for {set k 0} {$k < [llength $cascode_row]} {incr k} {
 set array_right [expr {$array_pitch * [llength $cascode_row]}]
 
 # PMOS ROW
+for {set k 0} {$k < [llength $cascode_order]} {incr k} {
+    set finger [lindex $cascode_order $k]
+    set x [expr {$cascode_pitch * ($k + 0.5)}]
+    if {$finger eq "X"} {set gate VDDA} else {set gate vpc}
+    set name [dict get {5 M5C 6 M6C R M6CR X MCX} $finger]_$k
+    row_device pc $name $x $r4_gate_edge 1 $gate [dict get $cascode_strips $finger] $t(r4_gate) $t(r4_strip)
+}
+set pmos_left [expr {$cascode_pitch * [llength $cascode_order]}]
 for {set k 0} {$k < [llength $pmos_order]} {incr k} {
     set finger [lindex $pmos_order $k]
-    set x [expr {$pmos_pitch * ($k + 0.5)}]
+    set x [expr {$pmos_left + $pmos_pitch * ($k + 0.5)}]
     if {$finger eq "X"} {set gate VDDA} else {set gate vp}
-    row_device pm MP${finger}_$k $x $r4_gate_edge 1 $gate [list VDDA [dict get $pmos_drain $finger]] $t(r4_gate) $t(r4_strip)
+    if {$finger eq "X"} {set source VDDA} else {set source vddh}
+    row_device pm MP${finger}_$k $x $r4_gate_edge 1 $gate [list $source [dict get $pmos_drain $finger]] $t(r4_gate) $t(r4_strip)
 }
-set x [expr {$pmos_pitch * [llength $pmos_order] - $pmos_pitch / 2.0 + [diff_width pm] / 2.0}]
+set x [expr {$pmos_left + $pmos_pitch * [llength $pmos_order] - $pmos_pitch / 2.0 + [diff_width pm] / 2.0}]
 foreach item $pmos_small {
     lassign $item type name gate strips
     set x [expr {$x + $small_gap + [diff_width $type] / 2.0}]
@@ -333,26 +375,7 @@ foreach item $pmos_small {
 }
 set well_right [expr {$x + 1.0}]
 
-# M12 has its body on its source, hdcopy, so it sits in a well of its own beyond the row's
-# well, 1.27 um away, with a tap beside it.
-set half [expr {[diff_width m12] / 2.0}]
-set x [expr {$well_right + 1.27 + 0.6 + $half}]
-row_device m12 M12 $x $r4_gate_edge 1 vb {hdcopy hdmir} $t(r4_gate) $t(r4_strip)
-lassign [geometry m12] w l nf off gap
-set tap_x [expr {$x + $half + 0.7}]
-set tap_bottom [expr {$r4_gate_edge + $gap + 0.115}]
-set tap_top [expr {$tap_bottom + $w}]
-rect nsd [expr {$tap_x - 0.4}] $tap_bottom [expr {$tap_x + 0.4}] $tap_top
-rect nsc [expr {$tap_x - 0.17}] [expr {$tap_bottom + 0.3}] [expr {$tap_x + 0.17}] [expr {$tap_top - 0.3}]
-rect li [expr {$tap_x - 0.4}] $tap_bottom [expr {$tap_x + 0.4}] $tap_top
-set y [expr {$tap_top - 0.4}]
-mcon $tap_x $y
-set track_y [dict get $t(r4_strip) hdcopy]
-vwire m1 $tap_x $y $track_y 0.3
-via1 $tap_x $track_y
-track_point hdcopy $track_y $tap_x
-set pmos_right [expr {$tap_x + 1.0}]
-rect nwell [expr {$x - $half - 0.6}] [expr {$r4_gate_edge - 0.3}] $pmos_right [expr {$tap_top + 0.6}]
+set pmos_right $well_right
 
 # SMALL NMOS ROW
 set x 0.0
@@ -368,7 +391,7 @@ set row_right [expr {max($array_right, $pmos_right, $nmos_right)}]
 # TAPS AND WELL
 # Every device lies within 15 um of a tap: one strip on each side of each row.
 set left_spines {VSS -3.0 mid1 -4.5 mid2 -5.5 mid3 -6.5 mid4 -7.5 midb -8.5}
-set right_order {VDDA pd_a pd_ab byp_a byp_ab ok_a lowhd x vpd hdmir vss_su vp a vb vbc vbn_raw vbn VSS}
+set right_order {VDDA pd_a pd_ab byp_a byp_ab ok_a lowhd lowleg x vpd d13 d15 h rleg vddh vpc vss_su vp a vb vbc vbn_raw vbn VSS}
 set right_spines {}
 set k 0
 foreach net $right_order {
@@ -593,9 +616,9 @@ foreach net {pd_a pd_ab byp_a byp_ab ok_a VDDA VSS vss_su} {
     pin $net m1 $x [expr {$y - 0.5}] $index
     incr index
 }
-# x lies inside the start-up cell, so its label carries the flat name that extraction gives
-# it; a run with an unmatched layout keeps that name too.
-foreach {net name} {vb vb a a vp vp vbn vbn vbn_raw vbn_raw vbc vbc lowhd lowhd x xstartup_x} {
+# x and vpc lie inside the start-up and reference cells, so their labels carry the flat names
+# that extraction gives them; a run with an unmatched layout keeps those names too.
+foreach {net name} {vb vb a a vp vp vbn vbn vbn_raw vbn_raw vbc vbc lowhd lowhd lowleg lowleg x xstartup_x vpc xref_vpc} {
     lassign [dict get $spine_top $net] x y
     pin $name m1 $x [expr {$y - 0.5}] 0
 }
