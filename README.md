@@ -138,47 +138,55 @@ beside them:
   (`X A B C D R D C B A X` and `X D C B A R A B C D X`), with the cascodes above in the order
   of the first row. The output gates share one vbn line, and the bias branch's gates have
   their own line to vbn_raw.
-- M3 to M6 interdigitated in one row with dummies at the ends, M5 and M6 on a common
-  centroid. The headroom detector's copies of their fingers (M9 and M11) come next, then the
-  small PMOS devices of the detector's gate switch, the reference and the start-up. M12,
-  whose body is its source hdcopy, sits at the end of the row in a well of its own.
-- the small NMOS devices of the reference, detector, cascode bias, filter switch and start-up
-  in one row, with the detector's mirror (M13 and M10) beside M1 and the start-up group at
-  the end.
+- one PMOS row. It starts with the leg cascodes M5C and M6C on a common centroid
+  (`5 6 6 5 5 6 6 5` between dummies), with the leg check's cascode M6CR beside them. M3 to
+  M6 follow, interdigitated with dummies at the ends, M5 and M6 on a common centroid. The
+  copies of their fingers (M9, M9B, M11 and M6R) come next, then the vpc diode MPC, the
+  reference check's mirror (M16 and M17), the header MHDR (pfet_01v8_hvt, six 10 um fingers)
+  and the small PMOS devices of the detector's gate switch, the reference, the leg check and
+  the start-up.
+- the small NMOS devices of the reference, both checks, the vpc generator, cascode bias,
+  filter switch and start-up in one row. MT sits beside M1 and the matched M14, M12 and M15
+  next to it, then the detector's mirror (M13 and M10), the leg check's MDR and MDR2, and the
+  start-up group at the end.
 - R_S and R_F as straight res_high_po bars joined by met1, a dummy bar at each end of each
   group, and C_F as six MIM units over the mirror array. The start-up's CX sits over the
   small devices.
 
-Every row has a tap strip on each side, tied to VSS (or VDDA in the PMOS row's well). The
-sources of every start-up and detector NMOS return on their own track and spine to the port
-vss_su. The device sizes are in one table at the top of the script.
+Every row has a tap strip on each side, tied to VSS (or VDDA in the PMOS row's well). Every
+low-Vt PMOS has its source on vddh, the header's drain, and its body on VDDA, so the whole
+PMOS row shares one well. vddh runs on the track next to the row and on a spine of its own.
+The sources of every start-up and detector NMOS return on their own track and spine to the
+port vss_su. The device sizes are in one table at the top of the script, and the rows are
+placed from it, so M9, M9B, MDR, MDR2 and MPC can grow by 20% without other changes.
 
 ![oribias_core layout](doc/oribias_core_layout.png)
 
-`make layout-png` redraws the picture from the GDS. In the CI run named under Results,
-`signoff run signoff/oribias_core.toml` ended SIGNOFF PASS, its checks taking about 14 s:
+`make layout-png` redraws the picture from the GDS. On the present drawing,
+`signoff run signoff/oribias_core.toml` ends SIGNOFF PASS, its checks taking about 18 s:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS against build/core/oribias_core.spice | 95 devices and 12 ports match |
-| Cell area | 34171 um2 |
-| Extracted wiring capacitance | 1979 fF |
-| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.469 uA at tt, 19.521 uA at ss, 20.061 uA at ff (limit 12 to 28) |
+| LVS against build/core/oribias_core.spice | 116 devices and 12 ports match |
+| Cell area | 51118 um2 (314.6 x 162.5 um) |
+| Extracted wiring capacitance | 2767 fF |
+| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.188 uA at tt, 19.238 uA at ss, 19.771 uA at ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
 
 The planted start-up fault puts MEN's gate on VDDA in the schematic and in the drawing, so
-the extracted core carries it and LVS still matches. In the same run it was caught by
-pd_current with 6712 nA at ff against the limit of 100 nA, where the unfaulted core reads
-23.7 nA.
+the extracted core carries it and LVS still matches. In the CI run named under Results it was
+caught by pd_current with 6712 nA at ff against the limit of 100 nA, where the unfaulted core
+reads 23.7 nA.
 
 The met1 spines at the right of the rows carry the logic nets at their far side and the
 static bias nets next to vbn_raw and vbn, because the release of byp_ab once kicked C_F
 through the spine beside vbn_raw (design notes, "Bypass release kicked through a spine").
 
-The start-up's node x is labelled `xstartup_x`, its name in the flat extraction. To fit the
-generators, R_S became four 1.41 x 56.85 um bars, R_F 40 bars of 0.35 x 99.2 um and C_F six
-28.87 um MIM units (design notes, "Resistor heads at the kit's widths").
+The start-up's node x is labelled `xstartup_x` and the reference's vpc `xref_vpc`, their
+names in the flat extraction. To fit the generators, R_S became four 1.41 x 56.85 um bars,
+R_F 40 bars of 0.35 x 99.2 um and C_F six 28.87 um MIM units (design notes, "Resistor heads
+at the kit's widths").
 
 ## Ports
 
