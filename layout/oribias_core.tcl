@@ -218,7 +218,8 @@ set pmos_pitch 6.0
 
 # Small devices: type name gate strips. M9, M9B, M11 and M6R copy fingers of M3, M4 and M6, so
 # they sit next to the array. The start-up and detector NMOS return through their own port,
-# vss_su. Every low-Vt PMOS has its source on vddh, behind the header MHDR.
+# vss_su. Every low-Vt PMOS has its source on vddh, behind the header MHDR. M12 is drawn as
+# two fingers of the width of M14 and M15 beside it.
 set pmos_small {
     {m9   M9   vpd    {vddh lowhd}}
     {m9b  M9B  vpd    {vddh lowleg}}
@@ -375,8 +376,6 @@ foreach item $pmos_small {
 }
 set well_right [expr {$x + 1.0}]
 
-set pmos_right $well_right
-
 # SMALL NMOS ROW
 set x 0.0
 foreach item $nmos_small {
@@ -386,7 +385,7 @@ foreach item $nmos_small {
     set x [expr {$x + [diff_width $type] / 2.0}]
 }
 set nmos_right $x
-set row_right [expr {max($array_right, $pmos_right, $nmos_right)}]
+set row_right [expr {max($array_right, $well_right, $nmos_right)}]
 
 # TAPS AND WELL
 # Every device lies within 15 um of a tap: one strip on each side of each row.
