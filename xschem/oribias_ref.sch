@@ -142,7 +142,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1380 -380 2 1 {name=MGP W=0.42 L=1 nf=1 mult=1 mo
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -520 0 0 {name=MGU W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -520 0 0 {name=M11 W=10 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=M13 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 -520 0 0 {name=M9 W=8.5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2180 -520 0 0 {name=M9 W=8 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2180 -200 0 0 {name=M10 W=5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -200 0 0 {name=MDL W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -520 0 0 {name=MHD W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -232,17 +232,17 @@ T {LEG CASCODES} 800 -1040 0 0 0.3 0.3 {}
 T {vpc diode at about 20 times the legs' density, so M5 and M6 keep 0.3 V at ss, 1.62 V.
 Its 2.5 uA sink is one M1 finger on vb and starts with the reference.
 vpc sits at VSS in power-down, so the legs conduct at once.} 1420 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -440 0 0 {name=M14 W=5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -440 0 0 {name=M14 W=5 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -470 0 1 {name=ln35 lab=h}
 C {devices/lab_pin.sym} 2720 -410 0 1 {name=ln36 lab=s}
 C {devices/lab_pin.sym} 2680 -440 0 0 {name=ln37 lab=h}
 C {devices/lab_pin.sym} 2720 -440 0 1 {name=ln38 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2860 -440 0 0 {name=M15 W=5 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2860 -440 0 0 {name=M15 W=5 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -470 0 1 {name=ln39 lab=d15}
 C {devices/lab_pin.sym} 2880 -410 0 1 {name=ln40 lab=s}
 C {devices/lab_pin.sym} 2840 -440 0 0 {name=ln41 lab=h}
 C {devices/lab_pin.sym} 2880 -440 0 1 {name=ln42 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 -440 0 0 {name=M12 W=10 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3020 -440 0 0 {name=M12 W=40 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3040 -470 0 1 {name=ln43 lab=vddh}
 C {devices/lab_pin.sym} 3040 -410 0 1 {name=ln44 lab=s}
 C {devices/lab_pin.sym} 3000 -440 0 0 {name=ln45 lab=ag}
@@ -257,20 +257,21 @@ C {devices/lab_pin.sym} 2880 -210 0 1 {name=ln51 lab=t}
 C {devices/lab_pin.sym} 2880 -150 0 1 {name=ln52 lab=vss_su}
 C {devices/lab_pin.sym} 2840 -180 0 0 {name=ln53 lab=byp_a}
 C {devices/lab_pin.sym} 2880 -180 0 1 {name=ln54 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -560 0 0 {name=M16 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3180 -560 0 0 {name=M16 W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3200 -590 0 1 {name=ln55 lab=vdet}
 C {devices/lab_pin.sym} 3200 -530 0 1 {name=ln56 lab=d15}
 C {devices/lab_pin.sym} 3160 -560 0 0 {name=ln57 lab=d15}
 C {devices/lab_pin.sym} 3200 -560 0 1 {name=ln58 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -560 0 0 {name=M17 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 -560 0 0 {name=M17 W=80 L=2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3360 -590 0 1 {name=ln59 lab=vdet}
 C {devices/lab_pin.sym} 3360 -530 0 1 {name=ln60 lab=d13}
 C {devices/lab_pin.sym} 3320 -560 0 0 {name=ln61 lab=d15}
 C {devices/lab_pin.sym} 3360 -560 0 1 {name=ln62 lab=VDDA}
 T {REFERENCE CHECK, M4 COPIED AT NODE a} 2700 -760 0 0 0.3 0.3 {}
-T {M14 and M12 run at M2's density and share source s, so h sits at node a.
+T {M12 runs at M2's current per square and M14 at four times it, both on source s,
+so h sits 40 to 50 mV above node a and M11 starves before M4 does.
 The tail copies M1 on vb and so carries four M11 currents, as M1 carries M4's.
-M15 copies M11 out, M16 and M17 turn it round onto M13, and M10 compares it with M9.} 2700 -700 0 0 0.2 0.2 {}
+M15 copies M11 out, M16 and M17 turn it round onto M13, and M10 compares it with 0.8 of an M3 finger (M9).} 2700 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -560 0 0 {name=M6R W=10 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 -590 0 1 {name=ln63 lab=vddh}
 C {devices/lab_pin.sym} 3720 -530 0 1 {name=ln64 lab=r6}
@@ -281,17 +282,17 @@ C {devices/lab_pin.sym} 3720 -470 0 1 {name=ln67 lab=r6}
 C {devices/lab_pin.sym} 3720 -410 0 1 {name=ln68 lab=rleg}
 C {devices/lab_pin.sym} 3680 -440 0 0 {name=ln69 lab=vpc}
 C {devices/lab_pin.sym} 3720 -440 0 1 {name=ln70 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -200 0 0 {name=MDR W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -200 0 0 {name=MDR W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3720 -230 0 1 {name=ln71 lab=rleg}
 C {devices/lab_pin.sym} 3720 -170 0 1 {name=ln72 lab=vss_su}
 C {devices/lab_pin.sym} 3680 -200 0 0 {name=ln73 lab=rleg}
 C {devices/lab_pin.sym} 3720 -200 0 1 {name=ln74 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3860 -200 0 0 {name=MDR2 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 -200 0 0 {name=MDR2 W=0.84 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3880 -230 0 1 {name=ln75 lab=lowleg}
 C {devices/lab_pin.sym} 3880 -170 0 1 {name=ln76 lab=vss_su}
 C {devices/lab_pin.sym} 3840 -200 0 0 {name=ln77 lab=rleg}
 C {devices/lab_pin.sym} 3880 -200 0 1 {name=ln78 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4020 -560 0 0 {name=M9B W=9.3 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4020 -560 0 0 {name=M9B W=8.5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4040 -590 0 1 {name=ln79 lab=vddh}
 C {devices/lab_pin.sym} 4040 -530 0 1 {name=ln80 lab=lowleg}
 C {devices/lab_pin.sym} 4000 -560 0 0 {name=ln81 lab=vpd}
@@ -320,4 +321,4 @@ C {devices/lab_pin.sym} 3280 -930 0 1 {name=ln100 lab=vddh}
 C {devices/lab_pin.sym} 3280 -870 0 1 {name=ln101 lab=vdet}
 C {devices/lab_pin.sym} 3240 -900 0 0 {name=ln102 lab=byp_ab}
 C {devices/lab_pin.sym} 3280 -900 0 1 {name=ln103 lab=VDDA}
-T {regular Vt, opens at the release, so the low-Vt M16 and M17 at L 1 cannot leak 10 nA at ff, 85 C} 3320 -960 0 0 0.2 0.2 {}
+T {regular Vt, opens at the release, so the low-Vt M16 and M17 cannot leak into d13 once the checks stop} 3320 -960 0 0 0.2 0.2 {}
