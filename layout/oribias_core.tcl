@@ -7,7 +7,7 @@ set devices {
     mc    {nfet_01v8      20    2    1}
     pm    {pfet_01v8_lvt  10    4    1}
     pc    {pfet_01v8_lvt  10    1    1}
-    mhdr  {pfet_01v8_hvt  10    1    6}
+    mhdr  {pfet_01v8_hvt  10    1   12}
     m1    {nfet_01v8_lvt   5    2    4}
     m2    {nfet_01v8_lvt  10    1    2}
     m9    {pfet_01v8_lvt   8.5  4    1}
@@ -27,6 +27,7 @@ set devices {
     mpa   {nfet_01v8       1    0.5  1}
     mpu   {pfet_01v8       1    0.5  1}
     mhd   {pfet_01v8       0.42 1    1}
+    mds   {pfet_01v8       4    1    1}
     mpre  {pfet_01v8       1    0.5  1}
     minj  {nfet_01v8       0.42 10   1}
     men   {nfet_01v8       1    0.5  1}
@@ -218,22 +219,24 @@ set pmos_pitch 6.0
 
 # Small devices: type name gate strips. M9, M9B, M11 and M6R copy fingers of M3, M4 and M6, so
 # they sit next to the array. The start-up and detector NMOS return through their own port,
-# vss_su. Every low-Vt PMOS has its source on vddh, behind the header MHDR. M12 is drawn as
-# two fingers of the width of M14 and M15 beside it.
+# vss_su. Every low-Vt PMOS but M16 and M17 has its source on vddh, behind the header MHDR,
+# and those two sit behind MDS on vdet. M12 is drawn as two fingers of the width of M14 and
+# M15 beside it.
 set pmos_small {
     {m9   M9   vpd    {vddh lowhd}}
     {m9b  M9B  vpd    {vddh lowleg}}
     {pm   M11  vpd    {vddh h}}
     {pm   M6R  vpd    {vddh r6}}
     {mpc  MPC  vpc    {vddh vpc}}
-    {pc   M16  d15    {vddh d15}}
-    {pc   M17  d15    {vddh d13}}
+    {pc   M16  d15    {vdet d15}}
+    {pc   M17  d15    {vdet d13}}
+    {mds  MDS  byp_ab {vddh vdet}}
     {mhdr MHDR pd_a   {VDDA vddh}}
     {mgu  MGU  byp_a  {VDDA vpd}}
     {mgp  MGP  byp_ab {vp vpd}}
-    {mpu  MPU  pd_ab  {VDDA vp}}
-    {mhd  MHD  pd_ab  {VDDA lowhd}}
-    {mhd  MHL  pd_ab  {VDDA lowleg}}
+    {mpu  MPU  pd_ab  {vddh vp}}
+    {mhd  MHD  pd_ab  {vddh lowhd}}
+    {mhd  MHL  pd_ab  {vddh lowleg}}
     {mpre MPRE pd_ab  {VDDA x}}
     {mnp  MNP1 x      {VDDA nor}}
     {mnp  MNP2 lowhd  {nor nor2}}
@@ -283,7 +286,7 @@ set track_lists {
     r3_gate   {vbc VSS}
     r3_strip  {mid1 mid2 mid3 mid4 midb iout1 iout2 iout3 iout4 vbn_raw VSS}
     r4_gate   {vp VDDA pd_a pd_ab x lowhd vpd byp_a byp_ab lowleg d15 vpc}
-    r4_strip  {vddh VDDA vp a n5 n6 vbn_raw vbc lowhd lowleg x nor nor2 ok_a vpd h r6 rleg vpc d15 d13}
+    r4_strip  {vddh VDDA vp a n5 n6 vbn_raw vbc lowhd lowleg x nor nor2 ok_a vpd h r6 rleg vpc d15 d13 vdet}
     r5_gate   {vb a pd_a pd_ab x lowhd vbc byp_a byp_ab d13 h rleg lowleg}
     r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn vpd d13 vpc s t h d15 vddh rleg lowleg vss_su}
 }

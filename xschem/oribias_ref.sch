@@ -196,13 +196,13 @@ C {devices/lab_pin.sym} 860 -420 0 0 {name=ln7 lab=ib1}
 C {devices/lab_pin.sym} 1020 -420 0 0 {name=ln8 lab=ib2}
 C {devices/lab_pin.sym} 1720 -490 0 1 {name=ln9 lab=h}
 C {devices/lab_pin.sym} 1720 -260 0 1 {name=ln10 lab=d13}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -160 -900 0 0 {name=MHDR W=60 L=1 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -160 -900 0 0 {name=MHDR W=120 L=1 nf=12 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} -140 -930 0 1 {name=ln11 lab=VDDA}
 C {devices/lab_pin.sym} -140 -870 0 1 {name=ln12 lab=vddh}
 C {devices/lab_pin.sym} -180 -900 0 0 {name=ln13 lab=pd_a}
 C {devices/lab_pin.sym} -140 -900 0 1 {name=ln14 lab=VDDA}
 T {HEADER} -300 -1040 0 0 0.3 0.3 {}
-T {high Vt, off in power-down, so VDDA never sits across the low-Vt PMOS; about 15 mV on at ss} -120 -960 0 0 0.2 0.2 {}
+T {high Vt, off in power-down, so VDDA never sits across the low-Vt PMOS; about 8 mV on at ss} -120 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 -900 0 0 {name=M5C W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 860 -930 0 1 {name=ln15 lab=n5}
 C {devices/lab_pin.sym} 860 -870 0 1 {name=ln16 lab=ib1}
