@@ -142,9 +142,9 @@ beside them:
   (`5 6 6 5 5 6 6 5` between dummies), with the leg check's cascode M6CR beside them. M3 to
   M6 follow, interdigitated with dummies at the ends, M5 and M6 on a common centroid. The
   copies of their fingers (M9, M9B, M11 and M6R) come next, then the vpc diode MPC, the
-  reference check's mirror (M16 and M17), the header MHDR (pfet_01v8_hvt, six 10 um fingers)
-  and the small PMOS devices of the detector's gate switch, the reference, the leg check and
-  the start-up.
+  reference check's mirror (M16 and M17) and its switch MDS, the header MHDR (pfet_01v8_hvt,
+  twelve 10 um fingers) and the small PMOS devices of the detector's gate switch, the
+  reference, the leg check and the start-up.
 - the small NMOS devices of the reference, both checks, the vpc generator, cascode bias,
   filter switch and start-up in one row. MT sits beside M1 and the matched M14, M12 and M15
   next to it, then the detector's mirror (M13 and M10), the leg check's MDR and MDR2, and the
@@ -155,7 +155,10 @@ beside them:
 
 Every row has a tap strip on each side, tied to VSS (or VDDA in the PMOS row's well). Every
 low-Vt PMOS has its source on vddh, the header's drain, and its body on VDDA, so the whole
-PMOS row shares one well. vddh runs on the track next to the row and on a spine of its own.
+PMOS row shares one well. The power-down pull-ups MPU, MHD and MHL also have their sources on
+vddh. M16 and M17 are the exception, since their sources sit on vdet behind MDS, whose gate
+takes byp_ab from the track that already feeds MGP. vdet runs on a track of its own above the
+row. vddh runs on the track next to the row and on a spine of its own.
 The sources of every start-up and detector NMOS return on their own track and spine to the
 port vss_su. The device sizes are in one table at the top of the script, and the rows are
 placed from it, so M9, M9B, MDR, MDR2 and MPC can grow by 20% without other changes.
@@ -168,10 +171,10 @@ placed from it, so M9, M9B, MDR, MDR2 and MPC can grow by 20% without other chan
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS against build/core/oribias_core.spice | 116 devices and 12 ports match |
-| Cell area | 51118 um2 (314.6 x 162.5 um) |
-| Extracted wiring capacitance | 2767 fF |
-| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.188 uA at tt, 19.238 uA at ss, 19.771 uA at ff (limit 12 to 28) |
+| LVS against build/core/oribias_core.spice | 117 devices and 12 ports match |
+| Cell area | 53219 um2 (325.9 x 163.3 um) |
+| Extracted wiring capacitance | 2863 fF |
+| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.209 uA at tt, 19.285 uA at ss, 19.775 uA at ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
 
 The planted start-up fault puts MEN's gate on VDDA in the schematic and in the drawing, so
