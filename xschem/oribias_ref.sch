@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 1220 -930 0 1 {name=ln23 lab=vddh}
 C {devices/lab_pin.sym} 1220 -870 0 1 {name=ln24 lab=vpc}
 C {devices/lab_pin.sym} 1180 -900 0 0 {name=ln25 lab=vpc}
 C {devices/lab_pin.sym} 1220 -900 0 1 {name=ln26 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -780 0 0 {name=MPCS W=5 L=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -780 0 0 {name=MPCS W=10 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -810 0 1 {name=ln27 lab=vpc}
 C {devices/lab_pin.sym} 1220 -750 0 1 {name=ln28 lab=VSS}
 C {devices/lab_pin.sym} 1180 -780 0 0 {name=ln29 lab=vb}
@@ -229,8 +229,9 @@ C {devices/lab_pin.sym} 1380 -750 0 1 {name=ln32 lab=VSS}
 C {devices/lab_pin.sym} 1340 -780 0 0 {name=ln33 lab=pd_a}
 C {devices/lab_pin.sym} 1380 -780 0 1 {name=ln34 lab=VSS}
 T {LEG CASCODES} 800 -1040 0 0 0.3 0.3 {}
-T {vpc diode at about 20 times the legs' density, so M5 and M6 keep 0.3 V at ss, 1.62 V.
-Its 2.5 uA sink is one M1 finger on vb and starts with the reference.
+T {vpc diode at about 20 times the legs' density, so M5 and M6 keep 0.45 V at ss, 1.62 V.
+Its sink sits on vb, so it starts with the reference. L 8 holds the sink's current
+while vpc follows VDDA, which keeps the legs' VSD and so their current flat.
 vpc sits at VSS in power-down, so the legs conduct at once.} 1420 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -440 0 0 {name=M14 W=5 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -470 0 1 {name=ln35 lab=h}
