@@ -7,17 +7,18 @@ set devices {
     mc    {nfet_01v8      20    2    1}
     pm    {pfet_01v8_lvt  10    4    1}
     pc    {pfet_01v8_lvt  10    1    1}
+    m16   {pfet_01v8_lvt  10    2   16}
     mhdr  {pfet_01v8_hvt  10    1   12}
     m1    {nfet_01v8_lvt   5    2    4}
     m2    {nfet_01v8_lvt  10    1    2}
-    m9    {pfet_01v8_lvt   8.5  4    1}
-    m9b   {pfet_01v8_lvt   9.3  4    1}
+    m9    {pfet_01v8_lvt   8    4    1}
+    m9b   {pfet_01v8_lvt   8.5  4    1}
     mpc   {pfet_01v8_lvt   0.42 4    1}
     mpcs  {nfet_01v8_lvt   5    2    1}
-    m14   {nfet_01v8_lvt   5    1    1}
-    m12   {nfet_01v8_lvt   5    1    2}
+    m14   {nfet_01v8_lvt   5    4    1}
+    m12   {nfet_01v8_lvt   5    4    8}
     mts   {nfet_01v8       2    0.5  1}
-    mdr   {nfet_01v8       0.42 8    1}
+    mdr   {nfet_01v8       0.84 16   1}
     m13   {nfet_01v8       5    4    1}
     mdl   {nfet_01v8       0.42 0.5  1}
     mgn   {nfet_01v8_lvt   0.42 1    1}
@@ -220,16 +221,16 @@ set pmos_pitch 6.0
 # Small devices: type name gate strips. M9, M9B, M11 and M6R copy fingers of M3, M4 and M6, so
 # they sit next to the array. The start-up and detector NMOS return through their own port,
 # vss_su. Every low-Vt PMOS but M16 and M17 has its source on vddh, behind the header MHDR,
-# and those two sit behind MDS on vdet. M12 is drawn as two fingers of the width of M14 and
-# M15 beside it.
+# and those two sit behind MDS on vdet. M12 is drawn as eight fingers of the size of M14 and
+# M15 beside it. M16 and M17 are one device of sixteen fingers on the shared gate d15, their
+# drains in the order d15 d13 d13 d15 d15 d13 d13 d15, so both have their centroid on its centre.
 set pmos_small {
     {m9   M9   vpd    {vddh lowhd}}
     {m9b  M9B  vpd    {vddh lowleg}}
     {pm   M11  vpd    {vddh h}}
     {pm   M6R  vpd    {vddh r6}}
     {mpc  MPC  vpc    {vddh vpc}}
-    {pc   M16  d15    {vdet d15}}
-    {pc   M17  d15    {vdet d13}}
+    {m16  M16  d15    {vdet d15 vdet d13 vdet d13 vdet d15 vdet d15 vdet d13 vdet d13 vdet d15 vdet}}
     {mds  MDS  byp_ab {vddh vdet}}
     {mhdr MHDR pd_a   {VDDA vddh}}
     {mgu  MGU  byp_a  {VDDA vpd}}
@@ -246,7 +247,7 @@ set nmos_small {
     {m1   M1   vb     {VSS a VSS a VSS}}
     {m1   MT   vb     {t s}}
     {m14  M14  h      {s h}}
-    {m12  M12  a      {s vddh s}}
+    {m12  M12  a      {s vddh}}
     {m14  M15  h      {s d15}}
     {mts  MTS  byp_a  {vss_su t}}
     {m13  M13  d13    {vss_su d13}}
@@ -287,7 +288,7 @@ set track_lists {
     r3_strip  {mid1 mid2 mid3 mid4 midb iout1 iout2 iout3 iout4 vbn_raw VSS}
     r4_gate   {vp VDDA pd_a pd_ab x lowhd vpd byp_a byp_ab lowleg d15 vpc}
     r4_strip  {vddh VDDA vp a n5 n6 vbn_raw vbc lowhd lowleg x nor nor2 ok_a vpd h r6 rleg vpc d15 d13 vdet}
-    r5_gate   {vb a pd_a pd_ab x lowhd vbc byp_a byp_ab d13 h rleg lowleg}
+    r5_gate   {vb vbc a pd_a pd_ab x lowhd byp_a byp_ab d13 h rleg lowleg}
     r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn vpd d13 vpc s t h d15 vddh rleg lowleg vss_su}
 }
 
