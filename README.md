@@ -142,13 +142,13 @@ beside them:
   (`5 6 6 5 5 6 6 5` between dummies), with the leg check's cascode M6CR beside them. M3 to
   M6 follow, interdigitated with dummies at the ends, M5 and M6 on a common centroid. The
   copies of their fingers (M9, M9B, M11 and M6R) come next, then the vpc diode MPC, the
-  reference check's mirror (M16 and M17) and its switch MDS, the header MHDR (pfet_01v8_hvt,
-  twelve 10 um fingers) and the small PMOS devices of the detector's gate switch, the
-  reference, the leg check and the start-up.
+  reference check's mirror (M16 and M17, sixteen interleaved 10/2 fingers on one gate) and
+  its switch MDS, the header MHDR (pfet_01v8_hvt, twelve 10 um fingers) and the small PMOS
+  devices of the detector's gate switch, the reference, the leg check and the start-up.
 - the small NMOS devices of the reference, both checks, the vpc generator, cascode bias,
   filter switch and start-up in one row. MT sits beside M1 and the matched M14, M12 and M15
-  next to it, then the detector's mirror (M13 and M10), the leg check's MDR and MDR2, and the
-  start-up group at the end.
+  (5/4 fingers, eight of them in M12) next to it, then the detector's mirror (M13 and M10),
+  the leg check's MDR and MDR2, and the start-up group at the end.
 - R_S and R_F as straight res_high_po bars joined by met1, a dummy bar at each end of each
   group, and C_F as six MIM units over the mirror array. The start-up's CX sits over the
   small devices.
@@ -165,16 +165,16 @@ placed from it, so M9, M9B, MDR, MDR2 and MPC can grow by 20% without other chan
 
 ![oribias_core layout](doc/oribias_core_layout.png)
 
-`make layout-png` redraws the picture from the GDS. On the present drawing,
-`signoff run signoff/oribias_core.toml` ends SIGNOFF PASS, its checks taking about 18 s:
+`make layout-png` redraws the picture from the GDS. The figures below come from a local run of
+`signoff run signoff/oribias_core.toml` on commit 84e2d1b, which ended SIGNOFF PASS in about 17 s:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
 | LVS against build/core/oribias_core.spice | 117 devices and 12 ports match |
-| Cell area | 53219 um2 (325.9 x 163.3 um) |
-| Extracted wiring capacitance | 2863 fF |
-| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.209 uA at tt, 19.285 uA at ss, 19.775 uA at ff (limit 12 to 28) |
+| Cell area | 58407 um2 (357.7 x 163.3 um) |
+| Extracted wiring capacitance | 3052 fF |
+| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.200 uA at tt, 19.272 uA at ss, 19.769 uA at ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
 
 The planted start-up fault puts MEN's gate on VDDA in the schematic and in the drawing, so
@@ -185,6 +185,8 @@ reads 23.7 nA.
 The met1 spines at the right of the rows carry the logic nets at their far side and the
 static bias nets next to vbn_raw and vbn, because the release of byp_ab once kicked C_F
 through the spine beside vbn_raw (design notes, "Bypass release kicked through a spine").
+The same holds between the rows: the gate tracks of the small NMOS row keep vbc between vb
+and a, away from byp_a and byp_ab.
 
 The start-up's node x is labelled `xstartup_x` and the reference's vpc `xref_vpc`, their
 names in the flat extraction. To fit the generators, R_S became four 1.41 x 56.85 um bars,
