@@ -14,7 +14,7 @@ set devices {
     m9    {pfet_01v8_lvt   8    4    1}
     m9b   {pfet_01v8_lvt   8.5  4    1}
     mpc   {pfet_01v8_lvt   0.42 4    1}
-    mpcs  {nfet_01v8_lvt   5    2    1}
+    mpcs  {nfet_01v8_lvt  10    8    1}
     m14   {nfet_01v8_lvt   5    4    1}
     m12   {nfet_01v8_lvt   5    4    8}
     mts   {nfet_01v8       2    0.5  1}
