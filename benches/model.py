@@ -116,8 +116,8 @@ wrdata wake.txt v(pd_a) v(ok_a) i(vs1) i(vs2) i(vs3) i(vs4)
 """
 
 # The whole circuit: core, level shifters and the sequencer's RTL in Icarus under d_cosim,
-# behind kit buffers, as in the ramp bench. The second sequencer in the same Icarus image is
-# held in reset.
+# behind kit buffers, as in the ramp bench. The other three sequencers in the same Icarus
+# image are held in reset.
 WHOLE = """\
 vrst rst_src 0 pwl(0 0 {rst_ns}n 0 {rst_edge}n {vccd})
 ven en_src 0 pwl(0 0 {en_ns}n 0 {en_edge}n {vccd})
@@ -137,11 +137,17 @@ vsu vss_su 0 0
 .model to_logic adc_bridge in_low={half} in_high={half}
 .model from_logic dac_bridge out_low=0 out_high={vccd} out_undef=0 t_rise=1n t_fall=1n
 .model sequencers d_cosim simulation="ivlng" sim_args=["{root}/build/ramp/ramp_seq.vvp"] delay=50n
-abridge_in [rst_n en ok_sync zero zero zero] [d_rst d_en d_ok d_rst_off d_en_off d_ok_off] to_logic
-aseq [d_rst d_en d_ok d_rst_off d_en_off d_ok_off]
-+ [d_pd d_byp d_rdy d_pd_off d_byp_off d_rdy_off] sequencers
-abridge_out [d_pd d_byp d_rdy d_pd_off d_byp_off d_rdy_off]
-+ [pd_src byp_src ready_src pd_off byp_off ready_off] from_logic
+abridge_in [rst_n en ok_sync zero zero zero zero zero zero zero zero zero]
++ [d_rst d_en d_ok d_rst_off d_en_off d_ok_off
++ d_rst_dip15 d_en_dip15 d_ok_dip15 d_rst_dip12 d_en_dip12 d_ok_dip12] to_logic
+aseq [d_rst d_en d_ok d_rst_off d_en_off d_ok_off
++ d_rst_dip15 d_en_dip15 d_ok_dip15 d_rst_dip12 d_en_dip12 d_ok_dip12]
++ [d_pd d_byp d_rdy d_pd_off d_byp_off d_rdy_off
++ d_pd_dip15 d_byp_dip15 d_rdy_dip15 d_pd_dip12 d_byp_dip12 d_rdy_dip12] sequencers
+abridge_out [d_pd d_byp d_rdy d_pd_off d_byp_off d_rdy_off
++ d_pd_dip15 d_byp_dip15 d_rdy_dip15 d_pd_dip12 d_byp_dip12 d_rdy_dip12]
++ [pd_src byp_src ready_src pd_off byp_off ready_off
++ pd_dip15 byp_dip15 ready_dip15 pd_dip12 byp_dip12 ready_dip12] from_logic
 vzero zero 0 0
 
 .tran 10n {end_ns}n 0 50n
