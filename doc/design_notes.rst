@@ -575,3 +575,74 @@ The planted model fault gives output 4 three bottom fingers in the core netlist 
 layout script's array row, so that LVS still matches. ``signoff sim signoff/oribias.toml
 model --corner ss`` on the patched tree read 24.9% (output 4 at 14.72 uA against 19.60 uA
 for the others), and the dc bench's iout row stayed met at 14.69 uA.
+
+Supply dip in READY
+-------------------
+
+Design review R34 and R37 found that ready stays high when VDDA dips in READY, since the
+run flag is turned off from the release (R16). The ramp bench now carries two dip cases,
+each with its own VDDA source and its own copy of the level shifters and core. Each wakes
+on a 1 us ramp with en high and settles for about 446 us after the bypass release, more
+than five R_F C_F. At 450 us VDDA falls from the corner's supply to 1.5 V or to 1.2 V in
+1 us, stays there for 20 us, and returns in 1 us. The clock keeps running throughout, so
+the sequencer would drop ready if bias_ok fell, and the run goes on for 440 us after VDDA
+returns so that a slow recovery is seen.
+
+The figure is the largest error of any output against its own value at the start of the
+dip, over every point from then to the end of the run at which ready is high
+(dip_err_pct_15 and dip_err_pct_12). A case whose ready is low at the start of the dip,
+or whose release came less than 430 us before it, prints 100. The deck also says whether
+ready fell and when the outputs came back within 1%. These figures are recorded, and are
+not rows of any configuration.
+
+We ran the 1 us ramp on commit 46b53fe at tt, ss and ff (``signoff sim
+signoff/oribias.toml ramp --corner C --at tramp=1e-6``) and at fs_hot and sf_cold with the
+skew configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dip to 1.5 V (%)
+     - Dip to 1.2 V (%)
+     - 1.2 V, worst after VDDA returns (%)
+     - 1.2 V, back within 1% after VDDA returns
+   * - tt
+     - 0.45
+     - 2.26
+     - 1.27
+     - 18 us
+   * - ss
+     - 0.23
+     - 11.03
+     - 6.85
+     - 166 us
+   * - ff
+     - 0.66
+     - 1.71
+     - 0.76
+     - at once
+   * - fs_hot
+     - 0.66
+     - 3.40
+     - 1.80
+     - 36 us
+   * - sf_cold
+     - 0.22
+     - 11.46
+     - 6.69
+     - 170 us
+
+In every case ready stayed high. The dip to 1.5 V keeps every output within 1% at the five
+corners, and the dip to 1.2 V does not at any of them, so the deepest dip that keeps every
+output within 1% with ready high lies between the two. Finer levels have not been run.
+Repeated runs of the same deck differ in the fourth digit (2.2564% against 2.2569% at tt).
+
+Only the run with the 1 us ramp carries the dip cases. A .if cannot leave them out of the
+other run, because ngspice keeps every model of the kit when a deck holds a .if, and some
+of those models refer to parameters that the corner files do not define. On the 100 us ramp
+the two cases therefore stay in the netlist with VDDA, VCCD and en at zero, and their
+sequencers wait in reset with no clock. At tt the 1 us run took 35 s of CPU time before
+and 148 s after, and the 100 us run 53 s and 92 s (ngspice alone, in the run folders of
+``signoff sim signoff/oribias.toml ramp --corner tt``, before and after run side by side on
+a shared machine). The ramp bench is therefore allowed 10 minutes a run.
