@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Four copies of the sequencer for the ramp testbench: two ramp lanes and two supply-dip lanes.
+// Four copies of the sequencer for the ramp testbench, two for the ramps and two for the supply dips.
 
 module ramp_lane #(
   parameter bit STOP_AT_READY = 1'b1
