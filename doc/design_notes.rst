@@ -646,3 +646,83 @@ sequencers wait in reset with no clock. At tt the 1 us run took 35 s of CPU time
 and 148 s after, and the 100 us run 53 s and 92 s (ngspice alone, in the run folders of
 ``signoff sim signoff/oribias.toml ramp --corner tt``, before and after run side by side on
 a shared machine). The ramp bench is therefore allowed 10 minutes a run.
+Ready far off at the skew corners
+---------------------------------
+
+Before any change for the supply-proof revision we ran ``signoff run
+signoff/oribias_skew.toml`` on commit 8803040, whose core is the drawn core of the
+specification's build, extracted. On the 100 us ramp ready rose with every output at 5.7%
+of its final value at fs, 85 C, 1.98 V (ramp_ready 94.3%, release at 49.0 us with VDDA
+near 0.97 V), 24.4% off at fs, -40 C, 1.62 V and 1.94% off at sf, 85 C, 1.98 V. The 1 us
+ramps stayed under 0.13%. Power-down current read 77.4 nA at fs, 85 C, 1.98 V with VCCD off
+(77.4 nA with it on), against 25 nA for the new row, while sf and the cold corners read
+0.2 to 4.6 nA. iout (17.6 to 22.8 uA) and the phase margin (81.1 to 82.8 degrees) held.
+The causes are those of design review R31 and R32: the old detector's PMOS copy of M2's
+VGS moves with the process skew, the uncascoded legs let the outputs follow VDDA, and the
+three lvt legs M4, M5 and M6 leak 21.6 nA each at fs with VDDA across them. The fix is the
+cascoded legs, the header and the run flag of the entries below.
+
+Run flag stuck between the rails
+--------------------------------
+
+The first reference check took M11's copy straight from M15's drain onto lowhd. M15's
+source is node s, which sits near vb, so lowhd could not fall below about 0.6 V and the
+run flag's NOR read it as high: at ss on a slow ramp ok_a never rose (scratch, ideal
+controls). M15's current is now turned round by the PMOS pair M16 and M17 onto M13, and M10
+compares it with M9 at a node that swings to vss_su.
+
+Fixed ratio trips at ss and ff
+------------------------------
+
+With M14 at M2's own current per square (h at node a) and M9 at 0.85 of an M3 finger, the
+reference check tripped on 100 us ramps at 1.55 V at ss but at 1.24 V at ff, where vb was
+still 1.4% low and the outputs 2 to 4% low (scratch). Two things differ between the
+corners. At ss, 1.62 V the reference sits on M4's knee, so M4 delivers only 0.975 of M3's
+current at the top of the ramp, while at ff the outputs need M4 at 0.99 or more. A tighter
+ratio cannot serve both. We moved the margin from a current ratio into a voltage: M14 runs
+at four times M2's current per square, so h sits 40 to 50 mV above node a and the replica
+starves before M4 does, and M9 went to 0.8 of a finger. The leg check got the same kind of
+margin, from a copy of MD drawn narrow and long (W = 0.84 um, L = 16 um), whose drain sits
+above vbc. At the fast corners the leg check now releases last. A copy at L = 24 um left
+the replica starved at every supply, so L = 16 um keeps well clear of that edge.
+
+Run flag held low by mismatch at ss
+-----------------------------------
+
+The start-up bench with 30 mismatch samples at ss (``signoff sim signoff/oribias.toml
+mcstart --corner ss --schematic``, commit 450dd4c) failed 16 samples. Scratch runs of the
+failing seeds showed M15 copying only 0.80 to 0.93 of M11's current. M15 worked at 0.2 V of
+VDS under the narrow PMOS pair, against M14's 0.5 V, and the small lvt pairs added their
+own spread. M16 and M17 went to W = 80 um, L = 2 um, which gives M15 0.3 V, and M14, M15 and
+M12 to L = 4 um. On commit ed9ca97 the bench started all 30 samples at ss and at ff.
+
+Detector leakage through the turn-around pair
+---------------------------------------------
+
+With M16 and M17 at L = 1 um on vddh, the dc bench read 13.3 nA of start-up and detector
+current at ff (limit 10 nA). After the release h and d15 float up to vddh, so M17 is off
+only by VSG = 0 and leaks into M13, which returns to vss_su. MDS, a regular-Vt switch that
+opens at the release, now feeds the pair's sources (vdet). The figure fell to 3.6 nA at ff
+(``signoff sim signoff/oribias.toml dc --corner ff --schematic``, commit 173371b).
+
+Power-down pull-ups bypassed the header
+---------------------------------------
+
+The first header cut power-down current at fs, 85 C, 1.98 V only to 30.6 nA (pd bench,
+schematic). MPU held vp at VDDA, and M3, a diode from vp to vddh, conducted 20.5 nA back
+into vddh and on through the off legs. MHD and MHL did the same through M9 and M9B (4.4 and
+4.8 nA). The three pull-ups now sit on vddh, which floats down with every low-Vt PMOS at
+VSG = 0, and the figure is 4.8 nA (``signoff sim signoff/oribias_skew.toml pd --corner fs_hot
+--schematic``, commit 173371b).
+
+Legs followed the vpc sink
+--------------------------
+
+The line row for the cascoded legs (line_fine, 0.3%) first read 0.335% at ss on the
+schematic. vb moves 0.18% over 1.62 to 1.98 V, from M4's channel-length modulation against
+the diode M3. The legs added 0.14%, because M5's VSD rose 30 mV over the range: vpc's sink
+(then W = 5 um, L = 2 um) carried more current as its drain followed VDDA, which raised the
+diode's VSG. Doubling the header to 12 fingers gave 0.320%, and the sink at W = 10 um,
+L = 8 um 0.273% at ss, 0.231% at tt and 0.221% at ff (line bench, schematic, commit
+ed9ca97). A cascode on M4 would remove most of the reference's share, but at tt and ss it
+left M4 without headroom at 1.62 V (scratch), so it was not kept.
