@@ -1,7 +1,7 @@
 Attempts on unmet rows
 ======================
 
-Each attempt on a row that is still unmet: what was changed, where it was run, and the
+Each attempt on a row that was unmet: what was changed, where it was run, and the
 figure it reached. An attempt that was not kept is undone in the design; its figures stay
 here so that they can be cited.
 
@@ -77,3 +77,10 @@ whose VSG spreads from 0.75 to 1.01 V over the corners, while M2's VGS spreads f
 On the extracted core, in the CI run on commit b62339d (2026-12-25), the 100 us ramp read
 8.05% at ff, 1.80% at tt and 0.024% at ss, and the 1 us ramps and the VCCD-late case at
 most 0.18%.
+
+Attempts 4 and 5, the supply-proof revision. Attempt 4 is recorded in "ramp_ready, attempt
+4" and attempt 5 in "ramp_ready, attempt 5". They answer the analysis above with an output
+chain of far less supply sensitivity (cascoded legs) and a run flag whose two checks each
+compare like with like, so that neither moves with the process skew. Attempt 5 meets the
+row at the three corners and at the four skew corners, on the schematic and on the
+extracted core, and the row left the pending list with it.

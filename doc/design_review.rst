@@ -272,3 +272,90 @@ and its benches were rerun at tt and at further corners. Its findings continue t
        reference gives (the zero-current state read 0.009 pA/rtHz).
      - ``make crossings``: dc, line, comp, noise, loop and pd give figures at all five
        crossings (design notes, "Crossing runs").
+
+Review of the drawn core, and revision 3
+----------------------------------------
+
+The drawn core, the model and the logic were read and their benches rerun outside the
+locked corners (R31 to R35). The supply-proof part of revision 3 answers them, and its own
+review added R37 to R45, of which the rows below are the ones built here. R36, R42 and R44
+belong to the programmable ratio, R40 and R45 to the macro drawn whole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - 100 us VDDA ramp with en high at fs, 85 C, 1.98 V: ready rose with every output at
+       1.29 uA against 22.8 uA, and 24% off at fs, -40 C, 1.62 V. The old detector set its
+       trip with a PMOS VSG standing in for M2's VGS.
+     - serious
+     - Cascoded legs, and a run flag from two like-for-like checks ANDed: M4 copied at node
+       a's voltage against a copy of M3, and a replica of M6 with its cascode against a
+       copy of M6, each with its own margin.
+     - ramp bench at tt, ss, ff and the four skew corners (ramp_ready, startup_ramp); the
+       failing cases recorded before the change (design notes, "Ready far off at the skew
+       corners").
+   * - R32
+     - Power-down at fs, 85 C, 1.98 V drew 77.4 nA, the three lvt legs leaking with VDDA
+       across them.
+     - moderate
+     - One high-Vt header (R39).
+     - pd bench, pd_margin at tt, ss, ff and the skew corners.
+   * - R33
+     - At the bypass release the outputs rang past 1% on the extracted core, so settle read
+       the release time (3.3 to 3.7 us).
+     - moderate
+     - Logic lines kept off vbc, vbn and vbn_raw in the layout, and vbc decoupled by a MOS
+       capacitor (design notes, "Release ring on the extracted core").
+     - wake bench on the extracted core, settle_margin (3.5 us) and release_err.
+   * - R34
+     - A VDDA dip to 1.2 V in READY at sf, -40 C left the outputs 11% off with ready high.
+     - moderate
+     - None to the design. The deepest dip that holds is measured and stated.
+     - dip cases of the ramp bench (design notes, "Supply dip in READY"); the datasheet.
+   * - R35
+     - Extracted mismatch sigma read a third above the schematic's over 30 samples.
+     - minor
+     - None; 300-sample runs on both.
+     - match bench with 300 samples, schematic and extracted (design notes, "Mismatch over
+       300 samples").
+   * - R37
+     - ready stays high through a VDDA dip in READY, since nothing watches the headroom
+       after the release.
+     - serious
+     - No watch in READY fits the 10 nA start-up budget here, so the dip is measured and
+       stated rather than promised.
+     - as R34.
+   * - R38
+     - A leg replica alone trips at 1.31 V at ss, before M4 has headroom, and the order of
+       the two starvations reverses at ff.
+     - serious
+     - Both checks, ANDed. The reference check's replica starves 40 to 50 mV before M4
+       (M14 at four times M2's current per square), the leg replica before the legs (MD's
+       copy narrow and long). M9 and M9B are 0.8 and 0.85 of an M3 finger.
+     - ramp bench at the seven corners; mcstart with 30 samples at ss and ff
+       (startup_mismatch).
+   * - R39
+     - Stacked long lvt PMOS only halve the leakage.
+     - moderate
+     - MHDR, pfet_01v8_hvt, W = 120 um, L = 1 um, between VDDA and every low-Vt source,
+       off in power-down, with the power-down pulls on vddh.
+     - pd bench, pd_margin; the planted fault with the header tied on (pd_current).
+   * - R41
+     - A vpc diode of a fifth of a leg's W/L leaves M5 and M6 without headroom at ss, and a
+       copy on vbn_raw would never start.
+     - moderate
+     - Diode W/L of 0.105 (W = 0.42 um, L = 4 um), sunk by a long nfet_01v8_lvt on vb,
+       vpc held at VSS in power-down.
+     - line_fine at tt, ss and ff; ramp and mcstart at ss.
+   * - R43
+     - A 3 us settle target sat inside the ss wake budget.
+     - moderate
+     - The project's row is settle at most 3.5 us.
+     - wake bench, settle_margin.
