@@ -5,7 +5,33 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "datasheet_table.py"
 sys.path.insert(0, str(ROOT / "scripts"))
-from datasheet_table import CHARACTERISTICS  # noqa: E402
+from datasheet_table import CHARACTERISTICS, CORNERS, SKEW_CORNERS, VCCD_CASES  # noqa: E402
+
+
+def write(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "run.log"
+    log.write_text((log.read_text() if log.exists() else "") + text)
+
+
+def fake_skew(tmp_path, dips=None, skew_pd=None, margins=None):
+    """Skew corners and dip cases in which every figure is 1.0 unless given."""
+    spec = tmp_path / "build/signoff/oribias/spec"
+    skew = tmp_path / "build/signoff/oribias_skew/spec"
+    dips = dips or {}
+    for corner in CORNERS + SKEW_CORNERS:
+        where = spec if corner in CORNERS else skew
+        for level in ("15", "12"):
+            for value in dips.get((corner, level), [1.0]):
+                write(where / "ramp" / f"{corner}_tramp_1e-06", f"dip_err_pct_{level} = {value}\n")
+    for corner in SKEW_CORNERS:
+        write(skew / "dc" / corner, "iout_ua = 19.0\niout_ua = 21.0\n")
+        write(skew / "ramp" / f"{corner}_tramp_0.0001", "ready_err_pct = 0.5\n")
+        write(skew / "ramp" / f"{corner}_tramp_1e-06", "ready_err_pct = 0.25\n")
+        for value in (margins or {}).get(corner, [80.0]):
+            write(skew / "loop" / corner, f"pm_deg = {value}\n")
+        for case in VCCD_CASES:
+            write(skew / "pd" / f"{corner}_{case}", f"idd_na = {(skew_pd or {}).get((corner, case), 1.0)}\n")
 
 
 def fake_run(tmp_path, iout):
@@ -35,6 +61,7 @@ def output_row(stdout, parameter):
 def test_min_typ_max_known_answer(tmp_path):
     run = fake_run(tmp_path, {"tt": [19.0, 21.0, 20.0, 20.0], "ss": [18.5, 18.6, 18.7, 18.8],
                               "ff": [22.5, 22.0, 22.1, 22.2]})
+    fake_skew(run)
     out = subprocess.run([sys.executable, str(SCRIPT), str(run), "2026-12-25", "abc1234"],
                          capture_output=True, text=True)
     assert out.returncode == 0, out.stderr
@@ -44,6 +71,7 @@ def test_min_typ_max_known_answer(tmp_path):
 
 def test_extremes_found_in_either_order(tmp_path):
     run = fake_run(tmp_path, {"tt": [20.0] * 4, "ss": [25.0, 20.0, 20.0, 20.0], "ff": [20.0, 20.0, 20.0, 15.0]})
+    fake_skew(run)
     out = subprocess.run([sys.executable, str(SCRIPT), str(run), "d", "c"], capture_output=True, text=True)
     _, low, _, high, _, _ = output_row(out.stdout, "Output current")
     assert (low, high) == ("15.00", "25.00")
@@ -51,6 +79,55 @@ def test_extremes_found_in_either_order(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     run = fake_run(tmp_path, {"tt": [20.0] * 4, "ss": [20.0] * 4, "ff": [20.0] * 4})
+    fake_skew(run)
     (run / "build/signoff/oribias/spec/noise/ss/run.log").write_text("noise: reference not running\n")
     out = subprocess.run([sys.executable, str(SCRIPT), str(run), "d", "c"], capture_output=True, text=True)
     assert out.returncode != 0
+
+
+def skew_row(stdout, parameter):
+    lines = stdout.splitlines()
+    start = lines.index(f"   * - {parameter}")
+    return [line.split("- ", 1)[1] for line in lines[start + 1:start + 6]]
+
+
+def run_script(run):
+    return subprocess.run([sys.executable, str(SCRIPT), str(run), "d", "c"], capture_output=True, text=True)
+
+
+def full_run(tmp_path, **skew):
+    run = fake_run(tmp_path, {"tt": [20.0] * 4, "ss": [20.0] * 4, "ff": [20.0] * 4})
+    fake_skew(run, **skew)
+    return run
+
+
+def test_dip_worst_in_either_order(tmp_path):
+    run = full_run(tmp_path, dips={("tt", "12"): [2.5, 0.1], ("ss", "12"): [0.1, 11.0], ("fs_cold", "15"): [0.4, 0.7]})
+    out = run_script(run)
+    assert out.returncode == 0, out.stderr
+    assert skew_row(out.stdout, "tt")[:2] == ["1.00", "2.50"]
+    assert skew_row(out.stdout, "ss")[:2] == ["1.00", "11.00"]
+    assert skew_row(out.stdout, "fs_cold")[:2] == ["0.70", "1.00"]
+
+
+def test_skew_power_down_takes_worst_supply_case(tmp_path):
+    run = full_run(tmp_path, skew_pd={("fs_hot", "vccd_0"): 4.8, ("fs_hot", "vccd_1.98"): 2.0,
+                                      ("sf_cold", "vccd_1.62"): 9.5})
+    out = run_script(run)
+    assert out.returncode == 0, out.stderr
+    cells = skew_row(out.stdout, "Power-down VDDA current, worst VCCD case")
+    assert cells == ["1.0", "4.8", "9.5", "1.0", "nA"]
+
+
+def test_skew_phase_margin_takes_least(tmp_path):
+    run = full_run(tmp_path, margins={"sf_hot": [82.0, 61.5], "fs_cold": [59.0, 90.0]})
+    out = run_script(run)
+    cells = skew_row(out.stdout, "Reference loop phase margin")
+    assert cells == ["61.5", "80.0", "80.0", "59.0", "deg"]
+
+
+def test_missing_dip_figure_fails(tmp_path):
+    run = full_run(tmp_path)
+    log = run / "build/signoff/oribias_skew/spec/ramp/sf_cold_tramp_1e-06/run.log"
+    log.write_text(log.read_text().replace("dip_err_pct_12 = 1.0\n", ""))
+    assert run_script(run).returncode != 0
