@@ -751,3 +751,16 @@ signoff/oribias.toml match --corner tt --samples 300``, with and without ``--sch
 The two differ by 12%, within the spread that 300 samples still leave (about 8% on each
 sigma), and the mirrors' drawing adds no systematic error between outputs. The runs took
 12 and 21 CPU-minutes.
+
+Start-up fault made harmless by the header
+------------------------------------------
+
+The planted start-up fault ties MEN's gate to VDDA, so that the injector sinks from vp in
+power-down, where MPU used to hold vp at VDDA. With the header, MPU pulls vp to vddh, which
+floats down once MHDR is off, and the injector then has nothing to draw from. Scratch
+operating points of the schematic core in power-down read 0.18 nA from VDDA at ff with the
+fault and 0.18 nA without it (0.14 nA with and without at fs, 85 C). No row can catch the
+slip any more, because it no longer does harm. The fault stays in the configuration as a
+listed miss, and a fault aimed at the new part takes over its row: the header with its gate
+tied to VSS, which keeps vddh at VDDA in power-down while vpc is held at VSS, so the vpc
+diode alone draws 3.5 to 8.8 uA (scratch, ss to fs, 85 C) and pd_current must catch it.

@@ -8,6 +8,16 @@ outputs through an RC gate filter. A sequencer on its own logic supply wakes the
 the filter bypassed, releases the bypass once the reference has run for a fixed count, and
 raises `ready` when the outputs have settled.
 
+The reference's PMOS legs M5 and M6 are cascoded (M5C, M6C on vpc), so the outputs move by
+about 0.3% over the supply range, and every low-Vt PMOS sits behind one high-Vt header
+(MHDR) that is off in power-down. The run flag ok_a, which lets the sequencer count towards
+the release, rises only when two checks pass, each comparing like with like: a copy of M4
+held just above node a's voltage must deliver 0.8 of an M3 finger, and a replica of one leg
+with its cascode, whose drain sits just above vbc, must deliver 0.85 of one. Both checks
+run only while the bypass is closed, so they draw leakage alone once the macro is ready.
+This keeps `ready` within 1% of the settled outputs on a slow supply ramp at every process
+corner, skew corners included.
+
 ```
  VCCD domain                          |  VDDA domain
  en ----> oribias_seq -- pd  --> oribias_ls -- pd_a, pd_ab -------------------------+
@@ -15,7 +25,7 @@ raises `ready` when the outputs have settled.
  rst_n -> (10 MHz)   -- ready                                          |            |
           bias_ok <-- oribias_lsdn <-- ok_a <-----+                    v            v
                                       |  oribias_startup -kick-> oribias_ref --2 x 10 uA--> oribias_casbias
-                                      |                  <-vb, lowhd-           vbn_raw |       | vbc
+                                      |          <-vb, lowhd, lowleg-           vbn_raw |       | vbc
                                       |                           oribias_filter <------+       |
                                       |                                 | vbn                   |
                                       |                    4 x oribias_mirror <-----------------+
