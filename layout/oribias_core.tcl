@@ -36,10 +36,11 @@ set devices {
     mnp   {pfet_01v8       0.84 0.5  1}
     mnn   {nfet_01v8       0.42 0.5  1}
     md    {nfet_01v8       3    6    1}
+    cd    {nfet_01v8      10   10    1}
     mpd   {nfet_01v8       1    0.5  1}
     msw   {nfet_01v8_lvt   8    0.5  1}
     mdm1  {nfet_01v8_lvt   4    0.5  1}
-    mdm2  {nfet_01v8_lvt   1    0.5  1}
+    mdm2  {nfet_01v8_lvt   3.5  0.5  1}
 }
 set rs_width 1.41         ;# R_S bars, res_high_po_1p41
 set rs_length 56.85
@@ -263,6 +264,7 @@ set nmos_small {
     {mpd  MPCP pd_a   {VSS vpc}}
     {md   MD   vbc    {VSS vbc}}
     {mpd  MPD  pd_a   {VSS vbc}}
+    {cd   CD   vbc    {VSS VSS}}
     {msw  MSW  byp_a  {vbn_raw vbn}}
     {mdm1 MDM1 byp_ab {vbn_raw vbn_raw}}
     {mdm2 MDM2 byp_ab {vbn vbn}}
@@ -278,7 +280,8 @@ set nmos_small {
 }
 set small_gap 2.0
 
-# Tracks of each channel side, from the row outward
+# Tracks of each channel side, from the row outward. vbc, vbn and vbn_raw have only static
+# neighbours, since a switching line beside vbc rings the outputs at the bypass release (R33).
 set track_lists {
     r1_gate   {vbn vbn_raw VSS}
     r1_strip  {VSS mid1 mid2 mid3 mid4 midb}
@@ -287,9 +290,9 @@ set track_lists {
     r3_gate   {vbc VSS}
     r3_strip  {mid1 mid2 mid3 mid4 midb iout1 iout2 iout3 iout4 vbn_raw VSS}
     r4_gate   {vp VDDA pd_a pd_ab x lowhd vpd byp_a byp_ab lowleg d15 vpc}
-    r4_strip  {vddh VDDA vp a n5 n6 vbn_raw vbc lowhd lowleg x nor nor2 ok_a vpd h r6 rleg vpc d15 d13 vdet}
+    r4_strip  {vddh vp a n5 n6 vbn_raw vbc VDDA vpc lowhd lowleg x nor nor2 ok_a vpd h r6 rleg d15 d13 vdet}
     r5_gate   {vb vbc a pd_a pd_ab x lowhd byp_a byp_ab d13 h rleg lowleg}
-    r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn vpd d13 vpc s t h d15 vddh rleg lowleg vss_su}
+    r5_strip  {VSS vbc vbn_raw vbn a vb vp vddh vpc inj x lowhd ok_a vpd d13 s t h d15 rleg lowleg vss_su}
 }
 
 proc channel_height {low up} {

@@ -186,7 +186,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 700 -560 3 0 {name=RF40 L=99.2 model=res_h
 C {devices/lab_pin.sym} 0 -540 0 0 {name=l5 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -330 0 0 {name=MDM1 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 -330 0 0 {name=MSW W=8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -330 0 0 {name=MDM2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -330 0 0 {name=MDM2 W=3.5 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 -300 0 1 {name=l6 lab=vbn_raw}
 C {devices/lab_pin.sym} 420 -360 0 1 {name=l7 lab=vbn}
 C {devices/lab_pin.sym} 120 -330 0 0 {name=l8 lab=byp_a}
@@ -216,8 +216,8 @@ T {BYPASS SWITCH WITH CHARGE DUMMIES} -100 -500 0 0 0.3 0.3 {}
 T {low-Vt NMOS: a PMOS half is off at vbn near 0.7 V, and a regular
 NMOS stays open on a slow supply ramp until VDDA passes 1.5 V} -100 -460 0 0 0.2 0.2 {}
 T {byp_ab rises about 1 ns before byp_a falls, so both dummies fill while
-MSW still conducts, and MSW's own charge leaves mostly into the diode
-node vbn_raw. MDM2 is sized for zero net charge on CF: at W = 4 vbn
-stepped 0.43 mV up at the release (+0.46% at tt).} 180 -200 0 0 0.2 0.2 {}
+MSW still conducts. MDM2 is sized on the extracted core, where the byp
+lines' wiring slows their edges and more of MSW's charge reaches CF.
+W = 1 um, right for the bare schematic, left vbn 0.44 mV low (-0.47% at tt).} 180 -200 0 0 0.2 0.2 {}
 T {POWER-DOWN} -140 -170 0 0 0.3 0.3 {}
 T {L 0.5 keeps leakage off vbn} -140 -140 0 0 0.2 0.2 {}
