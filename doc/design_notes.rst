@@ -751,3 +751,147 @@ signoff/oribias.toml match --corner tt --samples 300``, with and without ``--sch
 The two differ by 12%, within the spread that 300 samples still leave (about 8% on each
 sigma), and the mirrors' drawing adds no systematic error between outputs. The runs took
 12 and 21 CPU-minutes.
+
+Release ring on the extracted core
+----------------------------------
+
+The wake bench on the extracted core showed a fast ring at the bypass release (design review
+R33). At tt, burst 1, iout1 rose 1.54% about 0.3 ns after byp fell, then dropped 2.90% below
+its value and came back inside 1% after 5 ns, so the settle row read the release time. vbc
+has no capacitor of its own and only the diode's 10 to 15 kOhm to hold it, so a logic edge
+through a few femtofarads moves it by millivolts, and the cascodes pass that to every output.
+
+We reproduce the release in a scratch deck: the extracted core with the level shifters,
+woken as in the dc bench (pd falls at 1 us, byp at 5 us), with a 0.1 ns step limit around
+the release. It reads the largest output error within 20 ns after byp falls, and the step
+that the release leaves on C_F, both against the outputs just before the release.
+
+On the older layout (commit fe94074) byp_a and vbc ran side by side in met2 in the channel
+above the PMOS row (6.17 fF), and lowhd (7.01 fF) and ok_a (3.74 fF) also ran beside vbc. The
+peak error read 2.91% at tt, 3.16% at ss and 2.72% at ff. The fix there (commit ca02482) moved
+the logic tracks next to the device rows, added CD, and kept vpd beside vbn on purpose, which
+brought the peak to 0.33%, 0.26% and 0.45%.
+
+The current layout has the header, the cascoded legs and the new run flag checks, and its
+tracks differ. byp_a and byp_ab no longer run beside vbc, and the ring at the release stays
+under 1%, but three switching lines still sat next to the bias nets:
+
+- lowhd beside vbc in the channel above the PMOS row (8.73 fF), falling by about 80 mV at
+  the release.
+- ok_a beside vbc in the top channel (3.50 fF), with a 35 to 45 mV blip.
+- vpd beside vbn in the top channel (5.08 fF), rising from vp to VDDA (about 0.7 V).
+
+The release step was -0.28% at tt and -0.51% at ff, against the 0.25% release_err row. vpd's
+coupling was hiding part of the switch's charge, since without it the step read -0.47% at
+tt. The byp lines carry 47 to 55 fF of wiring, which slows their edges, and more of MSW's
+channel charge then leaves into C_F than on the schematic.
+
+We changed three things (commit cdf83fc):
+
+- The track lists give vbc, vbn and vbn_raw only static neighbours (supplies, bias nodes and
+  each other). Every switching line now keeps under 0.6 fF to each of them.
+- CD, a 10 um by 10 um nfet_01v8 (about 0.85 pF) from vbc to VSS, is drawn in the cascode
+  bias schematic as on the older layout and placed beside MPD. It takes the dip on vbc
+  within 20 ns from 2.4 to 1.4 mV at tt.
+- vpd no longer runs beside vbn. The dummy on the vbn side, MDM2, balances the switch's
+  charge instead, at W = 3.5 um (was 1 um). In the scratch deck 2, 3 and 4 um gave -0.30%,
+  -0.12% and +0.05% at tt. The dummy's channel charge follows the switch's over process and
+  temperature, where a wiring capacitor does not, so the spread over the corners fell from
+  0.50% to 0.11%. The schematic alone now reads +0.14% at tt.
+
+Extracted coupling to the bias nets, in fF (before on commit 98c5b96, after on commit
+cdf83fc). No switching net has any extracted capacitance to the outputs, before or after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - vbc before
+     - vbc after
+     - vbn before
+     - vbn after
+     - vbn_raw before
+     - vbn_raw after
+   * - byp_a
+     - 0.33
+     - 0.37
+     - 0.35
+     - 0.35
+     - 0.43
+     - 0.43
+   * - byp_ab
+     - 0.33
+     - 0.34
+     - 0.14
+     - 0.32
+     - 0.43
+     - 0.43
+   * - pd_a
+     - 0.50
+     - 0.55
+     - 0.11
+     - 0.11
+     - 0.18
+     - 0.18
+   * - pd_ab
+     - 0.26
+     - 0.28
+     - 0.07
+     - 0.07
+     - 0.14
+     - 0.14
+   * - lowhd
+     - 8.73
+     - 0.39
+     - 0.22
+     - 0.07
+     - 0.42
+     - 0.26
+   * - lowleg
+     - 0.42
+     - 0.39
+     - 0.07
+     - 0.07
+     - 0.27
+     - 0.26
+   * - ok_a
+     - 3.50
+     - 0.36
+     - 0.07
+     - 0.22
+     - 0.13
+     - 0.27
+   * - vpd
+     - 0.40
+     - 0.38
+     - 5.08
+     - 0.12
+     - 0.38
+     - 0.31
+   * - x
+     - 1.06
+     - 0.53
+     - 0.00
+     - 0.12
+     - 0.13
+     - 0.25
+
+Scratch deck figures. The step is read 300 ns after the release, once vbc has recovered
+and long before R_F C_F matters. On the older layout it was read after 60 ns, and
+on the current layout vbc's dip still showed there (-0.46% at tt before the change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Peak error within 20 ns, tt / ss / ff
+     - Release step, tt / ss / ff
+   * - Commit 98c5b96
+     - 0.40% / 0.29% / 0.58%
+     - -0.28% / -0.01% / -0.51%
+   * - Commit cdf83fc
+     - 0.28% / 0.20% / 0.34%
+     - -0.02% / +0.04% / -0.07%
+
+After the change no output leaves 0.35% at any time in the 350 ns after the release, at any
+of the three corners. The wake bench has not been rerun on this layout.

@@ -217,7 +217,8 @@ T {low-Vt NMOS: a PMOS half is off at vbn near 0.7 V, and a regular
 NMOS stays open on a slow supply ramp until VDDA passes 1.5 V} -100 -460 0 0 0.2 0.2 {}
 T {byp_ab rises about 1 ns before byp_a falls, so both dummies fill while
 MSW still conducts. MDM2 is sized on the extracted core, where the byp
-lines' wiring slows their edges and more of MSW's charge reaches CF.
-W = 1 um, right for the bare schematic, left vbn 0.44 mV low (-0.47% at tt).} 180 -200 0 0 0.2 0.2 {}
+lines' wiring slows their edges and more of MSW's charge reaches CF: at
+W = 1 um vbn stepped 0.44 mV down there (-0.47% at tt). The schematic
+alone reads +0.14% at W = 3.5 um.} 180 -200 0 0 0.2 0.2 {}
 T {POWER-DOWN} -140 -170 0 0 0.3 0.3 {}
 T {L 0.5 keeps leakage off vbn} -140 -140 0 0 0.2 0.2 {}
