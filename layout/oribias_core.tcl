@@ -26,6 +26,7 @@ set devices {
     mnp   {pfet_01v8       0.84 0.5  1}
     mnn   {nfet_01v8       0.42 0.5  1}
     md    {nfet_01v8       3    6    1}
+    cd    {nfet_01v8      10   10    1}
     mpd   {nfet_01v8       1    0.5  1}
     msw   {nfet_01v8_lvt   8    0.5  1}
     mdm1  {nfet_01v8_lvt   4    0.5  1}
@@ -226,6 +227,7 @@ set nmos_small {
     {mpa  MPA  pd_a   {VSS a}}
     {md   MD   vbc    {VSS vbc}}
     {mpd  MPD  pd_a   {VSS vbc}}
+    {cd   CD   vbc    {VSS VSS}}
     {msw  MSW  byp_a  {vbn_raw vbn}}
     {mdm1 MDM1 byp_ab {vbn_raw vbn_raw}}
     {mdm2 MDM2 byp_ab {vbn vbn}}
@@ -240,7 +242,8 @@ set nmos_small {
 }
 set small_gap 2.0
 
-# Tracks of each channel side, from the row outward
+# Tracks of each channel side, from the row outward. vbc, vbn and vbn_raw have only static
+# neighbours: a logic track beside vbc rang the outputs by 3% at the bypass release (R33).
 set track_lists {
     r1_gate   {vbn vbn_raw VSS}
     r1_strip  {VSS mid1 mid2 mid3 mid4 midb}
@@ -248,10 +251,10 @@ set track_lists {
     r2_gate   {vbn vbn_raw VSS}
     r3_gate   {vbc VSS}
     r3_strip  {mid1 mid2 mid3 mid4 midb iout1 iout2 iout3 iout4 vbn_raw VSS}
-    r4_gate   {vp VDDA pd_ab x lowhd vpd byp_a byp_ab vb}
-    r4_strip  {VDDA vp a vbn_raw vbc lowhd x nor ok_a vpd hdcopy hdmir}
-    r5_gate   {vb a pd_a pd_ab x lowhd vbc byp_a byp_ab hdmir}
-    r5_strip  {VSS a vb vp lowhd inj x ok_a vbc vbn_raw vbn vpd hdmir vss_su}
+    r4_gate   {byp_a byp_ab pd_ab vpd x lowhd vp VDDA vb}
+    r4_strip  {VDDA vbc vp vbn_raw a lowhd x nor ok_a vpd hdcopy hdmir}
+    r5_gate   {byp_a byp_ab pd_a pd_ab x lowhd a vbc vb hdmir}
+    r5_strip  {VSS vbc vbn_raw a vbn vpd vb vp lowhd inj x ok_a hdmir vss_su}
 }
 
 proc channel_height {low up} {
@@ -368,7 +371,10 @@ set row_right [expr {max($array_right, $pmos_right, $nmos_right)}]
 # TAPS AND WELL
 # Every device lies within 15 um of a tap: one strip on each side of each row.
 set left_spines {VSS -3.0 mid1 -4.5 mid2 -5.5 mid3 -6.5 mid4 -7.5 midb -8.5}
-set right_order {VDDA pd_a pd_ab byp_a byp_ab ok_a lowhd x vpd hdmir vss_su vp a vb vbc vbn_raw vbn VSS}
+# vpd runs beside vbn on purpose, here and in the top channel. It rises by about 0.9 V at the
+# release, and its 6 fF to vbn offsets the charge that the bypass switch leaves on C_F once the
+# byp lines' wiring slows their edges (R21, R33).
+set right_order {VDDA pd_a pd_ab byp_a byp_ab ok_a lowhd x hdmir vss_su vp a vb vbc vbn_raw vbn VSS vpd}
 set right_spines {}
 set k 0
 foreach net $right_order {
