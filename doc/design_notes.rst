@@ -575,3 +575,58 @@ The planted model fault gives output 4 three bottom fingers in the core netlist 
 layout script's array row, so that LVS still matches. ``signoff sim signoff/oribias.toml
 model --corner ss`` on the patched tree read 24.9% (output 4 at 14.72 uA against 19.60 uA
 for the others), and the dc bench's iout row stayed met at 14.69 uA.
+
+Release ring on the extracted core
+----------------------------------
+
+The wake bench on the extracted core showed a fast ring at the bypass release (design review
+R33): at tt, burst 1, iout1 rose 1.54% about 0.3 ns after byp fell, then dropped 2.90% below
+its value and came back inside 1% after 5 ns. The settle row therefore read the release
+time, 3.34 to 3.66 us over the corners. The ring is far too fast for vbn behind R_F and C_F.
+
+We reproduced it in a scratch deck: the extracted core with the level shifters, woken as in
+the dc bench (pd falls at 1 us, byp at 5 us), with a 0.1 ns step limit around the release.
+vbc fell by 10.5 mV at tt, and the cascodes passed the step to every output. The extraction
+held 6.17 fF between byp_a and vbc, whose met2 tracks ran side by side in the channel above
+the PMOS row. vbc has only the diode's 10 to 15 kOhm to hold it, so a 1.8 V edge through a few
+femtofarads moves it by millivolts. With that one capacitor deleted from the extracted netlist
+the peak error fell from 2.91% to 0.56% at tt. lowhd (7.01 fF) and ok_a (3.74 fF) also ran
+beside vbc.
+
+We changed two things (commit ca02482):
+
+- The logic tracks now lie next to the device rows, and vbc, vbn and vbn_raw have only
+  static neighbours. byp_a to vbc fell to 0.24 fF, byp_ab to vbc to 0.51 fF, and each byp
+  line keeps 0.43 fF to vbn_raw.
+- A 10 um by 10 um nfet_01v8 (CD, about 0.85 pF) decouples vbc to VSS. It takes the dip
+  that is left on vbc from 2.2 to 1.4 mV at tt.
+
+The first version also took vpd away from vbn, and the release then left the outputs 0.20% low
+at tt and 0.32% low at ff (scratch), against the 0.25% release_err row. The byp lines carry
+26 and 34 fF of wiring, which slows their edges from 0.2 to 0.45 ns and changes how the
+switch's charge splits between vbn and vbn_raw. The schematic with those loads added read
+-0.33% at tt. In the old layout, vpd's rise of about 0.9 V at the release reached vbn through
+5.25 fF and cancelled most of this by chance. vpd's spine and its top-channel track now run
+beside vbn on purpose (6.3 fF). The lasting fix belongs to the switch's dummies (R21).
+
+Largest output error within 20 ns of the release, against the value before it (scratch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - tt
+     - ss
+     - ff
+   * - Before (commit fe94074)
+     - 2.91%
+     - 3.16%
+     - 2.72%
+   * - After (commit ca02482)
+     - 0.33%
+     - 0.26%
+     - 0.45%
+
+What is left is about the size of the schematic's own error in the same deck (0.45% at tt).
+The step left by the release, which decays with R_F C_F, read +0.01% at tt, +0.20% at ss and
+-0.17% at ff after the change, against +0.00%, +0.18% and -0.17% before.
