@@ -630,3 +630,26 @@ Largest output error within 20 ns of the release, against the value before it (s
 What is left is about the size of the schematic's own error in the same deck (0.45% at tt).
 The step left by the release, which decays with R_F C_F, read +0.01% at tt, +0.20% at ss and
 -0.17% at ff after the change, against +0.00%, +0.18% and -0.17% before.
+
+The wake bench at tt on commit ca02482 read these figures (the deck that ``signoff sim
+signoff/oribias.toml wake --corner tt`` assembles, run by ngspice alone, because the first
+run passed the bench's 30 minutes on a shared machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Burst
+     - settle_us
+     - release_err_pct
+   * - 1
+     - 2.40
+     - 0.019
+   * - 2
+     - 2.37
+     - 0.020
+   * - 3
+     - 2.31
+     - 0.020
+
+The last exit from the 1% band now comes before the release (3.45 us after en), where it
+came a few nanoseconds after it before.
