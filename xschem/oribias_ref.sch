@@ -179,7 +179,7 @@ T {RS, 4 bars of 1.41 x 56.85 um, about 52 kOhm for 10 uA} 150 -140 0 0 0.2 0.2 
 T {MOS cap, 0.8 pF dominant pole on node a} 500 -110 0 0 0.2 0.2 {}
 T {POWER-DOWN, PULLS TO vddh SO NOTHING BYPASSES THE HEADER} 760 -330 0 0 0.3 0.3 {}
 T {regular Vt, L 0.5 and up for leakage} 760 -290 0 0 0.2 0.2 {}
-T {HEADROOM DETECTOR} 1120 -760 0 0 0.3 0.3 {}
+T {HEADROOM DETECTOR GATE} 1120 -660 0 0 0.3 0.3 {}
 T {vpd follows vp while the bypass is closed and is pulled to VDDA from the release on.
 Opening MGN and MGP leaves the detector's gate charge on vpd, so the release does not kick vp.
 MGN passes vp at a low supply, MGP near VDDA, where MGN's body effect leaves it nearly off.
