@@ -1,8 +1,9 @@
 """Writes the README's tables of results from one sign-off run.
 
 Usage: results_table.py CLONE DATE COMMIT
-CLONE holds build/signoff/oribias from the run; the other arguments name the run. The
-tables go to standard output, and README.md carries them as this script wrote them.
+CLONE holds build/signoff/oribias, oribias_core and oribias_skew from the run; the other
+arguments name the run. The tables go to standard output, and README.md carries them as this
+script wrote them.
 """
 import json
 import pathlib
@@ -30,6 +31,9 @@ ROWS = [
     ("ramp_ready", "Outputs at ready against final, VDDA ramp (project row)", "at most 1%"),
     ("startup_mismatch", "Start-up from power-down, 30 mismatch samples, ss and ff (project row)", "every sample"),
     ("release_err", "Outputs at ready against settled, every burst (project row)", "at most 0.25%"),
+    ("line_fine", "Output change, VDDA 1.62 to 1.98 V, cascoded legs (project row)", "at most 0.3%"),
+    ("pd_margin", "VDDA current in power-down, VCCD 0, 1.62, 1.98 V (project row)", "at most 25 nA"),
+    ("settle_margin", "Outputs within 1% after en, every burst (project row)", "at most 3.5 us"),
     ("model", "Model against the transistors, -40 to 85 C", "at most 3%"),
     ("logic_bench", "Failures in the sequencer's bench", "none"),
     ("logic_reset", "Unknown sequencer outputs after reset", "none"),
@@ -37,6 +41,33 @@ ROWS = [
     ("slack_hold", "Hold slack of the routed sequencer, slow and fast", "at least 0 ns"),
     ("route", "Routing violations of the sequencer", "none"),
 ]
+
+SKEW_ROWS = [
+    ("iout", "Each output current at 1.0 V", "12 to 28 uA"),
+    ("startup_ramp", "Each output after a 1 us and a 100 us VDDA ramp", "12 to 28 uA"),
+    ("ramp_ready", "Outputs at ready against final, VDDA ramp", "at most 1%"),
+    ("stability", "Phase margin of the reference loop", "at least 60 deg"),
+    ("pd_margin", "VDDA current in power-down, VCCD 0, 1.62, 1.98 V", "at most 25 nA"),
+]
+
+
+def row_lines(report, rows):
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    notes = report["checks"]["spec"]["notes"]
+    lines = ["| Row | What | Limit | Worst figure | Status |", "|---|---|---|---|---|"]
+    for name, what, limit in rows:
+        if name in items:
+            item = items[name]
+            text = item["text"].split(" [open:")[0]
+            status = {"pass": "met", "fail": "missed, pending"}[item["status"]]
+        else:
+            found = [note for note in notes if note.startswith(f"stretch row {name}, ")]
+            if len(found) != 1:
+                sys.exit(f"results_table: row {name} is neither an item nor a stretch note of the report")
+            text = found[0].split(", ", 1)[1]
+            status = "stretch, reported"
+        lines.append(f"| {name} | {what} | {limit} | {text} | {status} |")
+    return lines
 
 
 def values(spec, bench, corner, name):
@@ -62,8 +93,6 @@ def main():
     run = root / "build/signoff/oribias"
     report = json.load(open(run / "report.json"))
     spec = run / "spec"
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    notes = report["checks"]["spec"]["notes"]
 
     # RUN
     print(f"Every figure below comes from one run: `bash .ci/run` on a clean clone of commit {commit},")
@@ -103,20 +132,16 @@ def main():
     # ROWS
     print("Every row, with its worst figure over the corners (signoff's own words):")
     print()
-    print("| Row | What | Limit | Worst figure | Status |")
-    print("|---|---|---|---|---|")
-    for name, what, limit in ROWS:
-        if name in items:
-            item = items[name]
-            text = item["text"].split(" [open:")[0]
-            status = {"pass": "met", "fail": "missed, pending"}[item["status"]]
-        else:
-            found = [note for note in notes if note.startswith(f"stretch row {name}, ")]
-            if len(found) != 1:
-                sys.exit(f"results_table: row {name} is neither an item nor a stretch note of the report")
-            text = found[0].split(", ", 1)[1]
-            status = "stretch, reported"
-        print(f"| {name} | {what} | {limit} | {text} | {status} |")
+    print("\n".join(row_lines(report, ROWS)))
+    print()
+
+    # SKEW CORNERS
+    skew = json.load(open(root / "build/signoff/oribias_skew/report.json"))
+    print(f"`signoff run signoff/oribias_skew.toml` in the same run, at the process skew corners (sf and fs,")
+    print(f"85 C at 1.98 V with passives low and -40 C at 1.62 V with passives high), ended SIGNOFF")
+    print(f"{skew['verdict']}:")
+    print()
+    print("\n".join(row_lines(skew, SKEW_ROWS)))
     print()
 
     # FAULTS AND THE CORE
@@ -142,9 +167,11 @@ def main():
 
     # CPU
     print("CPU time of each bench in the same run, read from its run folders")
-    print("(`scripts/bench_times.py build/signoff/oribias/spec`):")
+    print("(`scripts/bench_times.py build/signoff/oribias/spec` and `build/signoff/oribias_skew/spec`):")
     print()
     print("\n".join(table(bench_times(spec))))
+    print()
+    print("\n".join(table(bench_times(root / "build/signoff/oribias_skew/spec"))))
 
 
 if __name__ == "__main__":
