@@ -9,7 +9,10 @@ copy it to the outputs through an RC gate filter (about 4 MOhm and 10 pF). A seq
 sky130_fd_sc_hd, on its own logic supply and clocked at 10 MHz, powers the core down
 between receive bursts. On wake-up it closes the filter's bypass switch until the reference
 reports that it runs, releases the bypass after a fixed count and raises ready once the
-outputs have settled.
+outputs have settled. The reference's legs are cascoded and sit, with every low-Vt PMOS,
+behind a high-Vt header that is off in power-down. The reference reports that it runs only
+once its own headroom and its legs' headroom are both checked, so ready comes with the
+outputs within 1% of their final value even on a slow supply ramp, at every process corner.
 
 Ports
 -----
@@ -164,8 +167,9 @@ current to within 0.09% from 0.4 to 1.6 V and holds it down to about 0.3 V.
 Layout
 ------
 
-The core is drawn in Magic from the kit's own device generators (34171 um2), with the 16
-output fingers and the bias branch in one common-centroid array and C_F over it.
+The core is drawn in Magic from the kit's own device generators (58407 um2, 357.7 um by
+163.3 um), with the 16 output fingers and the bias branch in one common-centroid array and
+C_F over it.
 
 .. image:: oribias_core_layout.png
 
