@@ -187,10 +187,11 @@ placed from it, so M9, M9B, MDR, MDR2 and MPC can grow by 20% without other chan
 | core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.200 uA at tt, 19.272 uA at ss, 19.769 uA at ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
 
-The planted start-up fault puts MEN's gate on VDDA in the schematic and in the drawing, so
-the extracted core carries it and LVS still matches. In the CI run named under Results it was
-caught by pd_current with 6712 nA at ff against the limit of 100 nA, where the unfaulted core
-reads 23.7 nA.
+The planted header fault ties MHDR's gate to VSS in the schematic and in the drawing, so the
+extracted core carries it and LVS still matches. The header then stays on in power-down, and
+pd_current must catch the microamps that the vpc diode and the legs draw. The older start-up
+fault, MEN's gate on VDDA, no longer does harm behind the header, so it stays in the
+configuration as a listed miss (design notes, "Start-up fault made harmless by the header").
 
 The met1 spines at the right of the rows carry the logic nets at their far side and the
 static bias nets next to vbn_raw and vbn, because the release of byp_ab once kicked C_F
@@ -252,7 +253,7 @@ kit's functional cell models.
 
 The main job, the wake-up bench at the typical corner (it prints the four output currents
 when ready rises, the settling time, the output error at ready and the time of each event,
-for each of three bursts; about 12 minutes on one core):
+for each of three bursts; about half an hour on one core of this machine):
 
     make build && signoff sim signoff/oribias.toml wake --corner tt
 
@@ -266,15 +267,18 @@ and the datasheet's plots from them. The plots need Debian's python3-matplotlib:
 
     make records && make datasheet-plots
 
-The crossings of process, supply and temperature, the schematic pictures and the check of
-the schematics' netlists against their drawings before the redraw (design review R18):
+The crossings of process, supply and temperature (about 35 minutes on 8 cores, most of it
+the five wakes), the schematic pictures and the check of the schematics' netlists against
+their drawings before the redraw (design review R18):
 
     make crossings
     make schematic-png schematic-check
 
 CI runs `bash .ci/run`, which builds everything from source, runs `make test`, prints
 `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`, so that
-its last line is the verdict.
+its last line is the verdict. `signoff/oribias_skew.toml` holds the process skew corners (sf
+and fs, hot at the top of the supply and cold at its bottom) with the project's rows on
+start-up, ready on a supply ramp, the output current, the loop and power-down.
 
 ## CI time
 
