@@ -908,3 +908,91 @@ on the current layout vbc's dip still showed there (-0.46% at tt before the chan
 
 After the change no output leaves 0.35% at any time in the 350 ns after the release, at any
 of the three corners. The wake bench has not been rerun on this layout.
+
+Crossing runs of the supply-proof revision
+------------------------------------------
+
+``make crossings`` ran again on commit cb96611 (2026-12-26), with the core extracted from
+its layout as in sign-off and the revision's project rows added to the crossings. The table
+gives the worst figure of each bench at each crossing. Every row of the specification is met
+at every crossing. The project's line_fine row (0.3%) is missed at ss, -40 C with passives
+low, where the line bench reads 0.31% at either supply, and is listed in the pending list.
+The reference's own share, about 0.18% at every corner, comes from M4's channel-length
+modulation against the diode M3 (see "Legs followed the vpc sink").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - ss -40 C 1.62 V, R low
+     - ss -40 C 1.98 V, R low
+     - ff 85 C 1.62 V, R high
+     - ff -40 C 1.98 V, R high
+     - ss 85 C 1.62 V, R low
+   * - iout, dc bench (12 to 28 uA)
+     - 26.51
+     - 26.60
+     - 14.17
+     - 17.60
+     - 22.08
+   * - active current (60 uA at tt)
+     - 55.3
+     - 55.9
+     - 29.7
+     - 37.1
+     - 46.0
+   * - start-up and detector current (10 nA)
+     - 0.022
+     - 0.035
+     - 4.21
+     - 0.034
+     - 0.113
+   * - line (3%, project 0.3%)
+     - 0.313
+     - 0.313
+     - 0.228
+     - 0.233
+     - 0.249
+   * - compliance (1%)
+     - 0.047
+     - 0.047
+     - 0.070
+     - 0.067
+     - 0.128
+   * - noise at 100 kHz (6 pA/rtHz)
+     - 3.81
+     - 3.82
+     - 2.94
+     - 3.04
+     - 3.62
+   * - phase margin (60 deg)
+     - 77.5
+     - 74.5
+     - 76.2
+     - 74.1
+     - 76.8
+   * - power-down current (100 nA, project 25 nA)
+     - 0.84
+     - 2.75
+     - 3.89
+     - 2.59
+     - 3.32
+   * - settle time, worst burst (5 us, project 3.5 us)
+     - 1.79
+     - 1.66
+     - 2.87
+     - 2.22
+     - 2.11
+   * - output error at ready, worst burst (0.25%)
+     - 0.037
+     - 0.006
+     - 0.102
+     - 0.058
+     - 0.063
+
+Against the first cut's crossings, power-down current fell from up to 22.6 nA to 3.9 nA,
+settling from up to 3.66 us to 2.87 us now that the release no longer rings, and the phase
+margin from 80.9 to 82.7 degrees to 74.1 to 77.5 degrees. M12's gate (W = 40 um, L = 4 um)
+now loads node a beside CC, and the new checks load vp, but the change in phase margin has
+not been traced to either. The highest output, 26.6 uA at ss, -40 C with low resistors,
+keeps 5% of margin to the limit.
