@@ -645,8 +645,9 @@ the two cases therefore stay in the netlist with VDDA, VCCD and en at zero, and 
 sequencers wait in reset with no clock. At tt the 1 us run took 35 s of CPU time before
 and 148 s after, and the 100 us run 53 s and 92 s (ngspice alone, in the run folders of
 ``signoff sim signoff/oribias.toml ramp --corner tt``, before and after run side by side on
-a shared machine). The ramp bench is therefore allowed 30 minutes a run, since under a full CI run the eight
-benches in parallel stretch its wall time far past its CPU time.
+a shared machine). The ramp bench is therefore allowed 30 minutes a run, since under a full
+CI run the benches in parallel stretch its wall time far past its CPU time.
+
 Ready far off at the skew corners
 ---------------------------------
 
