@@ -114,10 +114,13 @@ Output current over temperature
 
 The output current falls by about 0.16% per kelvin at every process corner, with the
 supply held at the corner's value. The plot comes from ``make records`` on commit 5fa4495,
-in which the model, fitted to the drawn core at -40, 27 and 85 C and both supply ends, came
-within 0.034% of the transistors at tt, 0.074% at ss and 0.046% at ff, at eleven
-temperatures from -40 to 85 C. The transistors' output ranged from 16.02 uA (ss, 85 C) to
-24.78 uA (ff, -40 C).
+before the supply-proof revision, in which the model, fitted to the drawn core at -40, 27
+and 85 C and both supply ends, came within 0.034% of the transistors at tt, 0.074% at ss and
+0.046% at ff, at eleven temperatures from -40 to 85 C. The transistors' output ranged from
+16.02 uA (ss, 85 C) to 24.78 uA (ff, -40 C). The records have not been redone since. The
+revision moved the output current at the three corners by under 2% (19.54 to 20.17 uA
+before, the table above now), and the model row of every CI run still compares the model
+with the transistors over -40 to 85 C.
 
 .. image:: datasheet_temperature.png
 
@@ -155,8 +158,8 @@ beside the real-number model.
 Noise and compliance
 --------------------
 
-Both plots come from ``make records`` on commit 5fa4495, with output 1 of the extracted
-core. The noise at 100 kHz read 3.31 pA/rtHz at tt, 3.19 at ss and 3.48 at ff, and flicker
+Both plots come from ``make records`` on commit 5fa4495, before the supply-proof revision,
+with output 1 of the extracted core, and have not been redone since. The noise at 100 kHz read 3.31 pA/rtHz at tt, 3.19 at ss and 3.48 at ff, and flicker
 noise takes over below about 30 kHz (51 to 54 pA/rtHz at 1 kHz). Each output keeps its
 current to within 0.09% from 0.4 to 1.6 V and holds it down to about 0.3 V.
 
@@ -192,10 +195,15 @@ file of another corner.
 Known limitations
 -----------------
 
-- On a 100 us VDDA ramp with en already high, ready can rise while the outputs still follow
-  the supply: 8.05% at ff and 1.80% at tt against the project's own 1% row. Three attempts
-  are recorded in "Attempts on unmet rows", and the row stays on the pending list.
-- On the extracted core the bypass release moves the outputs past 1% for a few ns before
-  ready rises, and the settle figure counts it.
+- The run flag watches the supply only while the bypass is closed. A VDDA dip in READY
+  therefore leaves ready high, and the outputs follow the dip. The third table under
+  Electrical characteristics gives the worst output error for a 20 us dip to 1.5 V and to
+  1.2 V at every corner. Of those two levels, 1.5 V is the deepest dip after which every
+  output stays within 1% while ready is high.
+- On a 100 us VDDA ramp with en already high, the outputs at the rise of ready lie within 1%
+  of their final value at every process corner (second table), but on supply ramps slower
+  than 100 us the figure has not been run.
+- At ss, -40 C with low resistors the cascoded legs move the outputs by 0.31% over the
+  supply range (crossing run, design notes), against 0.27% at most at the locked corners.
 - The fast timing corner of the sequencer is the kit's 1.95 V view, 30 mV below the top of
   the logic supply.
