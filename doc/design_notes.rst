@@ -998,3 +998,36 @@ margin from 80.9 to 82.7 degrees to 74.1 to 77.5 degrees. M12's gate (W = 40 um,
 now loads node a beside CC, and the new checks load vp, but the change in phase margin has
 not been traced to either. The highest output, 26.6 uA at ss, -40 C with low resistors,
 keeps 5% of margin to the limit.
+
+Headroom of the cascoded legs at ss
+-----------------------------------
+
+Operating points of the schematic core at ss, -40 C and VDDA = 1.62 V, woken from power-down
+with ideal controls (scratch, commit 211681a), with passives high and low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drop or VSD (V)
+     - passives high
+     - passives low
+   * - header MHDR
+     - 0.009
+     - 0.012
+   * - M4
+     - 0.38
+     - 0.35
+   * - M2 (VDS)
+     - 0.20
+     - 0.15
+   * - M5, M6
+     - 0.48, 0.48
+     - 0.54, 0.52
+   * - M5C, M6C
+     - 0.39, 0.18
+     - 0.30, 0.08
+
+M5 and M6 keep their 0.45 V or more, and the header costs M4 about 10 mV. M6C, whose drain
+is vbc, runs out of VSD first: with low resistors the 27% higher current lifts vbc, and M6C
+sits at 0.08 V, in triode. M6 still sets the leg's current, but the cascode no longer
+shields it, which is the 0.31% line figure of the crossing with low resistors.
