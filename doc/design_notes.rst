@@ -1028,6 +1028,7 @@ with ideal controls (scratch, commit 211681a), with passives high and low:
      - 0.30, 0.08
 
 M5 and M6 keep their 0.45 V or more, and the header costs M4 about 10 mV. M6C, whose drain
-is vbc, runs out of VSD first: with low resistors the 27% higher current lifts vbc, and M6C
-sits at 0.08 V, in triode. M6 still sets the leg's current, but the cascode no longer
-shields it, which is the 0.31% line figure of the crossing with low resistors.
+is vbc, runs out of VSD first: with low resistors the higher current (26.5 uA per output
+against 19.3 uA) lifts vbc, and M6C sits at 0.08 V, in triode. M6 still sets the leg's
+current, but the cascode no longer shields it, which fits the 0.31% line figure of the
+crossing with low resistors.
