@@ -128,8 +128,8 @@ Wake-up timing
 --------------
 
 en is synchronised by two flops, and pd falls on the next clock edge. The reference then
-starts and raises bias_ok after t_start, which the model bench fits at 0.41 us at ff,
-0.54 us at tt and 0.79 us at ss on the drawn core (the CI run named under Electrical
+starts and raises bias_ok after t_start, which the model bench fits at 0.18 us at ff,
+0.27 us at tt and 0.55 us at ss on the drawn core (the CI run named under Electrical
 characteristics). bias_ok is synchronised too, the bypass stays closed for 25 more cycles,
 and ready rises 5 cycles after its release. The settling time and the time from en to
 ready over the corners are in the table above.

@@ -638,6 +638,53 @@ corners, and the dip to 1.2 V does not at any of them, so the deepest dip that k
 output within 1% with ready high lies between the two. Finer levels have not been run.
 Repeated runs of the same deck differ in the fourth digit (2.2564% against 2.2569% at tt).
 
+The table above was run on the core of the specification's build. On the supply-proof
+revision the CI run of commit 211681a read, from the 1 us ramp runs of both configurations
+(largest error with ready high, and when the outputs came back within 1% after a dip to
+1.2 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dip to 1.5 V (%)
+     - Dip to 1.2 V (%)
+     - 1.2 V, back within 1% after VDDA returns
+   * - tt
+     - 0.36
+     - 3.28
+     - 42 us
+   * - ss
+     - 0.16
+     - 60.5
+     - 281 us
+   * - ff
+     - 0.57
+     - 1.70
+     - at once
+   * - sf, 85 C, 1.98 V
+     - 0.55
+     - 2.42
+     - 6 us
+   * - fs, 85 C, 1.98 V
+     - 0.58
+     - 3.84
+     - 33 us
+   * - sf, -40 C, 1.62 V
+     - 0.16
+     - 66.4
+     - 295 us
+   * - fs, -40 C, 1.62 V
+     - 0.18
+     - 7.93
+     - 138 us
+
+Ready stayed high in every case. The dip to 1.5 V still keeps every output within 1% at
+every corner. The dip to 1.2 V is far deeper at the cold corners than before. At 1.2 V the
+cascoded legs and the header leave the reference no headroom at all, the outputs collapse,
+and they come back with R_F C_F after VDDA returns. Of the two levels, 1.5 V is the deepest
+dip that holds.
+
 Only the run with the 1 us ramp carries the dip cases. A .if cannot leave them out of the
 other run, because ngspice keeps every model of the kit when a deck holds a .if, and some
 of those models refer to parameters that the corner files do not define. On the 100 us ramp

@@ -40,8 +40,8 @@ PASS is signed off. The datasheet is in `doc/datasheet.rst`.
 ## Results
 
 <!-- The tables below were written by scripts/results_table.py from the run they name. -->
-Every figure below comes from one run: `bash .ci/run` on a clean clone of commit d3f9123,
-on 2026-12-25, whose `signoff run signoff/oribias.toml` wrote
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit 211681a,
+on 2026-12-26, whose `signoff run signoff/oribias.toml` wrote
 `build/signoff/oribias/report.json` and ended SIGNOFF OPEN. The core
 `oribias_core` is simulated as extracted from its layout; the level shifters and the
 sequencer's kit cells are schematic netlists. The corners are the specification's:
@@ -52,90 +52,110 @@ At the typical corner:
 
 | Figure | Target or limit | Result |
 |---|---|---|
-| Output currents iout1 to iout4 (dc bench) | 20 uA | 19.54, 19.54, 19.54, 19.54 uA |
-| Output currents when ready rises (wake bench, burst 1) | 20 uA | 19.54, 19.54, 19.54, 19.54 uA |
-| Active analog current | about 40 uA, at most 60 | 38.8 uA |
-| Settle time, bursts 1 to 3 | at most 5 us | 3.46, 3.46, 3.44 us |
-| ready after en, bursts 1 to 3 | | 3.95, 3.95, 3.93 us |
-| Output error at ready, bursts 1 to 3 | at most 0.25% | 0.008, 0.008, 0.007 % |
-| Model against the transistors, -40 to 85 C (model bench) | at most 3% | 0.032 % |
-| ready after en, transistors and model (model bench, sequencer RTL) | | 3.98 and 3.93 us |
+| Output currents iout1 to iout4 (dc bench) | 20 uA | 19.22, 19.22, 19.22, 19.22 uA |
+| Output currents when ready rises (wake bench, burst 1) | 20 uA | 19.22, 19.22, 19.22, 19.22 uA |
+| Active analog current | about 40 uA, at most 60 | 40.3 uA |
+| Settle time, bursts 1 to 3 | at most 5 us | 2.10, 2.20, 2.21 us |
+| ready after en, bursts 1 to 3 | | 3.65, 3.85, 3.93 us |
+| Output error at ready, bursts 1 to 3 | at most 0.25% | 0.011, 0.010, 0.009 % |
+| Model against the transistors, -40 to 85 C (model bench) | at most 3% | 0.028 % |
+| ready after en, transistors and model (model bench, sequencer RTL) | | 3.88 and 3.63 us |
 
 Every row, with its worst figure over the corners (signoff's own words):
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| iout | Each output current at 1.0 V | 12 to 28 uA | 19.5396 uA (at least 12, at most 28) at tt; 3 values from 19.54 to 20.167 | met |
-| line | Output change, VDDA 1.62 to 1.98 V | at most 3% | 1.42769 % (at most 3) at ss; 3 values from 1.0175 to 1.4277 | met |
-| compliance | Output change, output 0.4 to 1.6 V | at most 1% | 0.089769 % (at most 1) at ff; 3 values from 0.056824 to 0.089769 | met |
-| noise | Output noise at 100 kHz | at most 6 pA/rtHz | 3.48451 pA/rtHz (at most 6) at ff; 10 values from 3.1932 to 3.4845 | met |
-| settle | Outputs within 1% after en, every burst | at most 5 us | 3.6585 us (at most 5) at ss; 7 values from 3.337 to 3.6585 | met |
-| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 19.5395 uA (at least 12, at most 28) at tt tramp=0.0001; 8 values from 19.54 to 20.167 | met |
-| startup_off | Start-up and detector current in steady state | at most 10 nA | 2.94705 nA (at most 10) at ff; 3 values from 0.0059937 to 2.947 | met |
-| stability | Phase margin of the reference loop | at least 60 deg | 81.6847 deg (at least 60) at ss; 3 values from 81.685 to 82.343 | met |
-| pd_current | VDDA current in power-down, ff, VCCD 0, 1.62, 1.98 V | at most 100 nA | 23.7082 nA (at most 100) at ff vccd=0; 3 values from 23.536 to 23.708 | met |
-| pd_logic | VCCD current in power-down, ff (stretch) | none | measured on the schematic: -0.13922 nA (no limit) at ff vccd=0; 3 values from -0.13922 to 5.6898 | stretch, reported |
-| active_current | VDDA current, outputs excluded, tt | at most 60 uA | 38.7708 uA (at most 60) at tt | met |
-| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.538 uA (at least 12, at most 28) at tt; 2 values from 19.538 to 19.538 | met |
-| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.538 uA (at least 12, at most 28) at tt; 7 values from 19.538 to 20.141 | met |
-| mismatch | Output mismatch, sigma of 30 samples, tt (stretch) | at most 0.5% | met on the schematic: 0.3330665 % (at most 0.5) at tt, sigma of 30 samples | stretch, reported |
-| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 8.05204 % (at most 1) at ff tramp=0.0001; 12 values from 0.0055272 to 8.052, 2 outside | missed, pending |
+| iout | Each output current at 1.0 V | 12 to 28 uA | 19.224 uA (at least 12, at most 28) at tt; 3 values from 19.224 to 19.822 | met |
+| line | Output change, VDDA 1.62 to 1.98 V | at most 3% | 0.272904 % (at most 3) at ss; 3 values from 0.22056 to 0.2729 | met |
+| compliance | Output change, output 0.4 to 1.6 V | at most 1% | 0.103226 % (at most 1) at ff; 3 values from 0.056408 to 0.10323 | met |
+| noise | Output noise at 100 kHz | at most 6 pA/rtHz | 3.46154 pA/rtHz (at most 6) at ff; 9 values from 3.1733 to 3.4615 | met |
+| settle | Outputs within 1% after en, every burst | at most 5 us | 2.39211 us (at most 5) at ss; 9 values from 1.8635 to 2.3921 | met |
+| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 19.224 uA (at least 12, at most 28) at tt tramp=1e-06; 7 values from 19.224 to 19.822 | met |
+| startup_off | Start-up and detector current in steady state | at most 10 nA | 4.234 nA (at most 10) at ff; 3 values from 0.022217 to 4.234 | met |
+| stability | Phase margin of the reference loop | at least 60 deg | 75.0465 deg (at least 60) at ss; 3 values from 75.046 to 76.242 | met |
+| pd_current | VDDA current in power-down, ff, VCCD 0, 1.62, 1.98 V | at most 100 nA | 4.45562 nA (at most 100) at ff vccd=0; 3 values from 3.7126 to 4.4556 | met |
+| pd_logic | VCCD current in power-down, ff (stretch) | none | measured on the schematic: -0.139234 nA (no limit) at ff vccd=0; 3 values from -0.13923 to 5.6898 | stretch, reported |
+| active_current | VDDA current, outputs excluded, tt | at most 60 uA | 40.3025 uA (at most 60) at tt | met |
+| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.2219 uA (at least 12, at most 28) at tt; 3 values from 19.222 to 19.222 | met |
+| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.2219 uA (at least 12, at most 28) at tt; 9 values from 19.222 to 19.824 | met |
+| mismatch | Output mismatch, sigma of 30 samples, tt (stretch) | at most 0.5% | met on the schematic: 0.2434921 % (at most 0.5) at tt, sigma of 30 samples | stretch, reported |
+| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 0.350655 % (at most 1) at tt tramp=0.0001; 12 values from 0.0074906 to 0.35065 | met |
 | startup_mismatch | Start-up from power-down, 30 mismatch samples, ss and ff (project row) | every sample | 1 (at least 1) at ss sample 1; 60 values from 1 to 1 | met |
-| release_err | Outputs at ready against settled, every burst (project row) | at most 0.25% | 0.181079 % (at most 0.25) at ss; 9 values from 0.0074208 to 0.18108 | met |
-| model | Model against the transistors, -40 to 85 C | at most 3% | 0.1637 % (at most 3) at ff; 3 values from 0.0316 to 0.1637 | met |
+| release_err | Outputs at ready against settled, every burst (project row) | at most 0.25% | 0.0461338 % (at most 0.25) at ss; 9 values from 0.0081729 to 0.046134 | met |
+| line_fine | Output change, VDDA 1.62 to 1.98 V, cascoded legs (project row) | at most 0.3% | 0.272904 % (at most 0.3) at ss; 3 values from 0.22056 to 0.2729 | met |
+| pd_margin | VDDA current in power-down, VCCD 0, 1.62, 1.98 V (project row) | at most 25 nA | 4.45562 nA (at most 25) at ff vccd=0; 9 values from 0.97104 to 4.4556 | met |
+| settle_margin | Outputs within 1% after en, every burst (project row) | at most 3.5 us | 2.39211 us (at most 3.5) at ss; 9 values from 1.8635 to 2.3921 | met |
+| model | Model against the transistors, -40 to 85 C | at most 3% | 0.0388 % (at most 3) at ss; 3 values from 0.0092 to 0.0388 | met |
 | logic_bench | Failures in the sequencer's bench | none | 0 (at most 0) at tt | met |
 | logic_reset | Unknown sequencer outputs after reset | none | 0 (at most 0) at tt | met |
 | slack_setup | Setup slack of the routed sequencer, slow and fast | at least 0 ns | 77.3275 ns (at least 0) at tt | met |
 | slack_hold | Hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.2067 ns (at least 0) at tt | met |
 | route | Routing violations of the sequencer | none | 0 (at most 0) at tt | met |
 
+`signoff run signoff/oribias_skew.toml` in the same run, at the process skew corners (sf and fs,
+85 C at 1.98 V with passives low and -40 C at 1.62 V with passives high), ended SIGNOFF
+PASS:
+
+| Row | What | Limit | Worst figure | Status |
+|---|---|---|---|---|
+| iout | Each output current at 1.0 V | 12 to 28 uA | 17.2319 uA (at least 12, at most 28) at sf_cold; 4 values from 17.232 to 22.531 | met |
+| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 17.2319 uA (at least 12, at most 28) at sf_cold tramp=1e-06; 9 values from 17.232 to 22.531 | met |
+| ramp_ready | Outputs at ready against final, VDDA ramp | at most 1% | 0.262699 % (at most 1) at sf_hot tramp=0.0001; 16 values from 0.0039319 to 0.2627 | met |
+| stability | Phase margin of the reference loop | at least 60 deg | 74.6976 deg (at least 60) at sf_cold; 4 values from 74.698 to 76.629 | met |
+| pd_margin | VDDA current in power-down, VCCD 0, 1.62, 1.98 V | at most 25 nA | 5.85617 nA (at most 25) at sf_cold vccd=0; 12 values from 0.88445 to 5.8562 | met |
+
 Planted faults in the same run:
 
 | Fault | Configuration | Result |
 |---|---|---|
 | seq_bias_sync_kept_in_off | oribias | pass: caught by spec:logic_bench: 24 (at most 0) at tt |
-| startup_enable_tied_high | oribias | pass: caught by spec:pd_current: 6712.48 nA (at most 100) at ff vccd=0 |
-| mirror4_three_fingers | oribias | pass: caught by spec:model: 25.0682 % (at most 3) at ff |
-| layout_cascode_gate_on_vss | oribias_core | pass: caught by lvs:oribias_core: nfet_01v8: 24 in the layout, 23 in the schematic (parallel ones as one) |
+| header_tied_on | oribias | pass: caught by spec:pd_current: 8762.87 nA (at most 100) at ff vccd=0 |
+| startup_enable_tied_high | oribias | fail: no item of spec:pd_current went from pass to fail |
+| mirror4_three_fingers | oribias | pass: caught by spec:model: 24.8629 % (at most 3) at ff |
+| layout_cascode_gate_on_vss | oribias_core | pass: caught by lvs:oribias_core: nfet_01v8: 31 in the layout, 30 in the schematic (parallel ones as one) |
 
 `signoff run signoff/oribias_core.toml` in the same run ended SIGNOFF PASS:
 
 | Check | Status | Result |
 |---|---|---|
 | drc | pass | no violation |
-| lvs | pass | 95 devices and 12 ports match |
-| pex | pass | 1979 fF and 0 resistors of wiring in build/signoff/oribias_core/netlists/oribias_core.spice |
-| spec | pass | 19.4687 uA (at least 12, at most 28) at tt; 3 values from 19.469 to 20.061; tt, ss, ff |
+| lvs | pass | 118 devices and 12 ports match |
+| pex | pass | 3039 fF and 0 resistors of wiring in build/signoff/oribias_core/netlists/oribias_core.spice |
+| spec | pass | 19.2035 uA (at least 12, at most 28) at tt; 3 values from 19.203 to 19.801; tt, ss, ff |
 
 CPU time of each bench in the same run, read from its run folders
-(`scripts/bench_times.py build/signoff/oribias/spec`):
+(`scripts/bench_times.py build/signoff/oribias/spec` and `build/signoff/oribias_skew/spec`):
 
 | Bench | Runs | CPU-minutes | Longest run |
 |---|---|---|---|
-| wake | 3 | 45.7 | 930 s |
-| ramp | 6 | 2.5 | 30 s |
-| mcstart | 60 | 1.3 | 2 s |
-| pd | 3 | 1.2 | 26 s |
-| model | 3 | 1.2 | 25 s |
-| match | 30 | 0.7 | 2 s |
-| comp | 3 | 0.2 | 4 s |
-| line | 3 | 0.1 | 2 s |
-| dc | 3 | 0.1 | 2 s |
-| loop | 3 | 0.1 | 2 s |
-| noise | 3 | 0.1 | 2 s |
-| flow | 1 | 0.0 | 1 s |
+| wake | 3 | 94.3 | 1954 s |
+| ramp | 6 | 38.7 | 470 s |
+| pd | 9 | 10.6 | 85 s |
+| mcstart | 60 | 5.9 | 9 s |
+| model | 3 | 3.2 | 75 s |
+| match | 30 | 2.6 | 9 s |
+| comp | 3 | 0.7 | 14 s |
+| line | 3 | 0.3 | 6 s |
+| dc | 3 | 0.3 | 6 s |
+| noise | 3 | 0.2 | 5 s |
+| loop | 3 | 0.2 | 4 s |
+| flow | 1 | 0.0 | 2 s |
 | seq | 1 | 0.0 | 1 s |
-| all | 122 | 53.2 | |
+| all | 128 | 157.2 | |
 
-signoff's notes for the two stretch rows read "on the schematic", but the run folder of
-every match and pd run in build/signoff/oribias/spec holds the extracted core in its
-cells.spice. The model bench compares the real-number model with the extracted core and
-its level shifters, and its ready times come from one wake with the sequencer's RTL under
-d_cosim, so the transistors' ready time includes the bridge's 50 ns delay. The crossings
-of process, supply and temperature beyond the three corners are recorded in the design
-notes ("Crossing runs"). The one row still open is ramp_ready, which three recorded
-attempts show out of reach with this detector; `signoff/pending` gives its reason, and the
-row names its three attempt records.
+| Bench | Runs | CPU-minutes | Longest run |
+|---|---|---|---|
+| ramp | 8 | 54.9 | 528 s |
+| pd | 12 | 12.2 | 79 s |
+| dc | 4 | 0.3 | 5 s |
+| loop | 4 | 0.3 | 6 s |
+| all | 28 | 67.7 | |
+
+The dip cases of the ramp bench and the skew corners are also tabled in the datasheet. The
+crossings of process, supply and temperature beyond these corners are recorded in the
+design notes ("Crossing runs of the supply-proof revision"). signoff's notes say "on the
+schematic" for every analog row, but the run folders hold the extracted core in their
+cells.spice.
 
 ## Drawn core
 
@@ -175,16 +195,16 @@ placed from it, so M9, M9B, MDR, MDR2 and MPC can grow by 20% without other chan
 
 ![oribias_core layout](doc/oribias_core_layout.png)
 
-`make layout-png` redraws the picture from the GDS. The figures below come from a local run of
-`signoff run signoff/oribias_core.toml` on commit 84e2d1b, which ended SIGNOFF PASS in about 17 s:
+`make layout-png` redraws the picture from the GDS. In the CI run named under Results,
+`signoff run signoff/oribias_core.toml` ended SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS against build/core/oribias_core.spice | 117 devices and 12 ports match |
+| LVS against build/core/oribias_core.spice | 118 devices and 12 ports match |
 | Cell area | 58407 um2 (357.7 x 163.3 um) |
-| Extracted wiring capacitance | 3052 fF |
-| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.200 uA at tt, 19.272 uA at ss, 19.769 uA at ff (limit 12 to 28) |
+| Extracted wiring capacitance | 3039 fF |
+| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.20 to 19.80 uA over tt, ss and ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
 
 The planted header fault ties MHDR's gate to VSS in the schematic and in the drawing, so the
@@ -282,21 +302,28 @@ start-up, ready on a supply ramp, the output current, the loop and power-down.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit d3f9123, on this machine (8 cores) on
-2026-12-25, with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin and an
-empty HOME, took 17 min 43 s of wall time and 57.2 CPU-minutes (3375 s of user time and
-55 s of system time, from `/usr/bin/time -v`). `signoff run signoff/oribias.toml` spent
-936 s on its rows, and its benches 53.2 CPU-minutes, the table under Results, against the
-plan's budget of 100 CPU-minutes. The wake bench is most of it: it clocks the sequencer's
-transistor-level cells through three bursts at a charge tolerance of 1e-16 C (design notes,
-"Sequencer miscount at ff with 100 ns steps"), 12 to 16 minutes a corner when it shares the
-cores with the other benches. The static benches and the model bench take seconds a run,
-and the ramp bench runs the sequencer as its RTL under d_cosim. The three planted faults of
-`signoff/oribias.toml` took 43 s, `signoff run signoff/oribias_core.toml` about 14 s, and
-`make flow` within `make build` 68 s of wall time and 84 s of CPU time
-(build/flow/time.txt). An earlier run on commit fccfa09, whose ramp_ready row named its
-attempts in a form that signoff could not read (it reported the row as an error, under the
-same pending entry), gave the same figures in 20 min 2 s.
+`bash .ci/run` on a clean clone of commit 211681a, on this machine (8 cores of a 2 GHz AMD
+EPYC) on 2026-12-26, with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin
+and an empty HOME, took 45 min 33 s of wall time and 235 CPU-minutes (14024 s of user time
+and 99 s of system time, from `/usr/bin/time -v`). Its benches took 157.2 CPU-minutes in
+`signoff/oribias.toml` and 67.7 in `signoff/oribias_skew.toml` (tables under Results).
+
+This misses both the aim of 30 minutes and the plan's budget of 100 CPU-minutes. Two benches
+make up most of it:
+
+- The wake bench clocks the sequencer's transistor-level cells through three bursts at a
+  charge tolerance of 1e-16 C (design notes, "Sequencer miscount at ff with 100 ns steps").
+  On this machine one run takes about 31 CPU-minutes (94 for the three corners), against
+  12 to 16 minutes on the machine of the earlier runs. The core of the specification's build
+  takes the same time here in a 20 us profile of the first burst (409 s against 462 s of
+  CPU time), so the machine, not the revision, accounts for most of it.
+- The ramp bench now carries the two dip cases, each a copy of the core and level shifters
+  run for 912 us with the clock running, and it runs at seven corners across the two
+  configurations (94 CPU-minutes in all, 8 minutes for the longest run).
+
+The wake's three runs set the wall time: under the full load of CI each took about 33
+minutes, and the bench is allowed 90 minutes a run. `signoff run signoff/oribias_core.toml`
+took under a minute, and `make flow` within `make build` about 90 s.
 
 ## Layout of the repository
 
