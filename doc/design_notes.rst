@@ -680,10 +680,10 @@ revision the CI run of commit 211681a read, from the 1 us ramp runs of both conf
      - 138 us
 
 Ready stayed high in every case. The dip to 1.5 V still keeps every output within 1% at
-every corner. The dip to 1.2 V is far deeper at the cold corners than before. At 1.2 V the
-cascoded legs and the header leave the reference no headroom at all, the outputs collapse,
-and they come back with R_F C_F after VDDA returns. Of the two levels, 1.5 V is the deepest
-dip that holds.
+every corner. At the cold corners the dip to 1.2 V now costs far more than before (66% at
+sf, -40 C against 11.5%). The reference needs about 1.45 V there, so at 1.2 V the outputs
+collapse, and they come back with R_F C_F after VDDA returns. We have not traced why the
+earlier build lost less. Of the two levels, 1.5 V is the deepest dip that holds.
 
 Only the run with the 1 us ramp carries the dip cases. A .if cannot leave them out of the
 other run, because ngspice keeps every model of the kit when a deck holds a .if, and some
