@@ -191,7 +191,9 @@ takes byp_ab from the track that already feeds MGP. vdet runs on a track of its 
 row. vddh runs on the track next to the row and on a spine of its own.
 The sources of every start-up and detector NMOS return on their own track and spine to the
 port vss_su. The device sizes are in one table at the top of the script, and the rows are
-placed from it, so M9, M9B, MDR, MDR2 and MPC can grow by 20% without other changes.
+placed from it. CD, the MOS capacitor that holds vbc, sits in the small NMOS row beside MPD,
+and the track lists give vbc, vbn and vbn_raw only static neighbours (design notes,
+"Release ring on the extracted core").
 
 ![oribias_core layout](doc/oribias_core_layout.png)
 
