@@ -17,3 +17,6 @@ and vpc's sink). The 1 us ramps and the case with VCCD late read 0.16 to 0.38% o
 started all 30 samples at ss and at ff on commit ed9ca97. On the extracted core the 100 us
 ramp read 0.45% at ff on commit d47b687 (``signoff sim signoff/oribias.toml ramp --corner
 ff``).
+
+In the CI run on commit 211681a (extracted core) the row read 0.35% at tt, 0.048% at ss
+and 0.24% at ff, and 0.263% at worst over the four skew corners, every case met.
