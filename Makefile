@@ -10,8 +10,9 @@ CORE_NETLIST := $(BUILD)/core/oribias_core.spice
 SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
 STDCELLS := $(BUILD)/seq/stdcells.spice
 RAMP_SEQUENCER := $(BUILD)/ramp/ramp_seq.vvp
+DIP_SEQUENCER := $(BUILD)/ramp/dip_seq.vvp
 
-.PHONY: all build netlists seq ramp test crossings records model-params datasheet-plots clean \
+.PHONY: all build netlists seq ramp test crossings records record-dip model-params datasheet-plots clean \
   schematic-png schematic-check
 .DELETE_ON_ERROR:
 
@@ -50,12 +51,17 @@ $(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
 seq-bench: seq
 	bash benches/seq/run.sh
 
-# The ramp testbench runs the sequencer's RTL in Icarus under ngspice's d_cosim
-ramp: $(RAMP_SEQUENCER)
+# The ramp testbench and the supply-dip record run the sequencer's RTL in Icarus under
+# ngspice's d_cosim
+ramp: $(RAMP_SEQUENCER) $(DIP_SEQUENCER)
 
-$(RAMP_SEQUENCER): rtl/oribias_seq.sv benches/ramp_seq.sv
+$(RAMP_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv benches/ramp_seq.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -s ramp_seq -o $@ rtl/oribias_seq.sv benches/ramp_seq.sv
+	iverilog -g2012 -s ramp_seq -o $@ $^
+
+$(DIP_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv sweeps/dip_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s dip_seq -o $@ $^
 
 test:
 	/usr/bin/python3 -m pytest -q tests
@@ -81,13 +87,14 @@ model-params: build
 
 # Records for the datasheet, too long for CI. Each bench's table and log land in
 # build/records, failures too, with the commit and date of the run in build/records/run.txt.
+# The supply dips run at the corners of both sign-off configurations (sweeps/dips.toml).
 RECORD_BENCHES := temperature wakewave noisespec compcurve
 
 records: build
 	@mkdir -p build/records
 	echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with changes'), $$(date -u +%Y-%m-%d)" \
 	  > build/records/run.txt
-	$(MAKE) -k $(RECORD_BENCHES:%=record-%)
+	$(MAKE) -k $(RECORD_BENCHES:%=record-%) record-dip
 
 datasheet-plots:
 	/usr/bin/python3 scripts/datasheet_plots.py build/records doc
@@ -96,6 +103,11 @@ record-%:
 	@mkdir -p build/records
 	signoff sim sweeps/records.toml $* --out build/records/$* > build/records/$*.log 2>&1 || true
 	@tail -n 8 build/records/$*.log
+
+record-dip:
+	@mkdir -p build/records
+	signoff sim sweeps/dips.toml dip --out build/records/dip > build/records/dip.log 2>&1 || true
+	@tail -n 12 build/records/dip.log
 
 clean:
 	rm -rf $(BUILD)

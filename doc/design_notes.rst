@@ -695,6 +695,16 @@ and 148 s after, and the 100 us run 53 s and 92 s (ngspice alone, in the run fol
 a shared machine). The ramp bench is therefore allowed 30 minutes a run, since under a full
 CI run the benches in parallel stretch its wall time far past its CPU time.
 
+The dip cases have since left the ramp bench (design review R46). They cost about four times
+the ramp's own CPU time and gate nothing, so they now run in ``sweeps/dip.sp``, a deck of
+their own under ``make records``, at the three corners of the project's configuration and
+the four skew corners (``sweeps/dips.toml``). The deck and its figures are those of the old
+dip cases. Both lanes share the case subcircuit with the ramp bench
+(``benches/ramp_case.spice``), and the sequencer lane with its clock sits in
+``benches/ramp_lane.sv``. Without the dip cases, the ramp bench's 1 us run at tt took 40 s
+of CPU time on the machine of the CI run of commit 211681a (``signoff sim
+signoff/oribias.toml ramp --corner tt --at tramp=1e-6``, on commit 39f38cf with the split).
+
 Ready far off at the skew corners
 ---------------------------------
 

@@ -1,12 +1,15 @@
-"""Writes the datasheet's table of electrical characteristics from one sign-off run.
+"""Writes the datasheet's tables of electrical characteristics.
 
 Usage: datasheet_table.py CLONE DATE COMMIT
-CLONE holds build/signoff/oribias and build/signoff/oribias_skew from the run; the other
-arguments name the run. The tables go to standard output as reStructuredText, and
-doc/datasheet.rst carries them as written. Min and max are taken over the three corners and
-every value printed (each output, burst or supply case); typ is the mean at tt, or the
-value at the one corner a row is run at. The second table gives the worst value at each
-process skew corner, and the third the worst output error through each supply dip.
+       datasheet_table.py dips RECORDS DATE COMMIT
+In the first form CLONE holds build/signoff/oribias and build/signoff/oribias_skew from one
+sign-off run. Min and max are taken over the three corners and every value printed (each
+output, burst or supply case); typ is the mean at tt, or the value at the one corner a row
+is run at. The second table gives the worst value at each process skew corner. In the
+second form RECORDS is the records folder of one `make records` run, and the table gives the
+worst output error through each supply dip at every corner of both configurations. DATE and
+COMMIT name the run. The tables go to standard output as reStructuredText, and
+doc/datasheet.rst includes them as written.
 """
 import csv
 import pathlib
@@ -57,7 +60,7 @@ SKEW = [
 ]
 SKEW_PD = ("Power-down VDDA current, worst VCCD case", "pd", "idd_na", "nA", 1)
 
-# the dip's depth, as the ramp bench names it, and the supply it falls to
+# the dip's depth, as the dip record names it, and the supply it falls to
 DIPS = (("15", "1.5 V"), ("12", "1.2 V"))
 
 
@@ -109,16 +112,25 @@ def skew_rows(skew):
     return rows
 
 
-def dip_rows(spec, skew):
-    rows = []
-    for corner in CORNERS + SKEW_CORNERS:
-        where = spec if corner in CORNERS else skew
-        rows.append([corner] + [cell(worst(where, "ramp", f"{corner}_{FAST_RAMP}", f"dip_err_pct_{level}"), 2)
-                                for level, _ in DIPS])
-    return rows
+def dip_rows(spec):
+    return [[corner] + [cell(worst(spec, "dip", corner, f"dip_err_pct_{level}"), 2) for level, _ in DIPS]
+            for corner in CORNERS + SKEW_CORNERS]
+
+
+def dips_main(records, run_date, commit):
+    rows = dip_rows(pathlib.Path(records) / "dip/spec")
+    print(f".. Written by scripts/datasheet_table.py dips from the make records run of commit {commit} ({run_date}).")
+    print()
+    print("Largest output error while ready is high, from a 20 us VDDA dip in READY to 440 us after it"
+          " (extracted core):")
+    print()
+    table(["Corner"] + [f"Dip to {supply} (%)" for _, supply in DIPS], rows)
 
 
 def main():
+    if len(sys.argv) == 5 and sys.argv[1] == "dips":
+        dips_main(*sys.argv[2:])
+        return
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     root = pathlib.Path(sys.argv[1])
@@ -137,7 +149,6 @@ def main():
                     mismatch(spec), None, "%", 3, EXTRACTED))
 
     skews = skew_rows(skew)
-    dips = dip_rows(spec, skew)
 
     print(f".. Written by scripts/datasheet_table.py from the CI run of commit {commit} ({run_date}).")
     print()
@@ -147,11 +158,6 @@ def main():
     print()
     table(["Parameter", "sf, 85 C, 1.98 V", "fs, 85 C, 1.98 V", "sf, -40 C, 1.62 V", "fs, -40 C, 1.62 V",
            "Unit"], skews)
-    print()
-    print("Largest output error while ready is high, from a 20 us VDDA dip in READY to 440 us after it"
-          " (extracted core):")
-    print()
-    table(["Corner"] + [f"Dip to {supply} (%)" for _, supply in DIPS], dips)
 
 
 if __name__ == "__main__":

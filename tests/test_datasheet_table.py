@@ -14,16 +14,20 @@ def write(folder, text):
     log.write_text((log.read_text() if log.exists() else "") + text)
 
 
-def fake_skew(tmp_path, dips=None, skew_pd=None, margins=None):
-    """Skew corners and dip cases in which every figure is 1.0 unless given."""
-    spec = tmp_path / "build/signoff/oribias/spec"
-    skew = tmp_path / "build/signoff/oribias_skew/spec"
+def fake_dips(tmp_path, dips=None):
+    """A records folder whose dip cases print 1.0 unless given."""
+    records = tmp_path / "build/records"
     dips = dips or {}
     for corner in CORNERS + SKEW_CORNERS:
-        where = spec if corner in CORNERS else skew
         for level in ("15", "12"):
             for value in dips.get((corner, level), [1.0]):
-                write(where / "ramp" / f"{corner}_tramp_1e-06", f"dip_err_pct_{level} = {value}\n")
+                write(records / "dip/spec/dip" / corner, f"dip_err_pct_{level} = {value}\n")
+    return records
+
+
+def fake_skew(tmp_path, skew_pd=None, margins=None):
+    """Skew corners in which every figure is 1.0 unless given."""
+    skew = tmp_path / "build/signoff/oribias_skew/spec"
     for corner in SKEW_CORNERS:
         write(skew / "dc" / corner, "iout_ua = 19.0\niout_ua = 21.0\n")
         write(skew / "ramp" / f"{corner}_tramp_0.0001", "ready_err_pct = 0.5\n")
@@ -101,9 +105,14 @@ def full_run(tmp_path, **skew):
     return run
 
 
+def run_dips(records):
+    return subprocess.run([sys.executable, str(SCRIPT), "dips", str(records), "d", "c"], capture_output=True,
+                          text=True)
+
+
 def test_dip_worst_in_either_order(tmp_path):
-    run = full_run(tmp_path, dips={("tt", "12"): [2.5, 0.1], ("ss", "12"): [0.1, 11.0], ("fs_cold", "15"): [0.4, 0.7]})
-    out = run_script(run)
+    records = fake_dips(tmp_path, {("tt", "12"): [2.5, 0.1], ("ss", "12"): [0.1, 11.0], ("fs_cold", "15"): [0.4, 0.7]})
+    out = run_dips(records)
     assert out.returncode == 0, out.stderr
     assert skew_row(out.stdout, "tt")[:2] == ["1.00", "2.50"]
     assert skew_row(out.stdout, "ss")[:2] == ["1.00", "11.00"]
@@ -127,7 +136,14 @@ def test_skew_phase_margin_takes_least(tmp_path):
 
 
 def test_missing_dip_figure_fails(tmp_path):
-    run = full_run(tmp_path)
-    log = run / "build/signoff/oribias_skew/spec/ramp/sf_cold_tramp_1e-06/run.log"
+    records = fake_dips(tmp_path)
+    log = records / "dip/spec/dip/sf_cold/run.log"
     log.write_text(log.read_text().replace("dip_err_pct_12 = 1.0\n", ""))
-    assert run_script(run).returncode != 0
+    assert run_dips(records).returncode != 0
+
+
+def test_garbled_dip_figure_fails(tmp_path):
+    records = fake_dips(tmp_path)
+    log = records / "dip/spec/dip/ss/run.log"
+    log.write_text(log.read_text().replace("dip_err_pct_15 = 1.0", "dip_err_pct_15 = 1.0.3"))
+    assert run_dips(records).returncode != 0
