@@ -11,6 +11,7 @@ SEQ_NETLIST := $(BUILD)/seq/oribias_seq.spice
 STDCELLS := $(BUILD)/seq/stdcells.spice
 RAMP_SEQUENCER := $(BUILD)/ramp/ramp_seq.vvp
 DIP_SEQUENCER := $(BUILD)/ramp/dip_seq.vvp
+CODEWAKE_SEQUENCER := $(BUILD)/ramp/codewake_seq.vvp
 
 .PHONY: all build netlists seq ramp test crossings records record-dip model-params datasheet-plots clean \
   schematic-png schematic-check
@@ -51,13 +52,17 @@ $(SEQ_NETLIST): rtl/oribias_seq.sv rtl/synth.tcl scripts/verilog_to_spice.py
 seq-bench: seq
 	bash benches/seq/run.sh
 
-# The ramp testbench and the supply-dip record run the sequencer's RTL in Icarus under
-# ngspice's d_cosim
-ramp: $(RAMP_SEQUENCER) $(DIP_SEQUENCER)
+# The ramp and codewake testbenches and the supply-dip record run the sequencer's RTL in
+# Icarus under ngspice's d_cosim
+ramp: $(RAMP_SEQUENCER) $(CODEWAKE_SEQUENCER) $(DIP_SEQUENCER)
 
 $(RAMP_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv benches/ramp_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s ramp_seq -o $@ $^
+
+$(CODEWAKE_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv benches/codewake_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s codewake_seq -o $@ $^
 
 $(DIP_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv sweeps/dip_seq.sv
 	@mkdir -p $(@D)
