@@ -41,8 +41,8 @@ C {devices/iopin.sym} -360 -260 0 1 {name=p1 lab=vbn_raw}
 C {devices/iopin.sym} 560 -220 0 0 {name=p2 lab=vbc}
 C {devices/ipin.sym} 380 -60 0 0 {name=p3 lab=pd_a}
 C {devices/iopin.sym} -360 0 0 1 {name=p4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MB W=20 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 40 -150 0 1 {name=MC W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MB W=20 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 -150 0 1 {name=MC W=20 L=2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -60 0 0 {name=MD W=3 L=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -60 0 0 {name=MPD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l1 lab=VSS}
@@ -53,9 +53,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 980 -60 0 0 {name=CD W=10 L=10 nf=1 mult=1 model=
 C {devices/lab_pin.sym} 1000 -60 0 1 {name=l5 lab=VSS}
 T {WIDE-SWING CASCODE BIAS} -360 -420 0 0 0.4 0.4 {}
 T {BIAS BRANCH, 10 uA IN AT vbn_raw} -360 -350 0 0 0.3 0.3 {}
-T {one unit of the output cascode} -360 -170 0 0 0.2 0.2 {}
-T {one unit of the output bottom device, W/L 2.5 per unit
-keeps gm low for noise} -360 -110 0 0 0.2 0.2 {}
+T {two output units' cascode, four 5 x 2 um fingers} -360 -170 0 0 0.2 0.2 {}
+T {two output units' bottom device, four 5 x 8 um fingers,
+so the branch matches the array finger for finger} -360 -110 0 0 0.2 0.2 {}
 T {CASCODE GATE, 10 uA IN AT vbc} 160 -350 0 0 0.3 0.3 {}
 T {W/L 0.5 puts every bottom device 0.2 to 0.3 V into saturation.
 18 um2 of gate, because its flicker noise reaches the outputs.} 160 -310 0 0 0.2 0.2 {}

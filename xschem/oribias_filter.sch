@@ -107,30 +107,10 @@ N 420 -300 420 -240 {}
 N 580 -240 580 -140 {}
 N 840 -170 840 -130 {}
 N 840 -70 840 0 {}
-N 1040 -170 1040 -130 {}
-N 1040 -70 1040 0 {}
-N 1240 -170 1240 -130 {}
-N 1240 -70 1240 0 {}
-N 1440 -170 1440 -130 {}
-N 1440 -70 1440 0 {}
-N 1640 -170 1640 -130 {}
-N 1640 -70 1640 0 {}
-N 1840 -170 1840 -130 {}
-N 1840 -70 1840 0 {}
 N 840 -170 900 -170 {}
-N 900 -170 1040 -170 {}
-N 1040 -170 1240 -170 {}
-N 1240 -170 1440 -170 {}
-N 1440 -170 1640 -170 {}
-N 1640 -170 1840 -170 {}
 N -400 0 -200 0 {}
 N -200 0 580 0 {}
 N 580 0 840 0 {}
-N 840 0 1040 0 {}
-N 1040 0 1240 0 {}
-N 1240 0 1440 0 {}
-N 1440 0 1640 0 {}
-N 1640 0 1840 0 {}
 N -200 -50 -200 0 {}
 N 580 -80 580 0 {}
 C {devices/iopin.sym} -400 -1280 0 1 {name=p1 lab=vbn_raw}
@@ -197,11 +177,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 560 -110 0 0 {name=MPD1 W=1 L=0.5 nf=1 mult=1 mod
 C {devices/lab_pin.sym} -240 -80 0 0 {name=l11 lab=pd_a}
 C {devices/lab_pin.sym} 540 -110 0 0 {name=l12 lab=pd_a}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -100 0 0 {name=CF1 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -100 0 0 {name=CF2 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -100 0 0 {name=CF3 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 -100 0 0 {name=CF4 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -100 0 0 {name=CF5 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 -100 0 0 {name=CF6 W=28.87 L=28.87 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -330 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 160 -330 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l15 lab=VSS}
@@ -209,9 +184,11 @@ C {devices/lab_pin.sym} -200 -80 0 1 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} 580 -110 0 1 {name=l17 lab=VSS}
 T {GATE FILTER WITH BYPASS} -400 -1400 0 0 0.4 0.4 {}
 T {RF, 40 bars of 0.35 x 99.2 um in series, about 4 MOhm} -40 -1340 0 0 0.3 0.3 {}
-T {CF, six 28.87 x 28.87 um MIM units (the kit generator stops at 30 um), about 10 pF} 840 -420 0 0 0.3 0.3 {}
+T {CF, one 28.87 x 28.87 um MIM unit (the kit generator stops at 30 um), about 1.7 pF} 840 -420 0 0 0.3 0.3 {}
 T {MIM rather than a MOS cap: an nfet at vbn near 0.7 V is only half inverted,
-and the MIM sits above the mirrors at no area cost.} 840 -380 0 0 0.2 0.2 {}
+and the MIM sits above the mirrors at no area cost.
+The array's gates on vbn hold about 18 pF at code 3 and 14 pF at code 7 (R51),
+so one unit brings R_F C_total near today's value.} 840 -380 0 0 0.2 0.2 {}
 T {BYPASS SWITCH WITH CHARGE DUMMIES} -100 -500 0 0 0.3 0.3 {}
 T {low-Vt NMOS: a PMOS half is off at vbn near 0.7 V, and a regular
 NMOS stays open on a slow supply ramp until VDDA passes 1.5 V} -100 -460 0 0 0.2 0.2 {}
