@@ -7,9 +7,33 @@ module oribias_seq #(
   input  logic rst_n,
   input  logic en,
   input  logic bias_ok,
+  input  logic [2:0] code1,
+  input  logic [2:0] code2,
+  input  logic [2:0] code3,
+  input  logic [2:0] code4,
+  input  logic oe1,
+  input  logic oe2,
+  input  logic oe3,
+  input  logic oe4,
   output logic pd,
   output logic byp,
-  output logic ready
+  output logic ready,
+  output logic off1_u,
+  output logic off1_1,
+  output logic off1_2,
+  output logic off1_4,
+  output logic off2_u,
+  output logic off2_1,
+  output logic off2_2,
+  output logic off2_4,
+  output logic off3_u,
+  output logic off3_1,
+  output logic off3_2,
+  output logic off3_4,
+  output logic off4_u,
+  output logic off4_1,
+  output logic off4_2,
+  output logic off4_4
 );
 
   // The state bits are the output flops themselves, {pd, byp, ready}.
@@ -95,5 +119,34 @@ module oribias_seq #(
     end
 
   assign {pd, byp, ready} = state;
+
+  // RATIO LATCHES
+  // Transparent while pd is high and closed by its fall, so that the groups never switch in
+  // a running core (design review R36, R42). The inputs are static configuration and pass
+  // no synchroniser. A change near the closing edge can be taken in part (R53).
+  logic [2:0] code_held [4];
+  logic [3:0] oe_held;
+
+  always_latch
+    if (pd) begin
+      code_held[0] <= code1;
+      code_held[1] <= code2;
+      code_held[2] <= code3;
+      code_held[3] <= code4;
+      oe_held      <= {oe4, oe3, oe2, oe1};
+    end
+
+  // GROUP LINES
+  // Active high, so that a level shifter's power-down default turns its group off
+  logic [3:0] off [4];   // {4, 2, 1, u} of each output
+
+  for (genvar k = 0; k < 4; k++) begin : lines
+    assign off[k] = ~({4{oe_held[k]}} & {code_held[k], 1'b1});
+  end
+
+  assign {off1_4, off1_2, off1_1, off1_u} = off[0];
+  assign {off2_4, off2_2, off2_1, off2_u} = off[1];
+  assign {off3_4, off3_2, off3_1, off3_u} = off[2];
+  assign {off4_4, off4_2, off4_1, off4_u} = off[3];
 
 endmodule

@@ -23,6 +23,7 @@ hierarchy -check -top oribias_seq
 synth -top oribias_seq -flatten -nofsm
 
 # MAPPING
+# dfflibmap takes the ratio latches too, onto the kit's D latches.
 dfflibmap -liberty $library {*}$dont_use
 abc -liberty $library {*}$dont_use
 setundef -zero
@@ -57,5 +58,6 @@ opt_clean -purge
 
 # CHECKS AND OUTPUT
 check -assert -noinit -mapped
+select -assert-count 16 t:sky130_fd_sc_hd__dl*
 tee -q -o build/seq/stat.txt stat -liberty $library
 write_verilog -noattr -noexpr -nohex -nodec build/seq/oribias_seq.v

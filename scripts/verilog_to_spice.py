@@ -223,18 +223,20 @@ def convert(netlist_path, library_path):
         return [(name, bit) for bit in range(high, low + step, step)]
 
     # PORTS
+    # A bus port becomes one node a bit, lowest index first, named NAME_INDEX (code1_0).
     port_bits = []
     for port in module["ports"]:
         if port not in module["directions"]:
             raise ConversionError(f"{netlist_path}: port {port} has no direction")
-        port_bits += bits(port)
+        port_bits += sorted(bits(port), key=lambda item: item[1] or 0)
     nets = Namer(["0", "gnd", "VCCD", "VSS"])
     elements = Namer([])
     ports = []
     for name, bit in port_bits:
-        ports.append(nets((name, bit), name if bit is None else f"{name}[{bit}]"))
-        if bit is None and ports[-1] != name:
-            raise ConversionError(f"{netlist_path}: port {name} is not a usable SPICE node name")
+        wanted = name if bit is None else f"{name}_{bit}"
+        ports.append(nets((name, bit), wanted))
+        if ports[-1] != wanted:
+            raise ConversionError(f"{netlist_path}: port {wanted} is not a usable SPICE node name")
 
     # INSTANCES
     lines = []

@@ -11,3 +11,9 @@
 
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 .ends
+
+.subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q
+.ends
+
+.subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y
+.ends
