@@ -12,8 +12,26 @@ module model_tb;
   real  temp_c, vdda, rst_ns, en_ns, end_ns;
   real  iout1, iout2, iout3, iout4;
 
-  oribias_model dut (.clk, .rst_n, .en, .temp_c, .vdda, .ready,
-                     .iout1, .iout2, .iout3, .iout4);
+  // Output settings, code 3 with oe high unless +codeK and +oeK say otherwise
+  logic [2:0] code [4] = '{3'd3, 3'd3, 3'd3, 3'd3};
+  logic [3:0] oe = 4'b1111;
+
+  oribias_model dut (.clk, .rst_n, .en, .code1(code[0]), .code2(code[1]), .code3(code[2]),
+                     .code4(code[3]), .oe1(oe[0]), .oe2(oe[1]), .oe3(oe[2]), .oe4(oe[3]),
+                     .temp_c, .vdda, .ready, .iout1, .iout2, .iout3, .iout4);
+
+  initial
+    for (int k = 0; k < 4; k++) begin
+      int value;
+      if ($value$plusargs($sformatf("code%0d=%%d", k + 1), value)) begin
+        if (value < 0 || value > 7) $fatal(1, "model_tb: code%0d=%0d is not 0 to 7", k + 1, value);
+        code[k] = value;
+      end
+      if ($value$plusargs($sformatf("oe%0d=%%d", k + 1), value)) begin
+        if (value < 0 || value > 1) $fatal(1, "model_tb: oe%0d=%0d is not 0 or 1", k + 1, value);
+        oe[k] = value;
+      end
+    end
 
   initial begin
     if (!($value$plusargs("temp_c=%f", temp_c) && $value$plusargs("vdda=%f", vdda) &&

@@ -3,6 +3,22 @@
 module oribias_core_model (
   input  logic pd,
   input  logic byp,
+  input  logic off1_u,     // group lines, high turns a group off
+  input  logic off1_1,
+  input  logic off1_2,
+  input  logic off1_4,
+  input  logic off2_u,
+  input  logic off2_1,
+  input  logic off2_2,
+  input  logic off2_4,
+  input  logic off3_u,
+  input  logic off3_1,
+  input  logic off3_2,
+  input  logic off3_4,
+  input  logic off4_u,
+  input  logic off4_1,
+  input  logic off4_2,
+  input  logic off4_4,
   input  real  temp_c,     // junction temperature, C
   input  real  vdda,       // analog supply, V
   output logic bias_ok,
@@ -16,7 +32,7 @@ module oribias_core_model (
   // Read at time zero from the file named by +oribias_params, which the model bench writes
   // for one corner. +oribias_corner must name the same corner, so that a file left over
   // from another corner is refused.
-  real i0;         // each output at 27 C and 1.8 V, A
+  real i0;         // each output at code 3, 27 C and 1.8 V, A
   real a1;         // first-order temperature coefficient, 1/K
   real a2;         // second-order temperature coefficient, 1/K^2
   real s;          // supply coefficient, 1/V
@@ -78,7 +94,7 @@ module oribias_core_model (
   initial load_parameters();
 
   // STATIC CURRENT
-  // I = I0 (1 + a1 dT + a2 dT^2)(1 + s (VDDA - 1.8)), one value for all four outputs
+  // I = I0 (1 + a1 dT + a2 dT^2)(1 + s (VDDA - 1.8)) at code 3, the same on every output
   function automatic real settled_current(real temperature, real supply);
     real dt;
     dt = temperature - T_NOM;
@@ -125,9 +141,22 @@ module oribias_core_model (
     disable pause;
   end
 
-  assign iout1 = output_current;
-  assign iout2 = output_current;
-  assign iout3 = output_current;
-  assign iout4 = output_current;
+  // OUTPUT GROUPS
+  // Each output carries n/4 of the code-3 current, where n counts its conducting units: the
+  // unit that oe keeps on and the groups of 1, 2 and 4. A line that is not low counts as
+  // off, as the level shifter's power-down default turns its group off.
+  function automatic int units(input logic off_u, off_1, off_2, off_4);
+    return (off_u === 1'b0) + (off_1 === 1'b0) + 2 * (off_2 === 1'b0) + 4 * (off_4 === 1'b0);
+  endfunction
+
+  always @(pd)
+    if (pd === 1'b0 && (^{off1_u, off1_1, off1_2, off1_4, off2_u, off2_1, off2_2, off2_4,
+                         off3_u, off3_1, off3_2, off3_4, off4_u, off4_1, off4_2, off4_4}) === 1'bx)
+      $warning("oribias_core_model: a group line is unknown at the wake and its group is taken as off");
+
+  assign iout1 = output_current * units(off1_u, off1_1, off1_2, off1_4) / 4.0;
+  assign iout2 = output_current * units(off2_u, off2_1, off2_2, off2_4) / 4.0;
+  assign iout3 = output_current * units(off3_u, off3_1, off3_2, off3_4) / 4.0;
+  assign iout4 = output_current * units(off4_u, off4_1, off4_2, off4_4) / 4.0;
 
 endmodule
