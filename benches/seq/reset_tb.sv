@@ -8,7 +8,7 @@ module reset_tb;
   localparam int  SHOWN  = 10;
 
   // THREE SEQUENCERS
-  // They share rst_n, en and bias_ok. At power-up the first one's clock runs, the second's
+  // They share rst_n, en, bias_ok, code and oe. At power-up the first one's clock runs, the second's
   // is stopped low and the third's stopped high, so reset meets each flop both with and
   // without clock edges. The same source serves the RTL and the synthesised netlist.
   localparam int LANES = 3;
@@ -18,11 +18,25 @@ module reset_tb;
   logic rst_n = 1'b1;
   logic en = 1'b1;
   logic bias_ok = 1'b1;
+  logic [11:0] code = 12'o3333;     // code4 to code1
+  logic [3:0] oe = 4'b1111;
   wire  [LANES-1:0] pd, byp, ready;
+  wire  [16*LANES-1:0] off;         // each lane's group lines, off4_4 down to off1_u
 
   for (genvar lane = 0; lane < LANES; lane++) begin : lanes
-    oribias_seq dut (.clk(clk[lane]), .rst_n(rst_n), .en(en), .bias_ok(bias_ok),
-                     .pd(pd[lane]), .byp(byp[lane]), .ready(ready[lane]));
+    wire [15:0] lines;
+
+    oribias_seq dut (
+      .clk(clk[lane]), .rst_n(rst_n), .en(en), .bias_ok(bias_ok),
+      .code1(code[2:0]), .code2(code[5:3]), .code3(code[8:6]), .code4(code[11:9]),
+      .oe1(oe[0]), .oe2(oe[1]), .oe3(oe[2]), .oe4(oe[3]),
+      .pd(pd[lane]), .byp(byp[lane]), .ready(ready[lane]),
+      .off1_u(lines[0]), .off1_1(lines[1]), .off1_2(lines[2]), .off1_4(lines[3]),
+      .off2_u(lines[4]), .off2_1(lines[5]), .off2_2(lines[6]), .off2_4(lines[7]),
+      .off3_u(lines[8]), .off3_1(lines[9]), .off3_2(lines[10]), .off3_4(lines[11]),
+      .off4_u(lines[12]), .off4_1(lines[13]), .off4_2(lines[14]), .off4_4(lines[15]));
+
+    assign off[16 * lane +: 16] = lines;
 
     always begin
       wait (clock_on[lane]);
@@ -37,14 +51,14 @@ module reset_tb;
   bit armed = 0;
 
   function automatic void sample(input string when);
-    if (!armed || (^{pd, byp, ready}) !== 1'bx) return;
+    if (!armed || (^{pd, byp, ready, off}) !== 1'bx) return;
     unknown++;
     if (unknown <= SHOWN)
-      $display("%0.1f ns: unknown output at %s, pd %b byp %b ready %b",
-               $realtime, when, pd, byp, ready);
+      $display("%0.1f ns: unknown output at %s, pd %b byp %b ready %b, group lines %h",
+               $realtime, when, pd, byp, ready, off);
   endfunction
 
-  always @(pd, byp, ready) sample("an output change");
+  always @(pd, byp, ready, off) sample("an output change");
 
   initial forever #5 sample("the 5 ns sample");
 
@@ -58,8 +72,12 @@ module reset_tb;
   task automatic toggle_inputs(input int changes);
     repeat (changes) begin
       #(random_ns(3, 700));
-      if ($dist_uniform(seed, 0, 1)) en = !en;
-      else                           bias_ok = !bias_ok;
+      case ($dist_uniform(seed, 0, 3))
+        0:       en = !en;
+        1:       bias_ok = !bias_ok;
+        2:       code[$dist_uniform(seed, 0, 11)] ^= 1'b1;
+        default: oe[$dist_uniform(seed, 0, 3)] ^= 1'b1;
+      endcase
     end
   endtask
 

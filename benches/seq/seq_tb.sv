@@ -36,12 +36,29 @@ module seq_tb;
   real  vdda = 1.8;
   real  iout1, iout2, iout3, iout4;
 
+  logic [2:0] code [4];
+  logic [3:0] oe;
+  logic [3:0] off [4];      // group lines of each output, {4, 2, 1, u}
+
   assign bias_ok = (model_ok & ok_enable) | ok_hold;
 
-  oribias_seq dut (.clk, .rst_n, .en, .bias_ok, .pd, .byp, .ready);
+  oribias_seq dut (
+    .clk, .rst_n, .en, .bias_ok,
+    .code1(code[0]), .code2(code[1]), .code3(code[2]), .code4(code[3]),
+    .oe1(oe[0]), .oe2(oe[1]), .oe3(oe[2]), .oe4(oe[3]),
+    .pd, .byp, .ready,
+    .off1_u(off[0][0]), .off1_1(off[0][1]), .off1_2(off[0][2]), .off1_4(off[0][3]),
+    .off2_u(off[1][0]), .off2_1(off[1][1]), .off2_2(off[1][2]), .off2_4(off[1][3]),
+    .off3_u(off[2][0]), .off3_1(off[2][1]), .off3_2(off[2][2]), .off3_4(off[2][3]),
+    .off4_u(off[3][0]), .off4_1(off[3][1]), .off4_2(off[3][2]), .off4_4(off[3][3]));
 
-  oribias_core_model core (.pd, .byp, .temp_c, .vdda, .bias_ok(model_ok),
-                           .iout1, .iout2, .iout3, .iout4);
+  oribias_core_model core (
+    .pd, .byp,
+    .off1_u(off[0][0]), .off1_1(off[0][1]), .off1_2(off[0][2]), .off1_4(off[0][3]),
+    .off2_u(off[1][0]), .off2_1(off[1][1]), .off2_2(off[1][2]), .off2_4(off[1][3]),
+    .off3_u(off[2][0]), .off3_1(off[2][1]), .off3_2(off[2][2]), .off3_4(off[2][3]),
+    .off4_u(off[3][0]), .off4_1(off[3][1]), .off4_2(off[3][2]), .off4_4(off[3][3]),
+    .temp_c, .vdda, .bias_ok(model_ok), .iout1, .iout2, .iout3, .iout4);
 
   // BOOKKEEPING
   int    failures = 0;
@@ -150,32 +167,67 @@ module seq_tb;
     endcase
   endfunction
 
-  always @(posedge clk or negedge rst_n)
+  // RATIO REFERENCE
+  // The latches follow code and oe while the reference is in OFF, and keep what they saw at
+  // the edge that leaves it.
+  logic [2:0] code_taken [4];
+  logic [3:0] oe_taken;
+
+  function automatic void take_setting();
+    for (int k = 0; k < 4; k++) code_taken[k] = code[k];
+    oe_taken = oe;
+  endfunction
+
+  function automatic logic [3:0] group_lines(input logic [2:0] setting_code, input logic setting_oe);
+    logic [3:0] lines;   // {4, 2, 1, u}, high for off
+    lines[0] = !setting_oe;
+    lines[1] = !(setting_oe && setting_code[0]);
+    lines[2] = !(setting_oe && setting_code[1]);
+    lines[3] = !(setting_oe && setting_code[2]);
+    return lines;
+  endfunction
+
+  function automatic logic [3:0] expected_lines(input int k);
+    if (expected == OFF) return group_lines(code[k], oe[k]);
+    return group_lines(code_taken[k], oe_taken[k]);
+  endfunction
+
+  always @(posedge clk or negedge rst_n) begin
+    if (expected == OFF || !rst_n) take_setting();
     if (!rst_n)                             clear_reference();
     else if (released_edges < RESET_STAGES) released_edges++;
     else                                    step_reference(en, bias_ok);
+  end
 
   // CYCLE CHECK
   bit checking = 0;
 
   function automatic void compare(input string when);
     logic [2:0] want = table_outputs(expected);
+    logic [3:0] lines;
     if ({pd, byp, ready} !== want)
       fail($sformatf("%s: pd byp ready %b%b%b, expected %b%b%b in %s",
                      when, pd, byp, ready, want[2], want[1], want[0], expected.name()));
+    for (int k = 0; k < 4; k++) begin
+      lines = expected_lines(k);
+      if (off[k] !== lines)
+        fail($sformatf("%s: output %0d group lines (4 2 1 u) %b, expected %b in %s",
+                       when, k + 1, off[k], lines, expected.name()));
+    end
   endfunction
 
   always @(negedge clk)
     if (checking) compare("cycle check");
 
   // STIMULUS HELPERS
-  // A wait that would end within 1 ns of a rising clock edge is stretched by 2 ns, so that
-  // no bench-driven input moves on an edge.
+  // A wait that would end within 1 ns of a clock edge is stretched by 2 ns, so that no
+  // bench-driven input moves on a rising edge, and no group line on a falling one, where
+  // the cycle check reads it.
   task automatic hold_for(input real ns);
     real phase;
     phase = $realtime + ns - FIRST_EDGE;
-    phase = phase - PERIOD * $floor(phase / PERIOD);
-    if (phase < 1.0 || phase > PERIOD - 1.0) ns += 2.0;
+    phase = phase - PERIOD / 2 * $floor(phase / (PERIOD / 2));
+    if (phase < 1.0 || phase > PERIOD / 2 - 1.0) ns += 2.0;
     #(ns);
   endtask
 
@@ -185,12 +237,18 @@ module seq_tb;
     hold_for($dist_uniform(seed, 2000, 98000) / 1000.0);
   endtask
 
+  function automatic void set_all(input logic [2:0] setting_code, input logic setting_oe);
+    for (int k = 0; k < 4; k++) code[k] = setting_code;
+    oe = {4{setting_oe}};
+  endfunction
+
   task automatic begin_case(input string name);
     case_name = name;
     case_failures = 0;
     en = 1'b0;
     ok_enable = 1'b1;
     ok_hold = 1'b0;
+    set_all(3'd3, 1'b1);
     skew(1);
     rst_n = 1'b0;
     #1 compare("reset asserted");
@@ -294,7 +352,126 @@ module seq_tb;
     check_release("bias_ok", LAST_OK_RISE);
   endtask
 
+  // SETTING CHECKS
+  // Settings are held flat, output k's code in bits 3k+2 to 3k, kept apart from the
+  // reference model. The model's outputs must stand as n/4 of one current, where n is
+  // (code + 1) with oe high and 0 with oe low.
+  typedef logic [11:0] codes_t;
+
+  function automatic codes_t codes_now();
+    return {code[3], code[2], code[1], code[0]};
+  endfunction
+
+  function automatic void apply(input codes_t codes, input logic [3:0] enables);
+    for (int k = 0; k < 4; k++) code[k] = codes[3 * k +: 3];
+    oe = enables;
+  endfunction
+
+  function automatic void check_setting(input string when, input codes_t codes,
+                                        input logic [3:0] enables);
+    real currents [4];
+    real unit = 0.0;
+    int  units [4];
+
+    currents = '{iout1, iout2, iout3, iout4};
+    for (int k = 0; k < 4; k++) begin
+      logic [3:0] lines = group_lines(codes[3 * k +: 3], enables[k]);
+      if (off[k] !== lines)
+        fail($sformatf("%s: output %0d group lines (4 2 1 u) %b, expected %b for code %0d, oe %b",
+                       when, k + 1, off[k], lines, codes[3 * k +: 3], enables[k]));
+      units[k] = enables[k] ? codes[3 * k +: 3] + 1 : 0;
+      if (units[k] > 0 && unit == 0.0) unit = currents[k] * 4.0 / units[k];
+    end
+
+    if (ready === 1'b1 && enables != 4'b0000 && !(unit > 0.0))
+      fail($sformatf("%s: no output current with ready high", when));
+    for (int k = 0; k < 4; k++)
+      if ($abs(currents[k] - unit * units[k] / 4.0) > 1e-6 * unit + 1e-15)
+        fail($sformatf("%s: output %0d carries %.4g A, expected %0d/4 of %.4g A",
+                       when, k + 1, currents[k], units[k], unit));
+  endfunction
+
   // CASES
+  // Output k steps through the sixteen settings {oe, code}, one a burst, as the burst number
+  // rotated left by k bits. The outputs then never share a setting, and every bit of one
+  // output differs from the same bit of another in some burst, so swapped lines show.
+  task automatic case_settings();
+    codes_t     codes;
+    logic [3:0] enables;
+    begin_case("every code and oe on every output");
+    for (int burst = 0; burst < 16; burst++) begin
+      for (int k = 0; k < 4; k++) begin
+        logic [3:0] setting = 4'((burst << k) | (burst >> (4 - k)));
+        codes[3 * k +: 3] = setting[2:0];
+        enables[k] = setting[3];
+      end
+      apply(codes, enables);
+      skew(3);
+      wake_to_ready();
+      skew(2);
+      check_setting($sformatf("burst %0d", burst), codes, enables);
+      en = 1'b0;
+      check_power_down();
+      skew(1);
+    end
+    end_case();
+  endtask
+
+  // A change made four or more cycles after en rises waits for the next OFF, and one made
+  // while en is low, two cycles before it rises, is taken (design review R53).
+  localparam codes_t CODES_A = {3'd7, 3'd0, 3'd5, 3'd2};
+  localparam codes_t CODES_B = {3'd1, 3'd6, 3'd3, 3'd4};
+
+  task automatic case_late_change();
+    int pd_edge;
+    bit seen;
+    begin_case("setting changed four cycles after en rises");
+    apply(CODES_A, 4'b1011);
+    skew(3);
+    en = 1'b1;
+    fork
+      check_power_up(pd_edge, seen);
+      hold_for(4 * PERIOD);
+    join
+    apply(CODES_B, 4'b0111);
+    check_release("bias_ok", LAST_OK_RISE);
+    skew(2);
+    check_setting("at ready", CODES_A, 4'b1011);
+    en = 1'b0;
+    check_power_down();
+    @(negedge clk);
+    check_setting("in OFF", CODES_B, 4'b0111);
+    skew(2);
+    en = 1'b1;
+    check_power_up(pd_edge, seen);
+    check_release("bias_ok", LAST_OK_RISE);
+    skew(2);
+    check_setting("at ready in the next burst", CODES_B, 4'b0111);
+    end_case();
+  endtask
+
+  task automatic case_early_change();
+    int pd_edge;
+    bit seen;
+    begin_case("setting changed two cycles before en rises");
+    apply(CODES_A, 4'b1101);
+    wake_to_ready();
+    skew(2);
+    en = 1'b0;
+    check_power_down();
+    skew(3);
+    apply(CODES_B, 4'b1110);
+    skew(2);
+    en = 1'b1;
+    check_power_up(pd_edge, seen);
+    @(negedge clk);
+    check_setting("after pd fell", CODES_B, 4'b1110);
+    check_release("bias_ok", LAST_OK_RISE);
+    skew(2);
+    check_setting("at ready", CODES_B, 4'b1110);
+    end_case();
+  endtask
+
   task automatic case_two_bursts();
     begin_case("two bursts");
     repeat (2) begin
@@ -456,11 +633,11 @@ module seq_tb;
     end_case();
   endtask
 
-  // en and the bias_ok gate move at random, from glitches to long holds, for a few
+  // en, the bias_ok gate, code and oe move at random, from glitches to long holds, for a few
   // thousand cycles, and the reference alone judges the outcome.
   task automatic case_random();
     int cycles;
-    begin_case("random en and bias_ok");
+    begin_case("random en, bias_ok, code and oe");
     fork
       repeat (120) begin
         cycles = $dist_uniform(seed, 0, 3);
@@ -471,6 +648,13 @@ module seq_tb;
       repeat (160) begin
         skew($dist_uniform(seed, 0, 30));
         ok_enable = !ok_enable;
+      end
+      repeat (200) begin
+        int k;
+        skew($dist_uniform(seed, 0, 20));
+        k = $dist_uniform(seed, 0, 3);
+        if ($dist_uniform(seed, 0, 3) == 0) oe[k] = !oe[k];
+        else code[k] = 3'($dist_uniform(seed, 0, 7));
       end
     join
     skew(10);
@@ -500,6 +684,9 @@ module seq_tb;
     case_reset(READY, 0);
     case_reset(READY, 1);
     case_short_reset();
+    case_settings();
+    case_late_change();
+    case_early_change();
     case_random();
     $display("failures = %0d", failures);
     $finish;
