@@ -16,6 +16,6 @@ export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.2
 
 # FLOORPLAN
-export DIE_AREA = 0 0 50 50
-export CORE_AREA = 5 5 45 45
+export DIE_AREA = 0 0 60 60
+export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.5

@@ -10,6 +10,12 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 # of its own two-stage synchroniser, so no path from them is timed.
 set_false_path -from [get_ports {en rst_n bias_ok}]
 
+# code and oe are static configuration, which the latches take only while pd is high, and
+# the group lines change only in power-down. The latches' gates stay unclocked and none of
+# these paths is timed.
+set_false_path -from [get_ports {code* oe*}]
+set_false_path -to [get_ports off*]
+
 # OUTPUTS
 # The level shifters that take pd, byp and ready are not clocked, so the output delay of a
 # fifth of the period only bounds clock to output.
