@@ -439,6 +439,21 @@ budget of the level shifters, which are not clocked.
 The flow took 61.7 s of wall time and 75.8 s of CPU time (65.7 s user, 10.1 s system) on
 two cores, from build/flow/time.txt. The flow bench takes about 1 s.
 
+Ratio latches in the flow
+-------------------------
+
+The sixteen latches of the output ratio (design review R36) grew the sequencer from 54 to 85
+cells in ``make seq`` (589 to 892 um2) and from 45 to 76 cells in the flow's synthesis. The
+die went from 50 x 50 um to 60 x 60 um with a 50 x 50 um core. The placed design reads
+1343 um2, 55% of the core, most of the growth being the flow's buffers on the 35 ports.
+
+The latch gates are driven by pd, which is a data net, so they stay unclocked in timing.
+code and oe are false paths at the inputs and the group lines at the outputs, because the
+lines move only while pd is high and the core is in power-down. With those exceptions the
+slack is unchanged: 77.21 ns of setup slack at the slow corner, 0.207 ns of hold slack at
+the fast one and no routing violations (``make flow`` and ``signoff sim
+signoff/oribias.toml flow --corner tt``). The flow took 61 s of wall time on two cores.
+
 Schematics drawn with wires
 ---------------------------
 
