@@ -25,12 +25,26 @@ vbyp byp_src 0 pwl(0 {vccd_run} 5u {vccd_run} 5.001u 0 {pd_at} 0 {pd_at+1n} {vcc
 xbuf_clk clk_src 0 0 vccd_buf vccd_buf clk sky130_fd_sc_hd__buf_1
 xbuf_rst rst_src 0 0 vccd_buf vccd_buf rst_n sky130_fd_sc_hd__buf_1
 xbuf_en en_src 0 0 vccd_buf vccd_buf en sky130_fd_sc_hd__buf_1
-xseq clk rst_n en bias_ok pd_seq byp_seq ready vccd 0 oribias_seq
+xbuf_code0 code0_src 0 0 vccd_buf vccd_buf code_0 sky130_fd_sc_hd__buf_1
+xbuf_code1 code1_src 0 0 vccd_buf vccd_buf code_1 sky130_fd_sc_hd__buf_1
+xbuf_code2 code2_src 0 0 vccd_buf vccd_buf code_2 sky130_fd_sc_hd__buf_1
+xbuf_oe oe_src 0 0 vccd_buf vccd_buf oe_on sky130_fd_sc_hd__buf_1
+xseq clk rst_n en bias_ok
++ code_0 code_1 code_2 code_0 code_1 code_2 code_0 code_1 code_2 code_0 code_1 code_2
++ oe_on oe_on oe_on oe_on pd_seq byp_seq ready
++ seq_off1_u seq_off1_1 seq_off1_2 seq_off1_4 seq_off2_u seq_off2_1 seq_off2_2 seq_off2_4
++ seq_off3_u seq_off3_1 seq_off3_2 seq_off3_4 seq_off4_u seq_off4_1 seq_off4_2 seq_off4_4
++ vccd 0 oribias_seq
 xload_pd pd_seq 0 0 vccd_buf vccd_buf pd_seq_load sky130_fd_sc_hd__buf_1
 xload_byp byp_seq 0 0 vccd_buf vccd_buf byp_seq_load sky130_fd_sc_hd__buf_1
 vclk clk_src 0 pulse(0 {vccd_run} 50n 1n 1n 49n 100n 10)
 vrst rst_src 0 pwl(0 0 300n 0 301n {vccd_run} 10u {vccd_run} 11u {vccd})
 ven en_src 0 0
+* The latches take code and oe from the same parameters as the core's group lines.
+bcode0 code0_src 0 v={bit0}*v(vccd)
+bcode1 code1_src 0 v={bit1}*v(vccd)
+bcode2 code2_src 0 v={bit2}*v(vccd)
+boe oe_src 0 v={oe}*v(vccd)
 
 .control
 set num_threads=1

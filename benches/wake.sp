@@ -36,7 +36,9 @@ xready_n ready 0 0 vccd_buf vccd_buf ready_n sky130_fd_sc_hd__inv_1
 xgate allow ready_n force 0 0 vccd_buf vccd_buf gate sky130_fd_sc_hd__a21o_1
 xclk_gate clk_raw gate 0 0 vccd_buf vccd_buf clk_src sky130_fd_sc_hd__dlclkp_1
 
-xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4 oribias
+xdut vdda vccd 0 clk rst_n en ready iout1 iout2 iout3 iout4
++ code_0 code_1 code_2 code_0 code_1 code_2 code_0 code_1 code_2 code_0 code_1 code_2
++ oe_on oe_on oe_on oe_on oribias
 
 * The kit's flop nodes hold of the order of 1 fF, so a flop that flips moves about 1e-15 C:
 * under ngspice's default charge tolerance of 1e-14 C the step control cannot see it, and the
