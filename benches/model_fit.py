@@ -1,8 +1,9 @@
 """Fit of the real-number model to transistor runs, and its comparison with them.
 
 The model is I(T, V) = I0 (1 + a1 dT + a2 dT^2)(1 + s (V - 1.8)) with dT = T - 27 C, one
-value for every output, bias_ok rising t_start after pd falls, and the outputs approaching
-their settled value from zero with time constant tau from t_lag after bias_ok has risen.
+value for every output at code 3, bias_ok rising t_start after pd falls, and the outputs
+approaching their settled value from zero with time constant tau from t_lag after bias_ok
+has risen. An output carries oe (code + 1)/4 of I(T, V).
 """
 import math
 
@@ -75,6 +76,25 @@ def wake_timing(times, pd, ok, current, supply):
     tau = (t_settle - t_half) / math.log(50.0)
     lag = max(0.0, t_half - t_ok - tau * math.log(2.0))
     return t_ok - t_pd, lag, tau
+
+
+# OUTPUT SETTINGS
+
+GROUPS = (("u", 1), ("1", 1), ("2", 2), ("4", 4))   # line and its units
+
+
+def group_lines(code, oe):
+    """Each group line of one output, True where the line turns its group off."""
+    if code not in range(8) or oe not in (0, 1):
+        raise FitError(f"no output setting has code {code!r} and oe {oe!r}")
+    return {"u": not oe, "1": not (oe and code & 1), "2": not (oe and code & 2),
+            "4": not (oe and code & 4)}
+
+
+def output_scale(code, oe):
+    """The output's current as a fraction of its current at code 3."""
+    lines = group_lines(code, oe)
+    return sum(units for name, units in GROUPS if not lines[name]) / 4
 
 
 # STATIC FIT

@@ -112,6 +112,26 @@ def test_model_current_at_nominal():
     assert model_fit.model_current(KNOWN, 85.0, 1.8) == pytest.approx(19.5e-6 * (1 - 1.6e-3 * 58 + 4e-7 * 58 ** 2))
 
 
+# OUTPUT SETTINGS
+
+def test_group_lines_known_answer():
+    assert model_fit.group_lines(3, 1) == {"u": False, "1": False, "2": False, "4": True}
+    assert model_fit.group_lines(4, 1) == {"u": False, "1": True, "2": True, "4": False}
+    assert model_fit.group_lines(7, 0) == {"u": True, "1": True, "2": True, "4": True}
+
+
+def test_output_scale():
+    assert [model_fit.output_scale(code, 1) for code in range(8)] == [
+        0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
+    assert model_fit.output_scale(6, 0) == 0.0
+
+
+@pytest.mark.parametrize("code,oe", [(8, 1), (-1, 1), (3, 2), (None, 1)])
+def test_output_setting_refused(code, oe):
+    with pytest.raises(FitError):
+        model_fit.output_scale(code, oe)
+
+
 # WORST ERROR
 
 def test_worst_error_both_orders():
@@ -166,10 +186,10 @@ def model_image(tmp_path_factory):
     return image
 
 
-def run_model(image, params, corner, temperature=85.0, supply=1.98):
+def run_model(image, params, corner, temperature=85.0, supply=1.98, settings=()):
     return subprocess.run(["vvp", "-n", str(image), f"+oribias_params={params}", f"+oribias_corner={corner}",
                            f"+temp_c={temperature}", f"+vdda={supply}", "+rst_ns=300", "+en_ns=1023.7",
-                           "+end_ns=30000"], capture_output=True, text=True)
+                           "+end_ns=30000", *settings], capture_output=True, text=True)
 
 
 def test_model_follows_its_equation(model_image):
@@ -178,6 +198,21 @@ def test_model_follows_its_equation(model_image):
     end = [float(v) for v in next(l for l in result.stdout.splitlines() if l.startswith("end_a")).split()[2:]]
     expected = 1.95e-5 * (1 - 1.6e-3 * 58 + 2e-8 * 58 ** 2) * (1 + 0.033 * 0.18)
     assert end == pytest.approx([expected] * 4, rel=1e-4)
+
+
+def test_model_output_settings(model_image):
+    result = run_model(model_image, CASES / "params_tt.txt", "tt", settings=["+code1=0", "+code2=7", "+oe4=0"])
+    assert result.returncode == 0, result.stdout + result.stderr
+    end = [float(v) for v in next(l for l in result.stdout.splitlines() if l.startswith("end_a")).split()[2:]]
+    code3 = 1.95e-5 * (1 - 1.6e-3 * 58 + 2e-8 * 58 ** 2) * (1 + 0.033 * 0.18)
+    assert end == pytest.approx([code3 / 4, 2 * code3, code3, 0.0], rel=1e-4)
+
+
+@pytest.mark.parametrize("setting", ["+code2=8", "+oe3=2"])
+def test_model_refuses_bad_settings(model_image, setting):
+    result = run_model(model_image, CASES / "params_tt.txt", "tt", settings=[setting])
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
 
 
 def test_model_ready_time(model_image):
@@ -195,3 +230,64 @@ def test_model_refuses_bad_parameters(model_image, name, corner):
     result = run_model(model_image, CASES / name, corner)
     assert result.returncode != 0
     assert "FATAL" in result.stdout + result.stderr
+
+
+# GROUP DRIVE OF THE MODEL BENCH
+
+@pytest.fixture(scope="module")
+def bench():
+    import model
+    return model
+
+
+def source_levels(text):
+    return {fields[0]: float(fields[3]) for fields in (line.split() for line in text.splitlines())
+            if fields and fields[0].startswith("voff")}
+
+
+def test_group_sources_known_answer(bench):
+    levels = source_levels(bench.group_sources((0, 3, 7, 4), 1.8))
+    assert len(levels) == 16
+    assert [levels[f"voff1_{x}"] for x in "u124"] == [0.0, 1.8, 1.8, 1.8]
+    assert [levels[f"voff2_{x}"] for x in "u124"] == [0.0, 0.0, 0.0, 1.8]
+    assert [levels[f"voff3_{x}"] for x in "u124"] == [0.0, 0.0, 0.0, 0.0]
+    assert [levels[f"voff4_{x}"] for x in "u124"] == [0.0, 1.8, 1.8, 0.0]
+
+
+def test_group_sources_need_four_codes(bench):
+    with pytest.raises(FitError):
+        bench.group_sources((3, 3, 3), 1.8)
+    with pytest.raises(FitError):
+        bench.group_sources((3, 3, 3, 9), 1.8)
+
+
+def write_drive(folder, drive):
+    (folder / "benches").mkdir()
+    (folder / "benches" / "core_drive.spice").write_text(drive)
+    (folder / "benches" / "core_wake.spice").write_text(".param wake=1\n")
+
+
+def test_macro_drive_takes_its_own_group_sources(bench, tmp_path, monkeypatch):
+    lines = [f"boff{k}_{x} off{k}_{x}_src 0 v={{1-oe}}*v(vccd)" for k in range(1, 5) for x in "u124"]
+    write_drive(tmp_path, "xcore core\n" + "\n".join(lines) + "\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    text = bench.macro_drive({"vccd": 1.8}, (7, 0, 3, 3))
+    assert "boff" not in text and "xcore core" in text
+    assert text.count(".param wake=1") == 1
+    levels = source_levels(text)
+    assert [levels[f"voff1_{x}"] for x in "u124"] == [0.0, 0.0, 0.0, 0.0]
+    assert [levels[f"voff2_{x}"] for x in "u124"] == [0.0, 1.8, 1.8, 1.8]
+
+
+def test_macro_drive_needs_sixteen_group_sources(bench, tmp_path, monkeypatch):
+    lines = [f"boff{k}_{x} off{k}_{x}_src 0 v=0" for k in range(1, 5) for x in "u12"]
+    write_drive(tmp_path, "\n".join(lines) + "\n")
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(FitError):
+        bench.macro_drive({"vccd": 1.8}, (3, 3, 3, 3))
+
+
+def test_macro_drive_of_the_static_benches(bench):
+    text = bench.macro_drive({"vccd": 1.8}, (3, 3, 3, 3))
+    assert "oribias_core" in text and "boff" not in text
+    assert len(source_levels(text)) == 16
