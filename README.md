@@ -251,7 +251,9 @@ folder:
 
 A chip testbench instantiates the model with the temperature and VDDA as `real` inputs,
 
-    oribias_model bias (.clk, .rst_n, .en, .temp_c(-40.0), .vdda(1.62), .ready,
+    oribias_model bias (.clk, .rst_n, .en, .code1(3'd3), .code2(3'd3), .code3(3'd3),
+                        .code4(3'd3), .oe1(1'b1), .oe2(1'b1), .oe3(1'b1), .oe4(1'b0),
+                        .temp_c(-40.0), .vdda(1.62), .ready,
                         .iout1(i_lna), .iout2(i_mixer_i), .iout3(i_mixer_q), .iout4(i_spare));
 
 compiles it with `rtl/oribias_seq.sv`, `model/oribias_core_model.sv` and
@@ -259,15 +261,24 @@ compiles it with `rtl/oribias_seq.sv`, `model/oribias_core_model.sv` and
 
     vvp -n chip_tb.vvp +oribias_params=build/model/ss/spec/model/ss/oribias_params.txt +oribias_corner=ss
 
-The model stops with a fatal error if the file is missing, holds a line that it cannot
-read, lacks a parameter or was fitted at another corner. The model bench compares it with
-the transistors over -40 to 85 C at every corner (model row, limit 3%).
+Each output carries oe (code + 1)/4 of the fitted code-3 current, and the code and oe are
+taken through the sequencer's own latches, so a change reaches the outputs at the next
+wake. A group line that is unknown at a wake, from an undriven code or oe, counts as off
+and the model prints a warning. The model stops with a fatal error if the file is missing,
+holds a line that it cannot read, lacks a parameter or was fitted at another corner. The
+model bench compares it with the transistors over -40 to 85 C at every corner, with the
+outputs at codes 0, 3 and 7 (model row, limit 3%).
 
 ## Sequencer
 
 `rtl/oribias_seq.sv` is synthesised by `make seq` onto sky130_fd_sc_hd, and `make flow`
 places and routes it with the kit's OpenROAD flow in build/flow (design notes, "Sequencer
-flow run"). The seq bench (`benches/seq/run.sh`) runs its self-checking testbench around the
+flow run" and "Ratio latches in the flow"). Sixteen latches take code and oe while pd is
+high and hold them from the clock edge at which pd falls, two to three edges after en
+rises. A change made four or more cycles after en rises therefore waits for the next
+power-down, and code and oe should change only while en is low, at least two cycles before
+it rises (design review R53). The written SPICE subcircuit names the code bits code1_0 to
+code4_2. The seq bench (`benches/seq/run.sh`) runs its self-checking testbench around the
 core model and its reset test, the latter on the RTL and on the synthesised netlist with the
 kit's functional cell models.
 
