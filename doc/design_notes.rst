@@ -450,8 +450,8 @@ die went from 50 x 50 um to 60 x 60 um with a 50 x 50 um core. The placed design
 The latch gates are driven by pd, which is a data net, so they stay unclocked in timing.
 code and oe are false paths at the inputs and the group lines at the outputs, because the
 lines move only while pd is high and the core is in power-down. With those exceptions the
-slack is unchanged: 77.21 ns of setup slack at the slow corner, 0.207 ns of hold slack at
-the fast one and no routing violations (``make flow`` and ``signoff sim
+flow gives 77.21 ns of setup slack at the slow corner (77.33 ns before), 0.207 ns of hold
+slack at the fast one (as before) and no routing violations (``make flow`` and ``signoff sim
 signoff/oribias.toml flow --corner tt``). The flow took 61 s of wall time on two cores.
 
 Schematics drawn with wires
