@@ -87,8 +87,14 @@ vvccd vccd_node 0 {vccd}
 set num_threads=1
 save v(vdda) v(vccd_node) v(tend_node) v(ready_up) v(ready_late) v(xup.byp) v(xlate.byp)
 + v(xup.bias_ok) v(xlate.bias_ok) v(xup.xcore.vb) v(xlate.xcore.vb)
++ v(xup.xcore.vbc) v(xlate.xcore.vbc)
 + i(vs1_up) i(vs2_up) i(vs3_up) i(vs4_up) i(vs1_late) i(vs2_late) i(vs3_late) i(vs4_late)
 + i(vsu_up) i(vsu_late)
+foreach case up late
+  foreach out 1 2 3 4
+    save v(x{$case}.xcore.xmirror{$out}_cu) v(x{$case}.xcore.xmirror{$out}_c1) v(x{$case}.xcore.xmirror{$out}_c2)
+  end
+end
 run
 let tend = v(tend_node)[0] - 1e-8
 let half = v(vccd_node)[0]/2
@@ -141,6 +147,20 @@ foreach case up late
   let t_byp_us = 1e6*tbyp
   let isu_na = 1e9*abs(isu_end_$case)
   echo "case $case: release at $&t_byp_us us, ready at $&t_rdy_us us, start-up return $&isu_na nA at the end"
+  * Each enabled group line against vbc when ready rises (R52). The lines lie inside the
+  * mirrors, so they carry the extracted core's flat names.
+  if ok
+    meas tran vbc_rdy_$case find v(x{$case}.xcore.vbc) at=$trdy
+    let offset = 0
+    foreach out 1 2 3 4
+      foreach line cu c1 c2
+        meas tran line_{$out}{$line}_$case find v(x{$case}.xcore.xmirror{$out}_{$line}) at=$trdy
+        let d = 1e3*abs(line_{$out}{$line}_$case - vbc_rdy_$case)
+        let offset = (d gt offset)*d + (d le offset)*offset
+      end
+    end
+    echo "case $case: enabled group lines within $&offset mV of vbc when ready rises"
+  end
   if ok
     echo "ready_err_pct = $&err"
   else

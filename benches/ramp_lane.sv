@@ -30,6 +30,13 @@ module ramp_lane #(
   always @(negedge clk)
     if (STOP_AT_READY && ready === 1'b1) stop <= 1'b1;
 
-  oribias_seq seq (.clk, .rst_n, .en, .bias_ok, .pd, .byp, .ready);
+  // The cases drive their group lines from bench sources, so the lane's setting inputs are
+  // tied and its own lines left open.
+  oribias_seq seq (.clk, .rst_n, .en, .bias_ok,
+                   .code1(3'd3), .code2(3'd3), .code3(3'd3), .code4(3'd3),
+                   .oe1(1'b1), .oe2(1'b1), .oe3(1'b1), .oe4(1'b1),
+                   .pd, .byp, .ready,
+                   .off1_u(), .off1_1(), .off1_2(), .off1_4(), .off2_u(), .off2_1(), .off2_2(), .off2_4(),
+                   .off3_u(), .off3_1(), .off3_2(), .off3_4(), .off4_u(), .off4_1(), .off4_2(), .off4_4());
 
 endmodule
