@@ -55,7 +55,15 @@ Ports
    * - iout1 to iout4
      - analog
      - 0.4 to 1.6 V
-     - 20 uA sink each
+     - sink of 5 uA x (code + 1) each, 20 uA at code 3
+   * - code1 to code4
+     - input, 3 bits each
+     - VCCD
+     - output setting, taken while the macro is off
+   * - oe1 to oe4
+     - input
+     - VCCD
+     - output enable, low turns the output off; taken while the macro is off
 
 Operating conditions
 --------------------
@@ -94,7 +102,16 @@ Operating conditions
      - 1.6
      - V
 
-VCCD may be absent while VDDA is up, and the core then stays in power-down. Each output is
+code and oe must change only while en is low, at least two clock cycles before en rises.
+Sixteen latches take them while the macro is off and hold them from the clock edge at which
+pd falls, two to three edges after en rises, so a change made later waits for the next
+burst. Each output is built from eight units of 5 uA: one unit conducts whenever oe is
+high, and groups of one, two and four units follow the three code bits. A group is switched
+at its cascode gates, and only while the core is powered down, because switching it in a
+running core would kick every output through the shared gate lines.
+
+VCCD may be absent while VDDA is up, and the core then stays in power-down with every group
+off. Each output is
 meant for a bias input of about 1 kOhm and 1 pF, which is the load in every testbench.
 
 Electrical characteristics

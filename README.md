@@ -237,7 +237,9 @@ at the kit's widths").
 | rst_n | input | VCCD | asynchronous reset, active low |
 | en | input | VCCD | bias request, asynchronous to clk |
 | ready | output | VCCD | outputs settled to 1% |
-| iout1..iout4 | analog | 0.4 to 1.6 V | 20 uA sink each |
+| iout1..iout4 | analog | 0.4 to 1.6 V | sink of 5 uA x (code + 1) each, 20 uA at code 3 |
+| code1..code4 | input, 3 bits each | VCCD | output setting, taken while the macro is off |
+| oe1..oe4 | input | VCCD | output enable, low turns the output off; taken while the macro is off |
 
 ## Real-number model
 
