@@ -3,8 +3,10 @@
 # DEVICE TABLE
 # Sizes are per finger, as the kit's generators take them (the SPICE W is w times nf).
 set devices {
-    mb    {nfet_01v8      10    8    1}
-    mc    {nfet_01v8      20    2    1}
+    mb    {nfet_01v8       5    8    1}
+    mc    {nfet_01v8       5    2    1}
+    msp   {pfet_01v8_lvt   2    0.5  1}
+    msn   {nfet_01v8       0.42 0.5  1}
     pm    {pfet_01v8_lvt  10    4    1}
     pc    {pfet_01v8_lvt  10    1    1}
     m16   {pfet_01v8_lvt  10    2   16}
@@ -47,9 +49,7 @@ set rs_length 56.85
 set rs_bars 4
 set rf_length 99.2        ;# R_F bars, res_high_po_0p35
 set rf_bars 40
-set cf_side 28.87         ;# C_F units, MIM
-set cf_columns 3
-set cf_rows 2
+set cf_side 28.87         ;# C_F, one MIM unit
 set cx_side 10            ;# start-up CX, MIM
 
 if {[info exists env(LAYOUT_OUT)]} {set out $env(LAYOUT_OUT)} else {set out build/layout}
@@ -200,14 +200,41 @@ select top cell
 edit
 
 # ROW PLAN
-# Output mirrors A to D, bias branch R, dummies X. Each output's four bottom fingers and two
-# cascodes have their centroid on the array's centre.
-set bottom_rows {{X A B C D R D C B A X} {X D C B A R A B C D X}}
-set cascode_row {X A B C D R D C B A X}
+# Output units are named by output and group (24 is output 2's group 4), R is the bias branch
+# and X a dummy. Rows 0 and 1 are given, and rows 2 and 3 are them turned about the array's
+# centre, so the two halves of every unit lie point-symmetric about it. Every output has its
+# group 4 in the outer rows and its other groups in the inner ones. Each bottom row has a
+# cascode row in the same order beside it.
+set half_rows {
+    {X 14 24 34 44 44 34 24 14 R 34 44 14 24 24 14 44 34 X}
+    {X 32 42 12 22 2u 1u 4u 3u R 11 21 31 41 42 32 22 12 X}
+}
+set unit_rows [list [lindex $half_rows 0] [lindex $half_rows 1] \
+    [lreverse [lindex $half_rows 1]] [lreverse [lindex $half_rows 0]]]
 set array_pitch 10.0
-set mid_net {A mid1 B mid2 C mid3 D mid4 R midb}
-set out_net {A iout1 B iout2 C iout3 D iout4 R vbn_raw}
-set bottom_gate {A vbn B vbn C vbn D vbn R vbn_raw X VSS}
+set outputs {1 2 3 4}
+set groups {u 1 2 4}
+
+proc mid_net {unit} {
+    if {$unit eq "R"} {return midb}
+    return xmirror[string index $unit 0]_m[string index $unit 1]
+}
+
+proc cascode_gate {unit} {
+    if {$unit eq "X"} {return VSS}
+    if {$unit eq "R"} {return vbc}
+    return xmirror[string index $unit 0]_c[string index $unit 1]
+}
+
+proc unit_drain {unit} {
+    if {$unit eq "R"} {return vbn_raw}
+    return iout[string index $unit 0]
+}
+
+# Switch pairs of the group lines: NMOS to VSS, then the PMOS from vbc in a well of their own
+set switch_lines {}
+foreach k $outputs {foreach g $groups {lappend switch_lines $k $g}}
+set switch_gap 4.0        ;# NMOS diffusion to the switch well
 
 # Leg cascodes M5C and M6C on a common centroid, the leg check's cascode M6CR beside them
 set cascode_order {R X 5 6 6 5 5 6 6 5 X}
@@ -280,20 +307,37 @@ set nmos_small {
 }
 set small_gap 2.0
 
-# Tracks of each channel side, from the row outward. vbc, vbn and vbn_raw have only static
-# neighbours, since a switching line beside vbc rings the outputs at the bypass release (R33).
-set track_lists {
-    r1_gate   {vbn vbn_raw VSS}
-    r1_strip  {VSS mid1 mid2 mid3 mid4 midb}
-    r2_strip  {VSS mid1 mid2 mid3 mid4 midb}
-    r2_gate   {vbn vbn_raw VSS}
-    r3_gate   {vbc VSS}
-    r3_strip  {mid1 mid2 mid3 mid4 midb iout1 iout2 iout3 iout4 vbn_raw VSS}
-    r4_gate   {vp VDDA pd_a pd_ab x lowhd vpd byp_a byp_ab lowleg d15 vpc}
-    r4_strip  {vddh vp a n5 n6 vbn_raw vbc VDDA vpc lowhd lowleg x nor nor2 ok_a vpd h r6 rleg d15 d13 vdet}
-    r5_gate   {vb vbc a pd_a pd_ab x lowhd byp_a byp_ab d13 h rleg lowleg}
-    r5_strip  {VSS vbc vbn_raw vbn a vb vp vddh vpc inj x lowhd ok_a vpd d13 s t h d15 rleg lowleg vss_su}
+# Nets of the array and the switch row
+set off_lines {}
+set group_lines {}
+set group_mids {}
+foreach {k g} $switch_lines {
+    lappend off_lines off${k}_${g}_a
+    lappend group_lines [cascode_gate $k$g]
+    lappend group_mids [mid_net $k$g]
 }
+set outer_units [lsort -unique [lmap unit [lindex $half_rows 0] {expr {$unit in {X R} ? [continue] : $unit}}]]
+set inner_units [lsort -unique [lmap unit [lindex $half_rows 1] {expr {$unit in {X R} ? [continue] : $unit}}]]
+set outputs_out {iout1 iout2 iout3 iout4}
+
+# Tracks of each channel side, from the row outward. A channel between a bottom row and its
+# cascode row has one list from the lower row up, shared by both rows, whose stubs never meet
+# since the two lengths put their strips at different places. vbc, vbn and vbn_raw have only
+# static neighbours, since a switching line beside vbc rings the outputs at the bypass release
+# (R33). The off lines are logic lines and keep to the switch row's gate side.
+set track_lists [list \
+    switch_gate  $off_lines \
+    switch_strip [concat VSS vbc $group_lines] \
+    bottom_gate  {vbn vbn_raw VSS} \
+    outer_strip  [concat VSS [lmap unit $outer_units {mid_net $unit}] midb $outputs_out vbn_raw] \
+    inner_strip  [concat VSS [lmap unit $inner_units {mid_net $unit}] midb $outputs_out vbn_raw] \
+    outer_gate   [concat VSS vbc [lmap unit $outer_units {cascode_gate $unit}]] \
+    inner_gate   [concat VSS vbc [lmap unit $inner_units {cascode_gate $unit}]] \
+    r4_gate      {vp VDDA pd_a pd_ab x lowhd vpd byp_a byp_ab lowleg d15 vpc} \
+    r4_strip     {vddh vp a n5 n6 vbn_raw vbc VDDA vpc lowhd lowleg x nor nor2 ok_a vpd h r6 rleg d15 d13 vdet} \
+    r5_gate      {vb vbc a pd_a pd_ab x lowhd byp_a byp_ab d13 h rleg lowleg} \
+    r5_strip     {VSS vbc vbn_raw vbn a vb vp vddh vpc inj x lowhd ok_a vpd d13 s t h d15 rleg lowleg vss_su} \
+]
 
 proc channel_height {low up} {
     global track_lists track_pitch
@@ -301,62 +345,104 @@ proc channel_height {low up} {
     return [expr {4.8 + ($n - 1) * $track_pitch}]
 }
 
+proc shared_height {name} {
+    global track_lists track_pitch
+    return [expr {4.8 + ([llength [dict get $track_lists $name]] - 1) * $track_pitch}]
+}
+
 proc diff_width {type} {
     lassign [geometry $type] w l nf
     return [expr {$nf * ($l + 0.29) + 0.29}]
 }
 
+proc tracks_of {edge dir name} {
+    global track_lists
+    return [side_tracks $edge $dir [dict get $track_lists $name]]
+}
+
 # ROW POSITIONS
-set r1_gate_edge [expr {2.4 + 2 * $track_pitch + 1.0}]
-set r1_top [expr {$r1_gate_edge + [row_extent mb]}]
-set r2_bottom [expr {$r1_top + [channel_height r1_strip r2_strip]}]
-set r2_gate_edge [expr {$r2_bottom + [row_extent mb]}]
-set r3_gate_edge [expr {$r2_gate_edge + [channel_height r2_gate r3_gate]}]
-set r3_top [expr {$r3_gate_edge + [row_extent mc]}]
-set r4_gate_edge [expr {$r3_top + [channel_height r3_strip r4_gate]}]
+# Gate edges from the bottom: the switch row, then the array's rows B0 C0 C1 B1 B2 C2 C3 B3,
+# which mirror each other about the gap between B1 and B2.
+set bottom_extent [row_extent mb]
+set cascode_extent [row_extent mc]
+set switch_gate_edge [expr {2.4 + ([llength $off_lines] - 1) * $track_pitch + 1.0}]
+set switch_top [expr {$switch_gate_edge + [row_extent {msn msp}]}]
+set edge(B0) [expr {$switch_top + [channel_height switch_strip bottom_gate]}]
+set edge(C0) [expr {$edge(B0) + $bottom_extent + [shared_height outer_strip] + $cascode_extent}]
+set edge(C1) [expr {$edge(C0) + [channel_height outer_gate inner_gate]}]
+set edge(B1) [expr {$edge(C1) + $cascode_extent + [shared_height inner_strip] + $bottom_extent}]
+set edge(B2) [expr {$edge(B1) + [channel_height bottom_gate bottom_gate]}]
+set edge(C2) [expr {$edge(B2) + $bottom_extent + [shared_height inner_strip] + $cascode_extent}]
+set edge(C3) [expr {$edge(C2) + [channel_height inner_gate outer_gate]}]
+set edge(B3) [expr {$edge(C3) + $cascode_extent + [shared_height outer_strip] + $bottom_extent}]
+set array_centre_y [expr {($edge(B1) + $edge(B2)) / 2.0}]
+set r4_gate_edge [expr {$edge(B3) + [channel_height bottom_gate r4_gate]}]
 set r4_top [expr {$r4_gate_edge + [row_extent [concat pm pc [lmap item $pmos_small {lindex $item 0}]]]}]
 set r5_gate_edge [expr {$r4_top + [channel_height r4_strip r5_gate]}]
 set r5_top [expr {$r5_gate_edge + [row_extent [lmap item $nmos_small {lindex $item 0}]]}]
 set top_edge [expr {$r5_top + 2.4 + [llength [dict get $track_lists r5_strip]] * $track_pitch + 1.0}]
 
-set t(r1_gate)  [side_tracks $r1_gate_edge -1 [dict get $track_lists r1_gate]]
-set t(r1_strip) [side_tracks $r1_top 1 [dict get $track_lists r1_strip]]
-set t(r2_strip) [side_tracks $r2_bottom -1 [dict get $track_lists r2_strip]]
-set t(r2_gate)  [side_tracks $r2_gate_edge 1 [dict get $track_lists r2_gate]]
-set t(r3_gate)  [side_tracks $r3_gate_edge -1 [dict get $track_lists r3_gate]]
-set t(r3_strip) [side_tracks $r3_top 1 [dict get $track_lists r3_strip]]
-set t(r4_gate)  [side_tracks $r4_gate_edge -1 [dict get $track_lists r4_gate]]
-set t(r4_strip) [side_tracks $r4_top 1 [dict get $track_lists r4_strip]]
-set t(r5_gate)  [side_tracks $r5_gate_edge -1 [dict get $track_lists r5_gate]]
-set t(r5_strip) [side_tracks $r5_top 1 [dict get $track_lists r5_strip]]
+set t(switch_gate)  [tracks_of $switch_gate_edge -1 switch_gate]
+set t(switch_strip) [tracks_of $switch_top 1 switch_strip]
+set t(B0_gate) [tracks_of $edge(B0) -1 bottom_gate]
+set t(ch0)     [tracks_of [expr {$edge(B0) + $bottom_extent}] 1 outer_strip]
+set t(C0_gate) [tracks_of $edge(C0) 1 outer_gate]
+set t(C1_gate) [tracks_of $edge(C1) -1 inner_gate]
+set t(ch1)     [tracks_of [expr {$edge(C1) + $cascode_extent}] 1 inner_strip]
+set t(B1_gate) [tracks_of $edge(B1) 1 bottom_gate]
+set t(B2_gate) [tracks_of $edge(B2) -1 bottom_gate]
+set t(ch2)     [tracks_of [expr {$edge(B2) + $bottom_extent}] 1 inner_strip]
+set t(C2_gate) [tracks_of $edge(C2) 1 inner_gate]
+set t(C3_gate) [tracks_of $edge(C3) -1 outer_gate]
+set t(ch3)     [tracks_of [expr {$edge(C3) + $cascode_extent}] 1 outer_strip]
+set t(B3_gate) [tracks_of $edge(B3) 1 bottom_gate]
+set t(r4_gate)  [tracks_of $r4_gate_edge -1 r4_gate]
+set t(r4_strip) [tracks_of $r4_top 1 r4_strip]
+set t(r5_gate)  [tracks_of $r5_gate_edge -1 r5_gate]
+set t(r5_strip) [tracks_of $r5_top 1 r5_strip]
 
-# BOTTOM ARRAY AND CASCODES
-set row_index 0
-foreach order $bottom_rows {
+# OUTPUT ARRAY
+# Even rows have the bottom device's gate below and the cascode's above, odd rows the reverse.
+for {set r 0} {$r < 4} {incr r} {
+    set order [lindex $unit_rows $r]
+    set dir [expr {$r % 2 ? -1 : 1}]
     for {set k 0} {$k < [llength $order]} {incr k} {
-        set letter [lindex $order $k]
+        set unit [lindex $order $k]
         set x [expr {$array_pitch * ($k + 0.5)}]
-        if {$letter eq "X"} {set drain VSS} else {set drain [dict get $mid_net $letter]}
-        set gate [dict get $bottom_gate $letter]
-        if {$row_index == 0} {
-            row_device mb MB${letter}_${row_index}_$k $x $r1_gate_edge 1 $gate [list VSS $drain] $t(r1_gate) $t(r1_strip)
-        } else {
-            row_device mb MB${letter}_${row_index}_$k $x $r2_gate_edge -1 $gate [list VSS $drain] $t(r2_gate) $t(r2_strip)
+        switch -- $unit {
+            X {set gate VSS; set lower_strips {VSS VSS}; set upper_strips {VSS VSS}}
+            R {set gate vbn_raw; set lower_strips {VSS midb}; set upper_strips {midb vbn_raw}}
+            default {
+                set gate vbn
+                set lower_strips [list VSS [mid_net $unit]]
+                set upper_strips [list [mid_net $unit] [unit_drain $unit]]
+            }
         }
+        row_device mb MB${unit}_${r}_$k $x $edge(B$r) $dir $gate $lower_strips $t(B${r}_gate) $t(ch$r)
+        row_device mc MC${unit}_${r}_$k $x $edge(C$r) [expr {-$dir}] [cascode_gate $unit] $upper_strips \
+            $t(C${r}_gate) $t(ch$r)
     }
-    incr row_index
 }
-for {set k 0} {$k < [llength $cascode_row]} {incr k} {
-    set letter [lindex $cascode_row $k]
-    set x [expr {$array_pitch * ($k + 0.5)}]
-    if {$letter eq "X"} {
-        set gate VSS; set strips {VSS VSS}
-    } else {
-        set gate vbc; set strips [list [dict get $mid_net $letter] [dict get $out_net $letter]]
-    }
-    row_device mc MC${letter}_$k $x $r3_gate_edge 1 $gate $strips $t(r3_gate) $t(r3_strip)
+set array_right [expr {$array_pitch * [llength [lindex $unit_rows 0]]}]
+
+# SWITCH ROW
+set x 0.0
+foreach {k g} $switch_lines {
+    set x [expr {$x + $small_gap + [diff_width msn] / 2.0}]
+    row_device msn MSN$k$g $x $switch_gate_edge 1 off${k}_${g}_a [list VSS [cascode_gate $k$g]] \
+        $t(switch_gate) $t(switch_strip)
+    set x [expr {$x + [diff_width msn] / 2.0}]
 }
-set array_right [expr {$array_pitch * [llength $cascode_row]}]
+set switch_nmos_right [expr {$x + 1.0}]
+set switch_well_left [expr {$x + $switch_gap}]
+set x [expr {$switch_well_left + 1.0 - $small_gap}]
+foreach {k g} $switch_lines {
+    set x [expr {$x + $small_gap + [diff_width msp] / 2.0}]
+    row_device msp MSP$k$g $x $switch_gate_edge 1 off${k}_${g}_a [list vbc [cascode_gate $k$g]] \
+        $t(switch_gate) $t(switch_strip)
+    set x [expr {$x + [diff_width msp] / 2.0}]
+}
+set switch_well_right [expr {$x + 1.0}]
 
 # PMOS ROW
 for {set k 0} {$k < [llength $cascode_order]} {incr k} {
@@ -392,12 +478,18 @@ foreach item $nmos_small {
     set x [expr {$x + [diff_width $type] / 2.0}]
 }
 set nmos_right $x
-set row_right [expr {max($array_right, $well_right, $nmos_right)}]
+set row_right [expr {max($array_right, $well_right, $nmos_right, $switch_well_right)}]
 
 # TAPS AND WELL
 # Every device lies within 15 um of a tap: one strip on each side of each row.
-set left_spines {VSS -3.0 mid1 -4.5 mid2 -5.5 mid3 -6.5 mid4 -7.5 midb -8.5}
-set right_order {VDDA pd_a pd_ab byp_a byp_ab ok_a lowhd lowleg x vpd d13 d15 h rleg vddh vpc vss_su vp a vb vbc vbn_raw vbn VSS}
+set left_spines {VSS -3.0}
+set k 0
+foreach net [concat midb $group_mids $group_lines $outputs_out] {
+    dict set left_spines $net [expr {-4.5 - $k}]
+    incr k
+}
+set right_order [concat VDDA $off_lines \
+    {pd_a pd_ab byp_a byp_ab ok_a lowhd lowleg x vpd d13 d15 h rleg vddh vpc vss_su vp a vb vbc vbn_raw vbn VSS}]
 set right_spines {}
 set k 0
 foreach net $right_order {
@@ -406,24 +498,36 @@ foreach net $right_order {
 }
 set vss_left [dict get $left_spines VSS]
 set vdda_right [dict get $right_spines VDDA]
-set pin_left -11.0
 
-foreach {y x1} [list \
-        [expr {$r1_gate_edge - 1.2}] $array_right [expr {$r1_top + 1.2}] $array_right \
-        [expr {$r2_bottom - 1.2}] $array_right [expr {$r2_gate_edge + 1.2}] $array_right \
-        [expr {$r3_gate_edge - 1.2}] $array_right [expr {$r3_top + 1.2}] $array_right \
-        [expr {$r5_gate_edge - 1.2}] $nmos_right [expr {$r5_top + 1.2}] $nmos_right] {
-    ptap 0.5 [expr {$x1 - 0.5}] $y
-    hwire li [expr {$vss_left - 0.2}] 0.5 $y 0.8
-    mcon $vss_left $y
-    lappend vss_taps $y
+# Tap strips 1.2 um outside both edges of a row; dir as in row_device
+proc row_taps {edge dir extent} {
+    return [list [expr {$edge - $dir * 1.2}] [expr {$edge + $dir * ($extent + 1.2)}]]
+}
+set tap_rows [list [row_taps $switch_gate_edge 1 [expr {$switch_top - $switch_gate_edge}]] $switch_nmos_right]
+for {set r 0} {$r < 4} {incr r} {
+    set dir [expr {$r % 2 ? -1 : 1}]
+    lappend tap_rows [row_taps $edge(B$r) $dir $bottom_extent] $array_right
+    lappend tap_rows [row_taps $edge(C$r) [expr {-$dir}] $cascode_extent] $array_right
+}
+lappend tap_rows [row_taps $r5_gate_edge 1 [expr {$r5_top - $r5_gate_edge}]] $nmos_right
+set vss_taps {}
+foreach {ys x1} $tap_rows {
+    foreach y $ys {
+        ptap 0.5 [expr {$x1 - 0.5}] $y
+        hwire li [expr {$vss_left - 0.2}] 0.5 $y 0.8
+        mcon $vss_left $y
+        lappend vss_taps $y
+    }
 }
 set nwell_bottom [expr {$r4_gate_edge - 2.1}]
 set nwell_top [expr {$r4_top + 2.1}]
 rect nwell 0.0 $nwell_bottom $well_right $nwell_top
-foreach y [list [expr {$r4_gate_edge - 1.2}] [expr {$r4_top + 1.2}]] {
-    ntap 0.5 [expr {$well_right - 0.5}] $y
-    hwire li [expr {$well_right - 0.5}] [expr {$vdda_right + 0.2}] $y 0.8
+rect nwell $switch_well_left [expr {$switch_gate_edge - 2.1}] $switch_well_right [expr {$switch_top + 2.1}]
+foreach {y x0 x1} [list [expr {$r4_gate_edge - 1.2}] 0.0 $well_right [expr {$r4_top + 1.2}] 0.0 $well_right \
+        [expr {$switch_gate_edge - 1.2}] $switch_well_left $switch_well_right \
+        [expr {$switch_top + 1.2}] $switch_well_left $switch_well_right] {
+    ntap [expr {$x0 + 0.5}] [expr {$x1 - 0.5}] $y
+    hwire li [expr {$x1 - 0.5}] [expr {$vdda_right + 0.2}] $y 0.8
     mcon $vdda_right $y
     dict lappend spine_points VDDA $y
 }
@@ -504,39 +608,26 @@ proc strap {net x0 y0 y} {
     via1 $xs $y
     dict lappend spine_points $net $y
 }
-strap VSS [expr {$rail_left + 0.5}] $rail_y [expr {$r1_gate_edge + 3.0}]
-strap vb [bar_x $rs_x $rs_pitch $rs_count 1] [head_y $rs_y $rs_length -1] [expr {$r1_gate_edge + 6.0}]
-strap vbn [bar_x $rf_x $rf_pitch $rf_count $rf_bars] [head_y $rf_y $rf_length 1] [expr {$r3_gate_edge + 6.0}]
-strap vbn_raw [bar_x $rf_x $rf_pitch $rf_count 1] [head_y $rf_y $rf_length 1] [expr {$r3_gate_edge + 10.0}]
+# Each strap rises above the ones before it, so no strap crosses another's riser
+strap VSS [expr {$rail_left + 0.5}] $rail_y [expr {$edge(B0) + $bottom_extent / 2.0}]
+strap vb [bar_x $rs_x $rs_pitch $rs_count 1] [head_y $rs_y $rs_length -1] [expr {$edge(C0) - $cascode_extent / 2.0}]
+strap vbn [bar_x $rf_x $rf_pitch $rf_count $rf_bars] [head_y $rf_y $rf_length 1] [expr {$edge(C1) + $cascode_extent / 2.0}]
+strap vbn_raw [bar_x $rf_x $rf_pitch $rf_count 1] [head_y $rf_y $rf_length 1] [expr {$edge(B1) - $bottom_extent / 2.0}]
 
 # MIM CAPACITORS
-# C_F sits over the mirror array. A met3 sheet under the block joins the bottom plates on
-# VSS, and the top plates join through met4 buses below and above the block.
-set cf_pitch_x [expr {$cf_side + 1.86}]
-set cf_pitch_y [expr {$cf_side + 1.0}]
+# C_F sits on the array's centre. A met3 sheet under it takes the bottom plate to VSS, and
+# the top plate runs in met4 below it to the vbn spine.
 set cf_x [expr {$array_right / 2.0}]
-set cf_y [expr {($r1_gate_edge + $r3_top) / 2.0}]
-set cf_left [expr {$cf_x - $cf_columns * $cf_pitch_x / 2.0}]
-set cf_bottom [expr {$cf_y - $cf_rows * $cf_pitch_y / 2.0}]
-set bus_y [list [expr {$cf_bottom - 1.6}] [expr {$cf_bottom + $cf_rows * $cf_pitch_y + 1.6}]]
-set index 1
-for {set j 0} {$j < $cf_rows} {incr j} {
-    for {set i 0} {$i < $cf_columns} {incr i} {
-        set x [expr {$cf_left + ($i + 0.5) * $cf_pitch_x}]
-        set y [expr {$cf_bottom + ($j + 0.5) * $cf_pitch_y}]
-        place $cf_cell CF$index $x $y
-        if {$j == 0} {set end [expr {$y - $cf_side / 2.0 + 1.0}]} else {set end [expr {$y + $cf_side / 2.0 - 1.0}]}
-        vwire m4 [expr {$x - 0.73}] $end [lindex $bus_y [expr {$j > 0}]] 2.0
-        incr index
-    }
-}
-set cf_right [expr {$cf_left + $cf_columns * $cf_pitch_x}]
-rect m3 $cf_left $cf_bottom $cf_right [expr {$cf_bottom + $cf_rows * $cf_pitch_y}]
-set connector_x [expr {$cf_left - 1.6}]
+set cf_y $array_centre_y
+set cf_left [expr {$cf_x - $cf_side / 2.0 - 0.93}]
+set cf_right [expr {$cf_x + $cf_side / 2.0 + 0.93}]
+set cf_bottom [expr {$cf_y - $cf_side / 2.0 - 0.5}]
+set bus_y [expr {$cf_bottom - 1.6}]
+place $cf_cell CF1 $cf_x $cf_y
+vwire m4 [expr {$cf_x - 0.73}] [expr {$cf_y - $cf_side / 2.0 + 1.0}] $bus_y 2.0
+rect m3 $cf_left $cf_bottom $cf_right [expr {$cf_y + $cf_side / 2.0 + 0.5}]
 set vbn_x [dict get $right_spines vbn]
-hwire m4 [expr {$connector_x - 0.5}] $cf_right [lindex $bus_y 1] 1.0
-hwire m4 [expr {$connector_x - 0.5}] [expr {$vbn_x + 0.5}] [lindex $bus_y 0] 1.0
-vwire m4 $connector_x [lindex $bus_y 0] [lindex $bus_y 1] 1.0
+hwire m4 [expr {$cf_x - 2.0}] [expr {$vbn_x + 0.5}] $bus_y 1.0
 
 # Stacks from met4 or met3 down to a met1 spine, stepping 0.8 um per via
 proc stack {x y from} {
@@ -550,8 +641,8 @@ proc stack {x y from} {
     via1 $x [expr {$y + 0.8}]
     return [expr {$y + 0.8}]
 }
-set y [expr {$r2_bottom + 3.0}]
-vwire m4 $vbn_x [lindex $bus_y 0] $y 1.0
+set y [expr {$edge(B2) + 1.0}]
+vwire m4 $vbn_x $bus_y $y 1.0
 dict lappend spine_points vbn [stack $vbn_x $y 4]
 hwire m3 $vss_left $cf_left $y 1.0
 lappend vss_taps [stack $vss_left $y 3]
@@ -578,19 +669,15 @@ dict for {key span} $tracks {
         via1 $x0 $y
         dict lappend left_points $net $y
     }
-    if {[dict exists $right_spines $net] && ($net ne "VSS" || $y < $r1_gate_edge)} {
+    if {[dict exists $right_spines $net] && ($net ne "VSS" || $y < $edge(B0))} {
         set x1 [dict get $right_spines $net]
         via1 $x1 $y
         dict lappend spine_points $net $y
     }
-    if {[string match iout* $net]} {
-        set x0 $pin_left
-        lappend iout_pins $net $y
-    }
     hwire m2 [expr {$x0 - 0.2}] [expr {$x1 + 0.2}] $y 0.3
 }
 
-set port_nets {pd_a pd_ab byp_a byp_ab ok_a VDDA vss_su}
+set port_nets [concat pd_a pd_ab byp_a byp_ab ok_a VDDA vss_su $off_lines]
 dict for {net ys} $spine_points {
     set xs [dict get $right_spines $net]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
@@ -603,6 +690,7 @@ dict for {net ys} $left_points {
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
     if {$net eq "VSS"} {set y1 $top_edge}
     vwire m1 [dict get $left_spines $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] $y1 0.4
+    dict set left_top $net [list [dict get $left_spines $net] $y1]
 }
 dict set spine_top VSS [list $vss_left $top_edge]
 
@@ -613,11 +701,13 @@ proc pin {name layer x y index} {
     label $name c $layer
     if {$index > 0} {port make $index}
 }
-foreach {net y} $iout_pins {
-    pin $net m2 [expr {$pin_left + 0.3}] $y [string index $net end]
+set index 1
+foreach net $outputs_out {
+    lassign [dict get $left_top $net] x y
+    pin $net m1 $x [expr {$y - 0.5}] $index
+    incr index
 }
-set index 5
-foreach net {pd_a pd_ab byp_a byp_ab ok_a VDDA VSS vss_su} {
+foreach net [concat pd_a pd_ab byp_a byp_ab ok_a VDDA VSS vss_su $off_lines] {
     lassign [dict get $spine_top $net] x y
     pin $net m1 $x [expr {$y - 0.5}] $index
     incr index
@@ -627,6 +717,11 @@ foreach net {pd_a pd_ab byp_a byp_ab ok_a VDDA VSS vss_su} {
 foreach {net name} {vb vb a a vp vp vbn vbn vbn_raw vbn_raw vbc vbc lowhd lowhd lowleg lowleg x xstartup_x vpc xref_vpc} {
     lassign [dict get $spine_top $net] x y
     pin $name m1 $x [expr {$y - 0.5}] 0
+}
+# The group lines carry their flat names, so a bench can probe them on any extraction
+foreach net $group_lines {
+    lassign [dict get $left_top $net] x y
+    pin $net m1 $x [expr {$y - 0.5}] 0
 }
 
 # OUTPUT
