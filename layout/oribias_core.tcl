@@ -226,6 +226,10 @@ proc cascode_gate {unit} {
     return xmirror[string index $unit 0]_c[string index $unit 1]
 }
 
+proc switch_gate {output group} {
+    return off${output}_${group}_a
+}
+
 proc unit_drain {unit} {
     if {$unit eq "R"} {return vbn_raw}
     return iout[string index $unit 0]
@@ -418,8 +422,9 @@ for {set r 0} {$r < 4} {incr r} {
                 set upper_strips [list [mid_net $unit] [unit_drain $unit]]
             }
         }
+        set upper_gate [cascode_gate $unit]
         row_device mb MB${unit}_${r}_$k $x $edge(B$r) $dir $gate $lower_strips $t(B${r}_gate) $t(ch$r)
-        row_device mc MC${unit}_${r}_$k $x $edge(C$r) [expr {-$dir}] [cascode_gate $unit] $upper_strips \
+        row_device mc MC${unit}_${r}_$k $x $edge(C$r) [expr {-$dir}] $upper_gate $upper_strips \
             $t(C${r}_gate) $t(ch$r)
     }
 }
@@ -429,7 +434,7 @@ set array_right [expr {$array_pitch * [llength [lindex $unit_rows 0]]}]
 set x 0.0
 foreach {k g} $switch_lines {
     set x [expr {$x + $small_gap + [diff_width msn] / 2.0}]
-    row_device msn MSN$k$g $x $switch_gate_edge 1 off${k}_${g}_a [list VSS [cascode_gate $k$g]] \
+    row_device msn MSN$k$g $x $switch_gate_edge 1 [switch_gate $k $g] [list VSS [cascode_gate $k$g]] \
         $t(switch_gate) $t(switch_strip)
     set x [expr {$x + [diff_width msn] / 2.0}]
 }
@@ -438,7 +443,7 @@ set switch_well_left [expr {$x + $switch_gap}]
 set x [expr {$switch_well_left + 1.0 - $small_gap}]
 foreach {k g} $switch_lines {
     set x [expr {$x + $small_gap + [diff_width msp] / 2.0}]
-    row_device msp MSP$k$g $x $switch_gate_edge 1 off${k}_${g}_a [list vbc [cascode_gate $k$g]] \
+    row_device msp MSP$k$g $x $switch_gate_edge 1 [switch_gate $k $g] [list vbc [cascode_gate $k$g]] \
         $t(switch_gate) $t(switch_strip)
     set x [expr {$x + [diff_width msp] / 2.0}]
 }
