@@ -324,6 +324,18 @@ set outer_units [lsort -unique [lmap unit [lindex $half_rows 0] {expr {$unit in 
 set inner_units [lsort -unique [lmap unit [lindex $half_rows 1] {expr {$unit in {X R} ? [continue] : $unit}}]]
 set outputs_out {iout1 iout2 iout3 iout4}
 
+# Strip tracks of a row pair: each output's line with its own mid nodes, so that no two outputs
+# run side by side
+proc strip_list {units} {
+    global outputs
+    set nets VSS
+    foreach k $outputs {
+        lappend nets iout$k
+        foreach unit $units {if {[string index $unit 0] eq $k} {lappend nets [mid_net $unit]}}
+    }
+    return [concat $nets midb vbn_raw]
+}
+
 # Tracks of each channel side, from the row outward. A channel between a bottom row and its
 # cascode row has one list from the lower row up, shared by both rows, whose stubs never meet
 # since the two lengths put their strips at different places. vbc, vbn and vbn_raw have only
@@ -333,8 +345,8 @@ set track_lists [list \
     switch_gate  $off_lines \
     switch_strip [concat VSS vbc $group_lines] \
     bottom_gate  {vbn vbn_raw VSS} \
-    outer_strip  [concat VSS [lmap unit $outer_units {mid_net $unit}] midb $outputs_out vbn_raw] \
-    inner_strip  [concat VSS [lmap unit $inner_units {mid_net $unit}] midb $outputs_out vbn_raw] \
+    outer_strip  [strip_list $outer_units] \
+    inner_strip  [strip_list $inner_units] \
     outer_gate   [concat VSS vbc [lmap unit $outer_units {cascode_gate $unit}]] \
     inner_gate   [concat VSS vbc [lmap unit $inner_units {cascode_gate $unit}]] \
     r4_gate      {vp VDDA pd_a pd_ab x lowhd vpd byp_a byp_ab lowleg d15 vpc} \
@@ -488,8 +500,14 @@ set row_right [expr {max($array_right, $well_right, $nmos_right, $switch_well_ri
 # TAPS AND WELL
 # Every device lies within 15 um of a tap: one strip on each side of each row.
 set left_spines {VSS -3.0}
+set left_order midb
+foreach k $outputs {
+    foreach g $groups {lappend left_order [mid_net $k$g]}
+    foreach g $groups {lappend left_order [cascode_gate $k$g]}
+    lappend left_order iout$k
+}
 set k 0
-foreach net [concat midb $group_mids $group_lines $outputs_out] {
+foreach net $left_order {
     dict set left_spines $net [expr {-4.5 - $k}]
     incr k
 }
@@ -503,6 +521,7 @@ foreach net $right_order {
 }
 set vss_left [dict get $left_spines VSS]
 set vdda_right [dict get $right_spines VDDA]
+set pin_left [expr {-4.5 - [llength $left_order] - 1.5}]
 
 # Tap strips 1.2 um outside both edges of a row; dir as in row_device
 proc row_taps {edge dir extent} {
@@ -674,6 +693,11 @@ dict for {key span} $tracks {
         via1 $x0 $y
         dict lappend left_points $net $y
     }
+    # the output tracks reach the left edge, where the top one carries the pin
+    if {[string match iout* $net]} {
+        set x0 $pin_left
+        if {![info exists iout_pin($net)] || $y > $iout_pin($net)} {set iout_pin($net) $y}
+    }
     if {[dict exists $right_spines $net] && ($net ne "VSS" || $y < $edge(B0))} {
         set x1 [dict get $right_spines $net]
         via1 $x1 $y
@@ -708,8 +732,7 @@ proc pin {name layer x y index} {
 }
 set index 1
 foreach net $outputs_out {
-    lassign [dict get $left_top $net] x y
-    pin $net m1 $x [expr {$y - 0.5}] $index
+    pin $net m2 [expr {$pin_left + 0.3}] $iout_pin($net) $index
     incr index
 }
 foreach net [concat pd_a pd_ab byp_a byp_ab ok_a VDDA VSS vss_su $off_lines] {
