@@ -73,6 +73,19 @@ proc via2 {x y} {pad {m2 m3} $x $y 0.3; pad via2 $x $y 0.2}
 proc via3 {x y} {pad {m3 m4} $x $y 0.3; pad via3 $x $y 0.2}
 proc mcon {x y} {pad {li m1} $x $y 0.2; pad mcon $x $y 0.115}
 
+# Stacks from met4 or met3 down to met1, stepping 0.8 um per via
+proc stack {x y from} {
+    if {$from == 4} {
+        via3 $x $y
+        vwire m3 $x $y [expr {$y + 0.8}] 0.6
+        set y [expr {$y + 0.8}]
+    }
+    via2 $x $y
+    vwire m2 $x $y [expr {$y + 0.8}] 0.6
+    via1 $x [expr {$y + 0.8}]
+    return [expr {$y + 0.8}]
+}
+
 # Horizontal and vertical wires of width w, centred on the given line
 proc hwire {layer x0 x1 y w} {rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]}
 proc vwire {layer x y0 y1 w} {rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1}
@@ -559,9 +572,35 @@ foreach {y x0 x1} [list [expr {$r4_gate_edge - 1.2}] 0.0 $well_right [expr {$r4_
 # RESISTORS
 # Straight bars joined in series by met1 at their heads, a dummy bar at each end of each
 # group. Heads sit 1 um beyond the body's ends.
-set resistor_left [expr {[dict get $right_spines VSS] + 4.0}]
-set head_bottom 3.0
-set rail_y 1.5
+# They sit in the free space right of the array, where only static tracks run on their way to
+# the spines (the logic tracks run below the switch row and above the array). A strap leaves a
+# resistor through a stack to met3 at a height where no such track passes.
+proc passing_tracks {} {
+    global tracks right_spines edge
+    set ys [lmap dy {0.6 1.0 1.4 1.8 2.2} {expr {$edge(B2) + $dy}}]   ;# the vbn stack
+    dict for {key span} $tracks {
+        lassign $key net y
+        if {[dict exists $right_spines $net] && ($net ne "VSS" || $y < $edge(B0))} {lappend ys $y}
+    }
+    return $ys
+}
+
+proc clear_height {y step} {
+    set ys [passing_tracks]
+    while {[llength [lmap t $ys {expr {$t > $y - 0.9 && $t < $y + 2.5 ? $t : [continue]}}]]} {
+        set y [expr {$y + $step}]
+    }
+    return $y
+}
+
+set resistor_left [expr {$array_right + 6.0}]
+# the rail and R_S's foot both need a clear height
+set head_bottom [expr {$switch_top + 8.0}]
+while {[clear_height [expr {$head_bottom - 1.5}] 0.05] != $head_bottom - 1.5
+        || [clear_height [expr {$head_bottom + 1.05}] 0.05] != $head_bottom + 1.05} {
+    set head_bottom [expr {$head_bottom + 0.05}]
+}
+set rail_y [expr {$head_bottom - 1.5}]
 set rs_pitch [expr {$rs_width + 0.48}]
 set rf_pitch 0.83
 set rs_count [expr {$rs_bars + 2}]
@@ -622,21 +661,28 @@ set rail_left $resistor_left
 set rail_right [expr {[bar_x $rf_x $rf_pitch $rf_count [expr {$rf_count - 1}]] + 1.5}]
 hwire m1 $rail_left $rail_right $rail_y 0.6
 
-# Straps in met2 to the spines, at heights inside device rows where no track runs
-proc strap {net x0 y0 y} {
+# Straps in met3 from a resistor end at x0 y0 to the spine
+proc strap {net x0 y0} {
     global right_spines spine_points
     via1 $x0 $y0
-    vwire m2 $x0 $y0 $y 0.4
+    vwire m2 $x0 $y0 [expr {$y0 + 0.8}] 0.6
+    via2 $x0 [expr {$y0 + 0.8}]
     set xs [dict get $right_spines $net]
-    hwire m2 $xs $x0 $y 0.4
-    via1 $xs $y
-    dict lappend spine_points $net $y
+    hwire m3 $x0 $xs [expr {$y0 + 0.8}] 0.6
+    dict lappend spine_points $net [stack $xs [expr {$y0 + 0.8}] 3]
 }
-# Each strap rises above the ones before it, so no strap crosses another's riser
-strap VSS [expr {$rail_left + 0.5}] $rail_y [expr {$edge(B0) + $bottom_extent / 2.0}]
-strap vb [bar_x $rs_x $rs_pitch $rs_count 1] [head_y $rs_y $rs_length -1] [expr {$edge(C0) - $cascode_extent / 2.0}]
-strap vbn [bar_x $rf_x $rf_pitch $rf_count $rf_bars] [head_y $rf_y $rf_length 1] [expr {$edge(C1) + $cascode_extent / 2.0}]
-strap vbn_raw [bar_x $rf_x $rf_pitch $rf_count 1] [head_y $rf_y $rf_length 1] [expr {$edge(B1) - $bottom_extent / 2.0}]
+strap VSS [expr {$rail_left + 0.5}] $rail_y
+strap vb [bar_x $rs_x $rs_pitch $rs_count 1] [head_y $rs_y $rs_length -1]
+
+# R_F's free heads rise in met1 to clear heights, vbn_raw above vbn
+set rf_top [head_y $rf_y $rf_length 1]
+set vbn_y [clear_height [expr {$rf_top + 1.0}] 0.05]
+set vbn_raw_y [clear_height [expr {$vbn_y + 1.5}] 0.05]
+foreach {net bar y} [list vbn $rf_bars $vbn_y vbn_raw 1 $vbn_raw_y] {
+    set x [bar_x $rf_x $rf_pitch $rf_count $bar]
+    vwire m1 $x $rf_top [expr {$y + 0.2}] 0.3
+    strap $net $x $y
+}
 
 # MIM CAPACITORS
 # C_F sits on the array's centre. A met3 sheet under it takes the bottom plate to VSS, and
@@ -653,18 +699,6 @@ rect m3 $cf_left $cf_bottom $cf_right [expr {$cf_y + $cf_side / 2.0 + 0.5}]
 set vbn_x [dict get $right_spines vbn]
 hwire m4 [expr {$cf_x - 2.0}] [expr {$vbn_x + 0.5}] $bus_y 1.0
 
-# Stacks from met4 or met3 down to a met1 spine, stepping 0.8 um per via
-proc stack {x y from} {
-    if {$from == 4} {
-        via3 $x $y
-        vwire m3 $x $y [expr {$y + 0.8}] 0.6
-        set y [expr {$y + 0.8}]
-    }
-    via2 $x $y
-    vwire m2 $x $y [expr {$y + 0.8}] 0.6
-    via1 $x [expr {$y + 0.8}]
-    return [expr {$y + 0.8}]
-}
 set y [expr {$edge(B2) + 1.0}]
 vwire m4 $vbn_x $bus_y $y 1.0
 dict lappend spine_points vbn [stack $vbn_x $y 4]
