@@ -29,14 +29,15 @@ shell python3 $ROOT/benches/restart.py
 source static.sp
 
 * OPERATING POINT, THEN THE OUTPUT SWEEP
-* The LNA source is swept with 20 mV of headroom for the 1 kOhm, so the pins cover 0.4 to 1.6 V.
+* The LNA source is swept with 50 mV of headroom for the 1 kOhm, so the pins cover 0.4 to
+* 1.6 V at every code up to 40 uA.
 op
 let vb = v(xcore.vb)
 let ok_op = v(bias_ok)
 let vccd_op = v(vccd)
 let running = (vb gt 0.3) and (vb lt 0.8) and (ok_op gt 0.9*vccd_op) and ($wake_ok eq 1)
 if running
-  dc vbias 0.41 1.63 0.01
+  dc vbias 0.41 1.65 0.01
   let vbmin = vecmin(v(xcore.vb))
   let swept = (vbmin gt 0.3) and (vecmin(v(iout1)) le 0.4) and (vecmax(v(iout1)) ge 1.6)
   meas dc ref1 find i(vs1) when v(iout1)=1.0
