@@ -161,13 +161,30 @@ cells.spice.
 
 The analog core `oribias_core` is drawn by `layout/oribias_core.tcl` in Magic, from the kit's
 own device generators, and signed off on its own by `signoff/oribias_core.toml`. The script
-places five device rows and wires them through met2 tracks between the rows and met1 spines
-beside them:
+places a row of group switches, the output array, one PMOS row and one row of small NMOS
+devices, and wires them through met2 tracks between the rows and met1 spines beside them:
 
-- the 16 output fingers and the bias branch's two in two common-centroid rows
-  (`X A B C D R D C B A X` and `X D C B A R A B C D X`), with the cascodes above in the order
-  of the first row. The output gates share one vbn line, and the bias branch's gates have
-  their own line to vbn_raw.
+- the output array, in 5 um halves of the units: four bottom rows of nineteen places with a
+  cascode row beside each in the same order. Each output's eight units (64 halves in all)
+  and the bias branch's four halves fill seventeen places of a row, with a dummy at each end.
+  The script gives the first two rows (unit `24` is output 2's group 4, `2u` its always-on
+  unit, `R` the bias branch, `X` a dummy), and the other two are these turned about the
+  array's centre:
+
+      X 14 24 34 44 44 34 24 14 R 34 44 14 24 24 14 44 34 X
+      X 32 42 12 22 2u 1u 4u 3u R 11 21 31 41 42 32 22 12 X
+
+  The two halves of every unit are therefore point-symmetric about the centre, and every
+  group, every output and the bias branch, which takes the centre column, have their
+  centroids on it. The output gates share one vbn line, and the bias branch's gates have
+  their own line to vbn_raw. A bottom row and its cascode row share the tracks between them,
+  on which each output's line runs beside its own mid nodes, so no two outputs run side by
+  side.
+- the group switches in one row below the array: the sixteen NMOS switches MSN to VSS, then
+  the sixteen PMOS switches MSP from vbc in an n-well of their own on VDDA. Each off line has
+  one track below the row for both of its gates. The group lines (cu, c1, c2 and c4 of each
+  mirror) join their cascode rows through spines at the left of the array, beside the mid
+  nodes and the outputs.
 - one PMOS row. It starts with the leg cascodes M5C and M6C on a common centroid
   (`5 6 6 5 5 6 6 5` between dummies), with the leg check's cascode M6CR beside them. M3 to
   M6 follow, interdigitated with dummies at the ends, M5 and M6 on a common centroid. The
@@ -180,10 +197,11 @@ beside them:
   (5/4 fingers, eight of them in M12) next to it, then the detector's mirror (M13 and M10),
   the leg check's MDR and MDR2, and the start-up group at the end.
 - R_S and R_F as straight res_high_po bars joined by met1, a dummy bar at each end of each
-  group, and C_F as six MIM units over the mirror array. The start-up's CX sits over the
-  small devices.
+  group, in the free space right of the array, where only static tracks pass over them on
+  their way to the spines. Their straps run in met3 from heights that no track crosses. C_F
+  is one MIM unit on the array's centre, and the start-up's CX sits over the small devices.
 
-Every row has a tap strip on each side, tied to VSS (or VDDA in the PMOS row's well). Every
+Every row has a tap strip on each side, tied to VSS (or VDDA in the PMOS wells). Every
 low-Vt PMOS has its source on vddh, the header's drain, and its body on VDDA, so the whole
 PMOS row shares one well. The power-down pull-ups MPU, MHD and MHL also have their sources on
 vddh. M16 and M17 are the exception, since their sources sit on vdet behind MDS, whose gate
@@ -215,16 +233,18 @@ pd_current must catch the microamps that the vpc diode and the legs draw. The ol
 fault, MEN's gate on VDDA, no longer does harm behind the header, so it stays in the
 configuration as a listed miss (design notes, "Start-up fault made harmless by the header").
 
-The met1 spines at the right of the rows carry the logic nets at their far side and the
-static bias nets next to vbn_raw and vbn, because the release of byp_ab once kicked C_F
+The met1 spines at the right of the rows carry the logic nets, the off lines among them, at
+their far side and the static bias nets next to vbn_raw and vbn, because the release of byp_ab once kicked C_F
 through the spine beside vbn_raw (design notes, "Bypass release kicked through a spine").
 The same holds between the rows: the gate tracks of the small NMOS row keep vbc between vb
-and a, away from byp_a and byp_ab.
+and a, away from byp_a and byp_ab. The off lines are treated as logic lines too. They run
+below the switch row, apart from vbc and the group lines above it.
 
-The start-up's node x is labelled `xstartup_x` and the reference's vpc `xref_vpc`, their
-names in the flat extraction. To fit the generators, R_S became four 1.41 x 56.85 um bars,
-R_F 40 bars of 0.35 x 99.2 um and C_F six 28.87 um MIM units (design notes, "Resistor heads
-at the kit's widths").
+The start-up's node x is labelled `xstartup_x`, the reference's vpc `xref_vpc` and the group
+lines `xmirror1_cu` to `xmirror4_c4`, their names in the flat extraction, so that a bench can
+probe them on any extracted core. To fit the generators, R_S became four 1.41 x 56.85 um
+bars, R_F 40 bars of 0.35 x 99.2 um and C_F one 28.87 um MIM unit (design notes, "Resistor
+heads at the kit's widths").
 
 ## Ports
 
