@@ -333,9 +333,9 @@ foreach {k g} $switch_lines {
     lappend group_lines [cascode_gate $k$g]
     lappend group_mids [mid_net $k$g]
 }
-set outer_units [lsort -unique [lmap unit [lindex $half_rows 0] {expr {$unit in {X R} ? [continue] : $unit}}]]
-set inner_units [lsort -unique [lmap unit [lindex $half_rows 1] {expr {$unit in {X R} ? [continue] : $unit}}]]
-set outputs_out {iout1 iout2 iout3 iout4}
+set outer_units [lsort -unique [lsearch -all -inline -not -regexp [lindex $half_rows 0] {^[XR]$}]]
+set inner_units [lsort -unique [lsearch -all -inline -not -regexp [lindex $half_rows 1] {^[XR]$}]]
+set output_nets {iout1 iout2 iout3 iout4}
 
 # Strip tracks of a row pair: each output's line with its own mid nodes, so that no two outputs
 # run side by side
@@ -765,7 +765,7 @@ proc pin {name layer x y index} {
     if {$index > 0} {port make $index}
 }
 set index 1
-foreach net $outputs_out {
+foreach net $output_nets {
     pin $net m2 [expr {$pin_left + 0.3}] $iout_pin($net) $index
     incr index
 }
