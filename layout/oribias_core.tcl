@@ -121,6 +121,7 @@ proc geometry {type} {
 # met1 run from the devices to their tracks, and met1 spines beside the rows join a net's
 # tracks. Taps are li strips, so the met1 stubs cross them freely.
 set track_pitch 0.8
+set spine_pitch 0.8
 set tracks {}             ;# {net y} -> {xmin xmax}
 set spine_points {}       ;# net -> heights where its right spine takes a via
 
@@ -521,7 +522,7 @@ foreach k $outputs {
 }
 set k 0
 foreach net $left_order {
-    dict set left_spines $net [expr {-4.5 - $k}]
+    dict set left_spines $net [expr {-4.5 - $spine_pitch * $k}]
     incr k
 }
 set right_order [concat VDDA $off_lines \
@@ -529,12 +530,12 @@ set right_order [concat VDDA $off_lines \
 set right_spines {}
 set k 0
 foreach net $right_order {
-    dict set right_spines $net [expr {$row_right + 3.0 + $k}]
+    dict set right_spines $net [expr {$row_right + 3.0 + $spine_pitch * $k}]
     incr k
 }
 set vss_left [dict get $left_spines VSS]
 set vdda_right [dict get $right_spines VDDA]
-set pin_left [expr {-4.5 - [llength $left_order] - 1.5}]
+set pin_left [expr {-4.5 - $spine_pitch * [llength $left_order] - 1.5}]
 
 # Tap strips 1.2 um outside both edges of a row; dir as in row_device
 proc row_taps {edge dir extent} {
