@@ -108,7 +108,7 @@ if $good eq 1
   end
   foreach k 1 2 3 4
     let dev = 100*(4*cur{$k}[0]/cur{$k}[3] - 1)
-    echo "code0_dev_pct = $&dev"
+    echo "code0_dev{$k}_pct = $&dev"
   end
 end
 .endc
