@@ -118,14 +118,6 @@ T {off high (the shifter's power-down state) turns the group off} 280 -440 0 0 0
 T {Switches are small because they move only a cascode gate's charge.
 L 0.5 keeps their leakage off the gate lines.} 1000 -440 0 0 0.2 0.2 {}
 T {always-on unit} 40 -250 0 0 0.2 0.2 {}
-T {2 fingers} 40 -150 0 0 0.15 0.15 {}
-T {2 fingers} 40 -20 0 0 0.15 0.15 {}
 T {group 1, 1 unit} 460 -250 0 0 0.2 0.2 {}
-T {2 fingers} 460 -150 0 0 0.15 0.15 {}
-T {2 fingers} 460 -20 0 0 0.15 0.15 {}
 T {group 2, 2 units} 880 -250 0 0 0.2 0.2 {}
-T {4 fingers} 880 -150 0 0 0.15 0.15 {}
-T {4 fingers} 880 -20 0 0 0.15 0.15 {}
 T {group 4, 4 units} 1300 -250 0 0 0.2 0.2 {}
-T {8 fingers} 1300 -150 0 0 0.15 0.15 {}
-T {8 fingers} 1300 -20 0 0 0.15 0.15 {}
