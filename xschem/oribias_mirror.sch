@@ -9,21 +9,25 @@ N 20 -120 20 -90 {}
 N 20 -90 20 -60 {}
 N -100 -180 -100 -150 {}
 N -100 -150 -100 -120 {}
+N -100 -270 -100 -240 {}
 N 440 -300 440 -180 {}
 N 440 -120 440 -90 {}
 N 440 -90 440 -60 {}
 N 320 -180 320 -150 {}
 N 320 -150 320 -120 {}
+N 320 -270 320 -240 {}
 N 860 -300 860 -180 {}
 N 860 -120 860 -90 {}
 N 860 -90 860 -60 {}
 N 740 -180 740 -150 {}
 N 740 -150 740 -120 {}
+N 740 -270 740 -240 {}
 N 1280 -300 1280 -180 {}
 N 1280 -120 1280 -90 {}
 N 1280 -90 1280 -60 {}
 N 1160 -180 1160 -150 {}
 N 1160 -150 1160 -120 {}
+N 1160 -270 1160 -240 {}
 N -100 -150 -60 -150 {}
 N -60 -150 -20 -150 {}
 N 320 -150 360 -150 {}
@@ -52,7 +56,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} -20 -30 0 0 {name=l4 lab=vbn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -210 0 0 {name=MSPU W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -120 -90 0 0 {name=MSNU W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -100 -240 0 0 {name=l5 lab=vbc}
+C {devices/lab_pin.sym} -100 -270 0 0 {name=l5 lab=vbc}
 C {devices/lab_pin.sym} -100 -210 0 1 {name=l6 lab=VDDA}
 C {devices/lab_pin.sym} -100 -90 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -100 -60 0 0 {name=l8 lab=VSS}
@@ -66,7 +70,7 @@ C {devices/lab_pin.sym} 440 -30 0 1 {name=l13 lab=VSS}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l14 lab=vbn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -210 0 0 {name=MSP1 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -90 0 0 {name=MSN1 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -240 0 0 {name=l15 lab=vbc}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l15 lab=vbc}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l16 lab=VDDA}
 C {devices/lab_pin.sym} 320 -90 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 320 -60 0 0 {name=l18 lab=VSS}
@@ -80,7 +84,7 @@ C {devices/lab_pin.sym} 860 -30 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l24 lab=vbn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -210 0 0 {name=MSP2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -90 0 0 {name=MSN2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 740 -240 0 0 {name=l25 lab=vbc}
+C {devices/lab_pin.sym} 740 -270 0 0 {name=l25 lab=vbc}
 C {devices/lab_pin.sym} 740 -210 0 1 {name=l26 lab=VDDA}
 C {devices/lab_pin.sym} 740 -90 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 740 -60 0 0 {name=l28 lab=VSS}
@@ -94,7 +98,7 @@ C {devices/lab_pin.sym} 1280 -30 0 1 {name=l33 lab=VSS}
 C {devices/lab_pin.sym} 1240 -30 0 0 {name=l34 lab=vbn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -210 0 0 {name=MSP4 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -90 0 0 {name=MSN4 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -240 0 0 {name=l35 lab=vbc}
+C {devices/lab_pin.sym} 1160 -270 0 0 {name=l35 lab=vbc}
 C {devices/lab_pin.sym} 1160 -210 0 1 {name=l36 lab=VDDA}
 C {devices/lab_pin.sym} 1160 -90 0 1 {name=l37 lab=VSS}
 C {devices/lab_pin.sym} 1160 -60 0 0 {name=l38 lab=VSS}
@@ -121,3 +125,5 @@ T {always-on unit} 40 -250 0 0 0.2 0.2 {}
 T {group 1, 1 unit} 460 -250 0 0 0.2 0.2 {}
 T {group 2, 2 units} 880 -250 0 0 0.2 0.2 {}
 T {group 4, 4 units} 1300 -250 0 0 0.2 0.2 {}
+T {cascode, W/L 5 a unit at 5 uA keeps Vdsat near 0.1 V, L 2 for output resistance} 1380 -170 0 0 0.2 0.2 {}
+T {W/L 1.25 a unit at 5 uA: low gm for noise, 80 um2 of gate a unit for matching} 1380 -50 0 0 0.2 0.2 {}
