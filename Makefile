@@ -81,7 +81,7 @@ model-params: build
 
 # Records for the datasheet, too long for CI. Each bench's table and log land in
 # build/records, failures too, with the commit and date of the run in build/records/run.txt.
-RECORD_BENCHES := temperature wakewave noisespec compcurve
+RECORD_BENCHES := temperature wakewave noisespec compcurve filtertau
 
 records: build
 	@mkdir -p build/records
