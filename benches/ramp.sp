@@ -81,6 +81,7 @@ vs4_late vlna n4_late 0
 vtend tend_node 0 {tend}
 vvccd vccd_node 0 {vccd}
 
+.option klu
 .tran 10n {tend} 0 50n
 
 .control

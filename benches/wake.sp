@@ -19,17 +19,18 @@ ven en_src 0 pwl(0 0 0.7u 0 0.701u {vccd} 500u {vccd} 500.001u 0 502u 0 502.001u
 + 504u {vccd} 504.001u 0 504.5u 0 504.501u {vccd} 1000.02u {vccd} 1000.021u 0 1000.12u 0 1000.121u {vccd})
 
 * CLOCK
-* Each burst's clock window ends about 3 us after the latest ready seen at any corner, and
-* a kit clock gate stops the clock one cycle after ready rises, because every clocked cycle
-* costs more CPU time than the rest of the run. The raw clock ends with the window, since
-* each raw cycle still toggles the gate. force keeps the clock running while en falls in
-* READY, and allow bounds it where ready never rises. The clock is also stopped in burst 2's
-* power-down.
-vclk1 clk_raw clk_b pulse(0 {vccd} 50n 1n 1n 49n 100n 80)
-vclk2 clk_b clk_c pulse(0 {vccd} 499.95u 1n 1n 49n 100n 122)
-vclk3 clk_c 0 pulse(0 {vccd} 999.95u 1n 1n 49n 100n 78)
-vallow allow 0 pwl(0 {vccd} 8.1u {vccd} 8.101u 0 501.8u 0 501.801u {vccd} 512.2u {vccd}
-+ 512.201u 0 1000u 0 1000.001u {vccd} 1007.8u {vccd} 1007.801u 0)
+* Each burst's clock window ends about 1.1 us after the latest ready seen at any corner
+* (3.95 us after en), and a kit clock gate stops the clock one cycle after ready rises,
+* because every clocked cycle costs more CPU time than the rest of the run. The raw clock
+* ends with the window, since each raw cycle still toggles the gate at about a third of the
+* cost of a clocked one (design notes, "Wake bench time"). force keeps the clock running
+* while en falls in READY, and allow bounds it where ready never rises. The clock is also
+* stopped in burst 2's power-down.
+vclk1 clk_raw clk_b pulse(0 {vccd} 50n 1n 1n 49n 100n 57)
+vclk2 clk_b clk_c pulse(0 {vccd} 499.95u 1n 1n 49n 100n 97)
+vclk3 clk_c 0 pulse(0 {vccd} 999.95u 1n 1n 49n 100n 52)
+vallow allow 0 pwl(0 {vccd} 5.8u {vccd} 5.801u 0 501.8u 0 501.801u {vccd} 509.7u {vccd}
++ 509.701u 0 1000u 0 1000.001u {vccd} 1005.2u {vccd} 1005.201u 0)
 vforce force 0 pwl(0 0 499.9u 0 499.901u {vccd} 500.5u {vccd} 500.501u 0
 + 999.9u 0 999.901u {vccd} 1000.4u {vccd} 1000.401u 0)
 xready_n ready 0 0 vccd_buf vccd_buf ready_n sky130_fd_sc_hd__inv_1
