@@ -48,6 +48,7 @@ vs4 vlna n4 0
 vtend tend_node 0 {tend}
 .csparam code={code}
 
+.option klu
 .tran 10n {tend} 0 50n
 
 .control

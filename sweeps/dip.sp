@@ -75,6 +75,7 @@ vvccd vccd_node 0 {vccd}
 .csparam tdip={tdip}
 .csparam tback={tback}
 
+.option klu
 .tran 10n {tstop} 0 50n
 
 .control
