@@ -359,3 +359,97 @@ belong to the programmable ratio, R40 and R45 to the macro drawn whole.
      - moderate
      - The project's row is settle at most 3.5 us.
      - wake bench, settle_margin.
+
+Review of the ratio revision
+----------------------------
+
+The built supply-proof revision was reviewed again (R46 to R49), and the programmable ratio
+was reviewed against the built netlists before it was built (R50 to R53), together with the
+ratio's rows of the revision's own review (R36, R42, R44) and the shifters' leakage (R58).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - A clocked synchroniser for the 16 setting bits would add about 64 flops, pass the
+       wake bench's run limit and overfill the flow's die.
+     - serious
+     - Sixteen latches, transparent while pd is high, holding from the edge at which pd
+       falls. No synchroniser. The flow's die grew from 50 to 60 um square.
+     - seq bench (every setting, reset with the new inputs); flow rows; the wake run's CPU
+       time in the README.
+   * - R42
+     - Switching groups in a running core would move every output by tens of percent
+       through vbn and vbc.
+     - moderate
+     - Settings are taken only while the macro is off, and every wake starts with the
+       bypass closed.
+     - seq bench: a change four or more cycles after en rises waits for the next OFF.
+   * - R44
+     - A one-finger group cannot sit on the array's centroid.
+     - minor
+     - Every unit is two 5 um halves placed point-symmetrically about the array's centre,
+       each with its cascode half in the same column order.
+     - layout script; ratio_err on the extracted core.
+   * - R46
+     - The supply-dip cases made the CI ramp bench about four times dearer and gate nothing.
+     - moderate
+     - The dips run in a deck of their own under ``make records``, at the corners of both
+       configurations.
+     - ``sweeps/dips.toml``; the README's bench time table.
+   * - R47
+     - The CI budget in absolute minutes differs threefold between machines.
+     - moderate
+     - Budgets are counted in W, one wake run at tt of commit 39f38cf on the same machine.
+     - the README's CI time section, with W measured beside the run.
+   * - R48
+     - A VDDA dip to 1.2 V in READY leaves every output 60 to 66% low at the cold corners
+       with ready high.
+     - moderate
+     - None in this revision. The datasheet states 1.5 V as the deepest dip that holds.
+     - the dip record under ``make records``.
+   * - R49
+     - The planted start-up fault's opening lines described a failure that the header
+       prevents.
+     - minor
+     - The patch now says what the slip does behind the header and why no row catches it.
+     - the faults check of ``signoff/oribias.toml`` (a listed miss).
+   * - R50
+     - The ratio's devices make the wake about 1.6 times dearer, and code rows on the
+       transistor-level wake would pass the bench budget.
+     - serious
+     - The ratio bench wakes the core from bench sources with the bypass closed. The code
+       rows' settling comes from one-burst wakes with the sequencer's RTL (codewake bench).
+       The wake's clock windows end 1.1 us after the latest ready.
+     - the README's bench time table in W (the budget is not met, see CI time).
+   * - R51
+     - Units whose cascode is off still load vbn, so R_F C_total moves with the code.
+     - moderate
+     - C_F is one MIM unit, chosen at code 3. R_F C_total spans 60 to 87 us over codes and
+       corners, and every settling wait is sized from the largest case.
+     - settle_code at codes 0 and 7 at ss; the filter time constant record.
+   * - R52
+     - A lone NMOS cannot pass vbc to a group's cascode gates on a slow ramp at ss.
+     - moderate
+     - The vbc side of each switch pair is a low-Vt PMOS with its gate on the group's off
+       line, so its drive is vbc itself.
+     - ramp bench, which prints each enabled line's offset from vbc when ready rises.
+   * - R53
+     - A code change within two to three edges of en rising is still taken, and one at the
+       closing edge can latch a mixed code.
+     - minor
+     - The rule is that code and oe change only while en is low, two cycles before it
+       rises, and a change four or more cycles after en rises waits for the next OFF.
+     - seq bench, both sides of the window.
+   * - R58
+     - Sixteen more shifters might pass pd_margin's 25 nA at fs, 85 C.
+     - moderate
+     - One shifter draws about 0.02 nA from VDDA in power-down there, so none was needed.
+       The antenna diodes belong to the macro drawn whole, not built yet.
+     - pd_margin at the locked and skew corners.
