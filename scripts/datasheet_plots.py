@@ -1,13 +1,21 @@
 #!/usr/bin/env python3
-"""Plots of the datasheet, from the records that "make records" leaves in build/records.
+"""Plots of the datasheet.
 
 Usage: datasheet_plots.py RECORDS DOC
-Writes DOC/datasheet_temperature.png, _wake.png, _noise.png and _compliance.png. A missing or
-unreadable record stops the script, so that no plot is drawn from part of a run.
+       datasheet_plots.py codes CLONE DOC COMMIT DATE
+The first form reads the records that "make records" leaves in build/records and writes
+DOC/datasheet_temperature.png, _wake.png, _noise.png and _compliance.png. The second reads
+the ratio bench of the sign-off run in CLONE/build/signoff/oribias and writes
+DOC/datasheet_codes.png, naming the run by COMMIT and DATE. A missing or unreadable record
+stops the script, so that no plot is drawn from part of a run.
 """
 import csv
 import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent))
+from datasheet_table import CODES, OUTPUTS  # noqa: E402
+from results_table import values  # noqa: E402
 
 import matplotlib
 
@@ -117,7 +125,32 @@ def compliance(records, out, source):
     finish(figure, axes, out / "datasheet_compliance.png", source)
 
 
+def codes(spec, out, source):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, label, colour in CORNERS:
+        means = []
+        for code in CODES:
+            found = values(spec, "ratio", corner, f"i{code}_ua")
+            if len(found) != OUTPUTS:
+                raise ValueError(f"{len(found)} values of i{code}_ua at {corner}, not {OUTPUTS}")
+            means.append(sum(found) / OUTPUTS)
+        axes.plot(list(CODES), means, "o-", color=colour, label=label)
+    axes.plot(list(CODES), [5 * (code + 1) for code in CODES], "k:", label="5 uA x (code + 1)")
+    axes.set_xlabel("code")
+    axes.set_ylabel("Output current, mean of four (uA)")
+    axes.legend(fontsize=7)
+    finish(figure, axes, out / "datasheet_codes.png", source)
+
+
 def main():
+    if len(sys.argv) == 6 and sys.argv[1] == "codes":
+        clone, out = pathlib.Path(sys.argv[2]), pathlib.Path(sys.argv[3])
+        source = f"ratio bench of the CI run of commit {sys.argv[4]} ({sys.argv[5]}), extracted core"
+        try:
+            codes(clone / "build/signoff/oribias/spec", out, source)
+        except (OSError, ValueError) as error:
+            sys.exit(f"datasheet_plots: {error}")
+        return
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     records, out = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])

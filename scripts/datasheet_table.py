@@ -5,7 +5,7 @@ Usage: datasheet_table.py CLONE DATE COMMIT
 In the first form CLONE holds build/signoff/oribias and build/signoff/oribias_skew from one
 sign-off run. Min and max are taken over the three corners and every value printed (each
 output, burst or supply case); typ is the mean at tt, or the value at the one corner a row
-is run at. The second table gives the worst value at each process skew corner. In the
+is run at. The second table gives the worst value at each process skew corner, and the third the output current at each code. In the
 second form RECORDS is the records folder of one `make records` run, and the table gives the
 worst output error through each supply dip at every corner of both configurations. DATE and
 COMMIT name the run. The tables go to standard output as reStructuredText, and
@@ -60,6 +60,9 @@ SKEW = [
 ]
 SKEW_PD = ("Power-down VDDA current, worst VCCD case", "pd", "idd_na", "nA", 1)
 
+CODES = range(8)
+OUTPUTS = 4
+
 # the dip's depth, as the dip record names it, and the supply it falls to
 DIPS = (("15", "1.5 V"), ("12", "1.2 V"))
 
@@ -112,6 +115,21 @@ def skew_rows(skew):
     return rows
 
 
+def code_rows(spec):
+    """Each code's current over the four outputs at each corner, from the ratio bench."""
+    rows = []
+    for code in CODES:
+        cells = []
+        for corner in CORNERS:
+            found = values(spec, "ratio", corner, f"i{code}_ua")
+            if len(found) != OUTPUTS:
+                sys.exit(f"datasheet_table: {len(found)} values of i{code}_ua at {corner}, not {OUTPUTS}")
+            low, high = min(found), max(found)
+            cells.append(f"{low:.2f}" if f"{low:.2f}" == f"{high:.2f}" else f"{low:.2f} to {high:.2f}")
+        rows.append([str(code), f"{5 * (code + 1)}"] + cells)
+    return rows
+
+
 def dip_rows(spec):
     return [[corner] + [cell(worst(spec, "dip", corner, f"dip_err_pct_{level}"), 2) for level, _ in DIPS]
             for corner in CORNERS + SKEW_CORNERS]
@@ -149,6 +167,7 @@ def main():
                     mismatch(spec), None, "%", 3, EXTRACTED))
 
     skews = skew_rows(skew)
+    codes = code_rows(spec)
 
     print(f".. Written by scripts/datasheet_table.py from the CI run of commit {commit} ({run_date}).")
     print()
@@ -158,6 +177,11 @@ def main():
     print()
     table(["Parameter", "sf, 85 C, 1.98 V", "fs, 85 C, 1.98 V", "sf, -40 C, 1.62 V", "fs, -40 C, 1.62 V",
            "Unit"], skews)
+    print()
+    print("Output current at each code, every output enabled, woken with the bypass closed (ratio bench,"
+          " extracted core, uA over the four outputs):")
+    print()
+    table(["Code", "Nominal (uA)", "tt", "ss", "ff"], codes)
 
 
 if __name__ == "__main__":

@@ -53,7 +53,20 @@ def fake_run(tmp_path, iout):
                 text += f"{name} = 1.0\n"
             log.write_text(text)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\nmismatch,tt,0.33,%,x\n")
+    fake_codes(spec)
     return tmp_path
+
+
+def fake_codes(spec, currents=None):
+    """Ratio logs with 5 uA x (code + 1) on every output unless given."""
+    for corner in CORNERS:
+        text = ""
+        for code in range(8):
+            for value in (currents or {}).get((corner, code), [5.0 * (code + 1)] * 4):
+                text += f"i{code}_ua = {value}\n"
+        path = spec / "ratio" / corner
+        path.mkdir(parents=True, exist_ok=True)
+        (path / "run.log").write_text(text)
 
 
 def output_row(stdout, parameter):
@@ -147,3 +160,27 @@ def test_garbled_dip_figure_fails(tmp_path):
     log = records / "dip/spec/dip/ss/run.log"
     log.write_text(log.read_text().replace("dip_err_pct_15 = 1.0", "dip_err_pct_15 = 1.0.3"))
     assert run_dips(records).returncode != 0
+
+
+def code_row(stdout, code):
+    lines = stdout.splitlines()
+    start = lines.index("   * - Code") + 5
+    start = lines.index(f"   * - {code}", start)
+    return [line.split("- ", 1)[1] for line in lines[start + 1:start + 5]]
+
+
+def test_code_table_known_answer(tmp_path):
+    run = full_run(tmp_path)
+    fake_codes(tmp_path / "build/signoff/oribias/spec",
+               {("ss", 0): [4.81, 4.80, 4.82, 4.79], ("ff", 7): [39.7, 39.72, 39.71, 39.7]})
+    out = run_script(run)
+    assert out.returncode == 0, out.stderr
+    assert code_row(out.stdout, 0) == ["5", "5.00", "4.79 to 4.82", "5.00"]
+    assert code_row(out.stdout, 7) == ["40", "40.00", "40.00", "39.70 to 39.72"]
+    assert code_row(out.stdout, 3) == ["20", "20.00", "20.00", "20.00"]
+
+
+def test_code_table_needs_every_output(tmp_path):
+    run = full_run(tmp_path)
+    fake_codes(tmp_path / "build/signoff/oribias/spec", {("tt", 5): [30.0, 30.0, 30.0]})
+    assert run_script(run).returncode != 0
