@@ -717,8 +717,11 @@ the four skew corners (``sweeps/dips.toml``). The deck and its figures are those
 dip cases. Both lanes share the case subcircuit with the ramp bench
 (``benches/ramp_case.spice``), and the sequencer lane with its clock sits in
 ``benches/ramp_lane.sv``. Without the dip cases, the ramp bench's 1 us run at tt took 40 s
-of CPU time on the machine of the CI run of commit 211681a (``signoff sim
-signoff/oribias.toml ramp --corner tt --at tramp=1e-6``, on commit 39f38cf with the split).
+of CPU time on commit 866f98b, which made the split on the core of commit 39f38cf (``signoff
+sim signoff/oribias.toml ramp --corner tt --at tramp=1e-6``, on a machine where W, one wake
+run at tt of 39f38cf, is 17.0 CPU-minutes). The dip deck on the same commit read 0.36% for
+the dip to 1.5 V and 3.28% for the dip to 1.2 V at tt (``signoff sim sweeps/dips.toml dip
+--corner tt``), as the ramp bench's dip cases did in the CI run of commit 211681a.
 
 Ready far off at the skew corners
 ---------------------------------
