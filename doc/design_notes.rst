@@ -1107,3 +1107,81 @@ is vbc, runs out of VSD first: with low resistors the higher current (26.5 uA pe
 against 19.3 uA) lifts vbc, and M6C sits at 0.08 V, in triode. M6 still sets the leg's
 current, but the cascode no longer shields it, which fits the 0.31% line figure of the
 crossing with low resistors.
+
+Output ratio array
+------------------
+
+Each output is now eight units of 5 uA. A unit is two bottom halves of 5 um by 8 um under
+two cascode halves of 5 um by 2 um, the old 10 um finger split in two. One unit conducts
+whenever oe is high, and groups of one, two and four units follow the three code bits, so
+an output sinks 5 uA x (code + 1). A group is switched at its cascode gates. A pfet_01v8_lvt
+(W = 2 um, L = 0.5 um) passes vbc to the group's cascode line and an nfet_01v8 (0.42/0.5)
+holds the line at VSS, both gated by the group's off line from its shifter. The PMOS's drive
+is vbc itself, which does not fall with VDDA on a slow ramp (design review R52). The bottom
+gates stay on vbn, so every unit that conducts runs at the unit's own density, and
+compliance does not move with the code.
+
+Each group keeps its own mid node between the bottom devices and the cascodes. With one mid
+node for the output, a group whose cascode is off would still conduct through the cascodes
+of the groups that are on.
+
+The lines are active high (off), because the up-shifter's default with VCCD absent is a high
+output. In power-down the lines follow the sequencer's latches, which are transparent then,
+but vbc is held at VSS, so every unit is off whatever the setting.
+
+The array holds the 64 output halves and the bias branch's four in four bottom rows of 17
+places with a dummy at each end, each with a cascode row in the same order. The script
+writes two rows and derives the other two by turning them about the array's centre, so
+every unit's two halves are point-symmetric by construction (R44). The bias branch takes
+the centre column. The 16 switch pairs sit in a row below the array, with the PMOS halves
+in a well of their own on VDDA, and the off lines leave the core on the right with the
+other logic lines, away from vbc, vbn and vbn_raw. The core grew from 58407 um2 to
+94746 um2 (334.0 um by 283.7 um), and its extracted wiring capacitance from 3039 fF to
+5736 fF. The 16 group lines are labelled in the top cell with their flat names
+(xmirror1_cu to xmirror4_c4), so that benches can probe them on any extraction.
+
+The ratio bench wakes the core from bench sources at each code with the bypass closed, then
+once with every oe low. On the extracted core (scratch configuration, branch work merged as
+commit 52fadf0) every output followed (code + 1)/4 of its code-3 current within 0.0013% at
+tt, 0.0016% at ss and 0.0051% at ff, and an output with oe low sank 0.022 nA, 0.015 nA and
+0.29 nA. At tt the outputs read 4.81, 19.23 and 38.45 uA at codes 0, 3 and 7.
+
+Gate load of the ratio array
+----------------------------
+
+A unit whose cascode is off keeps its bottom device on vbn in triode, so it loads vbn with
+its whole gate, while a conducting unit loads it with about two thirds (R51). The gates on
+vbn therefore grow as the code falls, and most with every output off. The old C_F of six
+MIM units is now one (about 1.7 pF), chosen at code 3, where the gates alone come close to
+the old total. ``sweeps/filtertau.sp`` (under ``make records``) injects a small current at
+vbn_raw and reads the -3 dB point of vbn against vbn_raw, which is 1/(2 pi R_F C_total)
+whatever the diode's impedance. On the schematic (commit b68d037) it read, in us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt
+     - ss
+     - ff
+   * - code 0
+     - 77.6
+     - 85.8
+     - 69.1
+   * - code 3
+     - 73.3
+     - 81.7
+     - 65.0
+   * - code 7
+     - 67.7
+     - 76.3
+     - 59.6
+   * - every output off
+     - 79.0
+     - 87.2
+     - 70.4
+
+The old core spanned 61 to 86 us. Every settling wait is sized from 87 us: the wake bench's
+bursts are 500 us apart, the ramp bench takes its final values 470 us after the last
+release, and the codewake bench 700 us after en. The slowest wake is at code 0, which the
+project's settle_code row runs at ss beside code 7.
