@@ -1181,7 +1181,8 @@ whatever the diode's impedance. On the schematic (commit b68d037) it read, in us
      - 87.2
      - 70.4
 
-The old core spanned 61 to 86 us. Every settling wait is sized from 87 us: the wake bench's
-bursts are 500 us apart, the ramp bench takes its final values 470 us after the last
-release, and the codewake bench 700 us after en. The slowest wake is at code 0, which the
+The old core spanned 61 to 86 us. The settling waits hold at least five of the largest
+time constant of the code each bench runs at: the wake bench's bursts are 500 us apart and
+the ramp bench takes its final values at least 430 us after each release (both at code 3,
+at most 82 us), and the codewake bench takes them 700 us after en (codes 0 and 7). The slowest wake is at code 0, which the
 project's settle_code row runs at ss beside code 7.
