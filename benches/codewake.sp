@@ -41,9 +41,9 @@ vs3 vlna n3 0
 vs4 vlna n4 0
 
 * RUN LENGTH
-* R_F C_total reaches about 120 us with every gate of the array on vbn (design notes, "Gate
-* load of the ratio array"), so the settled value is taken 700 us after en, more than five
-* time constants after the release.
+* R_F C_total reaches 86 us at code 0 at ss (design notes, "Gate load of the ratio array"),
+* so the settled value is taken 700 us after en, more than seven time constants after the
+* release.
 .param tend=701u
 vtend tend_node 0 {tend}
 .csparam code={code}
