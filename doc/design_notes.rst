@@ -1186,3 +1186,33 @@ time constant of the code each bench runs at: the wake bench's bursts are 500 us
 the ramp bench takes its final values at least 430 us after each release (both at code 3,
 at most 82 us), and the codewake bench takes them 700 us after en (codes 0 and 7). The slowest wake is at code 0, which the
 project's settle_code row runs at ss beside code 7.
+
+Wake bench time
+---------------
+
+W, one wake run at tt of commit 39f38cf, took 1013 s of user time (17.0 CPU-minutes) on the
+machine of this revision (``git worktree add build/w39 39f38cf``, ``make build`` and
+``signoff sim signoff/oribias.toml wake --corner tt`` there, under ``/usr/bin/time -v``).
+
+To find where the wake spends its time, the same deck was rerun with its time points counted
+per window after the run (scratch copies of the deck on commit 39f38cf). Of 72,783 saved
+points, the three clocked windows took 20,137 (0 to 9 us), 32,174 (499 to 513 us) and
+20,170 (999 to 1008 us), and the three quiet stretches between them about 100 each. In
+burst 1 the points came at about 3,700 per us while the gated clock ran, up to ready, and at
+about 1,170 per us after ready, when only the raw clock still toggled the kit's clock gate
+(4,195 points from 4.5 us to the window's end at 8.1 us).
+
+Two cuts were tried:
+
+- The clock gate moved into the event-driven domain (an XSPICE latch and AND behind bridges,
+  in place of the kit's dlclkp), so that a blocked raw cycle would cost the analog solution
+  nothing. The points after ready fell from 4,195 to 968, but those before ready rose from
+  15,944 to 28,533, since every edge now passed two bridges. The first 10 us took 497 s of
+  analysis against 349 s, so the change was dropped.
+- Each burst's clock window now ends about 1.1 us after the latest ready seen at any corner
+  (3.95 us after en in the CI run of commit 211681a) instead of about 3 us. The cycles cut
+  come after ready, when the kit gate has already stopped the macro's clock, so they tested
+  nothing. In burst 1 this removes about 2,300 of 20,100 points.
+
+Before ready every cycle is needed: the synchronisers, the 26-cycle bypass count and the
+five cycles to ready.
