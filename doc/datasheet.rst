@@ -5,9 +5,10 @@ oribias sinks four 20 uA bias currents for a receiver's LNA and mixer on SKY130.
 bootstrapped, self-biased threshold-voltage reference sets one current as VGS/R_S with a
 res_high_po resistor and mirrors it back into its own reference branch. A wide-swing
 cascode generator turns that current into two gate voltages, and four cascoded NMOS mirrors
-copy it to the outputs through an RC gate filter (about 4 MOhm and 10 pF). A sequencer on
-sky130_fd_sc_hd, on its own logic supply and clocked at 10 MHz, powers the core down
-between receive bursts. On wake-up it closes the filter's bypass switch until the reference
+copy it to the outputs through an RC gate filter (about 4 MOhm against the mirrors' gates and
+1.7 pF of MIM). Each output is built from eight 5 uA units, of which an output setting and
+an enable choose how many conduct. A sequencer on sky130_fd_sc_hd, on its own logic supply
+and clocked at 10 MHz, powers the core down between receive bursts. On wake-up it closes the filter's bypass switch until the reference
 reports that it runs, releases the bypass after a fixed count and raises ready once the
 outputs have settled. The reference's legs are cascoded and sit, with every low-Vt PMOS,
 behind a high-Vt header that is off in power-down. The reference reports that it runs only
@@ -126,6 +127,10 @@ level shifters and the sequencer's kit cells as schematic netlists around it.
 
 .. include:: datasheet_table.inc
 
+Output current against code at the three corners, from the same run:
+
+.. image:: datasheet_codes.png
+
 Output current over temperature
 -------------------------------
 
@@ -187,9 +192,9 @@ current to within 0.09% from 0.4 to 1.6 V and holds it down to about 0.3 V.
 Layout
 ------
 
-The core is drawn in Magic from the kit's own device generators (58407 um2, 357.7 um by
-163.3 um), with the 16 output fingers and the bias branch in one common-centroid array and
-C_F over it.
+The core is drawn in Magic from the kit's own device generators (94746 um2, 334.0 um by
+283.7 um), with the 64 output halves and the bias branch's four in one common-centroid array,
+each unit's two halves point-symmetric about its centre, and C_F over it.
 
 .. image:: oribias_core_layout.png
 
@@ -202,7 +207,8 @@ currents in amperes,
 
    I(T, VDDA) = I0 (1 + a1 (T - 27) + a2 (T - 27)^2)(1 + s (VDDA - 1.8)),
 
-the same for every output, zero in power-down, with bias_ok rising t_start after pd falls
+the code-3 current, of which output k carries oe_k (code_k + 1)/4 through the sequencer's
+own latches. It is zero in power-down, with bias_ok rising t_start after pd falls
 and the outputs rising with time constant tau from t_lag after bias_ok. Temperature and
 VDDA are ``real`` inputs. The parameters are fitted to the drawn core at one corner by
 ``make model-params CORNER=tt`` (or ss, ff), which writes ``oribias_params.txt`` in its run
