@@ -73,7 +73,7 @@ test:
 
 # Process, supply and temperature crossings outside the locked corners, run outside CI.
 # Each bench's table lands in build/crossings/BENCH/spec/table.md, failures too.
-CROSSING_BENCHES := dc line comp noise loop pd wake
+CROSSING_BENCHES := dc line comp noise loop pd ratio wake
 
 crossings: build
 	$(MAKE) -k $(CROSSING_BENCHES:%=crossing-%)
