@@ -1,8 +1,9 @@
 """Writes the README's tables of results from one sign-off run.
 
-Usage: results_table.py CLONE DATE COMMIT
-CLONE holds build/signoff/oribias, oribias_core and oribias_skew from the run; the other
-arguments name the run. The tables go to standard output, and README.md carries them as this
+Usage: results_table.py CLONE DATE COMMIT W_MINUTES
+CLONE holds build/signoff/oribias, oribias_core and oribias_skew from the run; DATE and
+COMMIT name the run, and W_MINUTES is W, the CPU time of one wake run at tt of commit 39f38cf
+on the machine of the run, in which the bench times are also given. The tables go to standard output, and README.md carries them as this
 script wrote them.
 """
 import json
@@ -34,6 +35,12 @@ ROWS = [
     ("line_fine", "Output change, VDDA 1.62 to 1.98 V, cascoded legs (project row)", "at most 0.3%"),
     ("pd_margin", "VDDA current in power-down, VCCD 0, 1.62, 1.98 V (project row)", "at most 25 nA"),
     ("settle_margin", "Outputs within 1% after en, every burst (project row)", "at most 3.5 us"),
+    ("ratio_err", "Each output at every code against (code + 1)/4 of its code-3 value (project row)", "at most 1%"),
+    ("off_current", "Current of an output with oe low (project row)", "at most 1 nA"),
+    ("settle_code", "Outputs within 1% after en at codes 0 and 7, ss, one burst (project row)", "at most 5 us"),
+    ("noise_code7", "Output noise at 100 kHz at code 7 (project row)", "at most 8.5 pA/rtHz"),
+    ("comp_code7", "Output change, output 0.4 to 1.6 V, at code 7 (project row)", "at most 1%"),
+    ("ratio_mismatch", "Code 0 against a quarter of code 3, sigma of 30 samples, tt (stretch)", "at most 1%"),
     ("model", "Model against the transistors, -40 to 85 C", "at most 3%"),
     ("logic_bench", "Failures in the sequencer's bench", "none"),
     ("logic_reset", "Unknown sequencer outputs after reset", "none"),
@@ -48,6 +55,8 @@ SKEW_ROWS = [
     ("ramp_ready", "Outputs at ready against final, VDDA ramp", "at most 1%"),
     ("stability", "Phase margin of the reference loop", "at least 60 deg"),
     ("pd_margin", "VDDA current in power-down, VCCD 0, 1.62, 1.98 V", "at most 25 nA"),
+    ("ratio_err", "Each output at every code against (code + 1)/4 of its code-3 value", "at most 1%"),
+    ("off_current", "Current of an output with oe low", "at most 1 nA"),
 ]
 
 
@@ -86,10 +95,11 @@ def values(spec, bench, corner, name):
 
 
 def main():
-    if len(sys.argv) != 4:
+    if len(sys.argv) != 5:
         sys.exit(__doc__)
     root = pathlib.Path(sys.argv[1])
     run_date, commit = sys.argv[2:4]
+    w_minutes = float(sys.argv[4])
     run = root / "build/signoff/oribias"
     report = json.load(open(run / "report.json"))
     spec = run / "spec"
@@ -167,11 +177,12 @@ def main():
 
     # CPU
     print("CPU time of each bench in the same run, read from its run folders")
-    print("(`scripts/bench_times.py build/signoff/oribias/spec` and `build/signoff/oribias_skew/spec`):")
+    print(f"(`scripts/bench_times.py build/signoff/oribias/spec {w_minutes:g}` and the same for")
+    print(f"`build/signoff/oribias_skew/spec`), also in units of W = {w_minutes:g} CPU-minutes:")
     print()
-    print("\n".join(table(bench_times(spec))))
+    print("\n".join(table(bench_times(spec), w_minutes)))
     print()
-    print("\n".join(table(bench_times(root / "build/signoff/oribias_skew/spec"))))
+    print("\n".join(table(bench_times(root / "build/signoff/oribias_skew/spec"), w_minutes)))
 
 
 if __name__ == "__main__":

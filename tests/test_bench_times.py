@@ -85,3 +85,22 @@ def test_empty_or_missing_folder_fails(tmp_path):
     for target in (tmp_path, tmp_path / "absent"):
         out = subprocess.run([sys.executable, str(SCRIPT), str(target)], capture_output=True, text=True)
         assert out.returncode != 0
+
+
+def test_table_in_units_of_w(tmp_path):
+    make_run(tmp_path, "wake", "tt", 1000, 2020)
+    make_run(tmp_path, "dc", "tt", 1000, 1102)
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), "17"], capture_output=True, text=True)
+    assert out.returncode == 0, out.stderr
+    rows = [l for l in out.stdout.splitlines() if l.startswith("| ") and "---" not in l]
+    assert rows[0] == "| Bench | Runs | CPU-minutes | W | Longest run |"
+    assert rows[1] == "| wake | 1 | 17.0 | 1.00 | 1020 s |"
+    assert rows[2] == "| dc | 1 | 1.7 | 0.10 | 102 s |"
+    assert rows[3] == "| all | 2 | 18.7 | 1.10 | |"
+
+
+@pytest.mark.parametrize("w", ["0", "-3", "seventeen"])
+def test_bad_w_fails(tmp_path, w):
+    make_run(tmp_path, "wake", "tt", 1000, 2020)
+    out = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), w], capture_output=True, text=True)
+    assert out.returncode != 0
