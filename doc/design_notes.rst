@@ -1216,3 +1216,20 @@ Two cuts were tried:
 
 Before ready every cycle is needed: the synchronisers, the 26-cycle bypass count and the
 five cycles to ready.
+
+Release kick at code 0
+----------------------
+
+The codewake bench at ss on the extracted core read a settling time of 3.70 us at code 0,
+against 2.15 us at code 3 and 2.05 us at code 7 (``signoff sim signoff/oribias.toml codewake
+--corner ss --at code=C`` on commit 52fadf0). At code 0 the last crossing of the 1% band
+came 4 ns after the bypass release, so the figure reads the release time, as it did before
+the release ring was cut (design review R33). A scratch rerun of the code-0 deck, measured
+over the 2 us after the release, gave peaks of +0.61%, +0.80%, +0.83% and +0.99% on outputs
+1 to 4 about 3.4 ns after byp fell and dips of -0.40% to -0.68% about 3 ns later, with vbn
+moving +0.32 mV and -0.42 mV and vbc -3.1 mV about 66 ns after the release. At ready, 0.5 us
+later, the outputs were within 0.036% of their final value. The same kick on vbn moves
+every unit by the same fraction, so the larger figure at code 0 points at the cascode side:
+with one unit conducting, each output's cascode carries a quarter of the current of code 3
+and its gate line sees the same 3 mV step on vbc. The cause has not been traced further.
+settle_code holds at 3.70 us against its 5 us, and settle_margin is run at code 3.
