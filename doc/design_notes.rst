@@ -1228,8 +1228,8 @@ the release ring was cut (design review R33). A scratch rerun of the code-0 deck
 over the 2 us after the release, gave peaks of +0.61%, +0.80%, +0.83% and +0.99% on outputs
 1 to 4 about 3.4 ns after byp fell and dips of -0.40% to -0.68% about 3 ns later, with vbn
 moving +0.32 mV and -0.42 mV and vbc -3.1 mV about 66 ns after the release. At ready, 0.5 us
-later, the outputs were within 0.036% of their final value. The same kick on vbn moves
-every unit by the same fraction, so the larger figure at code 0 points at the cascode side:
-with one unit conducting, each output's cascode carries a quarter of the current of code 3
-and its gate line sees the same 3 mV step on vbc. The cause has not been traced further.
-settle_code holds at 3.70 us against its 5 us, and settle_margin is run at code 3.
+later, the outputs were within 0.036% of their final value. A kick on vbn moves every
+conducting unit by the same fraction whatever the code, so we suspect the cascode side,
+where one conducting unit per output meets the same step on vbc, but the cause has not
+been traced. settle_code holds at 3.70 us against its 5 us, and settle_margin is run at
+code 3.
