@@ -18,18 +18,28 @@ run only while the bypass is closed, so they draw leakage alone once the macro i
 This keeps `ready` within 1% of the settled outputs on a slow supply ramp at every process
 corner, skew corners included.
 
+Each output is eight units of 5 uA, so it sinks 5 uA x (code + 1) for its three-bit code
+(20 uA at code 3), or nothing while its enable oe is low. One unit conducts whenever oe is
+high, and groups of one, two and four units follow the code bits. A group is switched at
+its cascode gates, which a VDDA-domain pair puts on vbc or on VSS, while the bottom gates
+stay on vbn, so every conducting unit runs at the same density. Sixteen latches in the
+sequencer take code and oe only while the macro is off, and sixteen more level shifters
+carry the group lines to the core. Every row of the specification is run at code 3 with
+every output enabled.
+
 ```
  VCCD domain                          |  VDDA domain
  en ----> oribias_seq -- pd  --> oribias_ls -- pd_a, pd_ab -------------------------+
  clk ---> (kit cells) -- byp --> oribias_ls -- byp_a, byp_ab ----------+            |
  rst_n -> (10 MHz)   -- ready                                          |            |
+ code1..4, oe1..4 -> 16 latches -- off lines --> 16 x oribias_ls -- off_a lines to the mirrors
           bias_ok <-- oribias_lsdn <-- ok_a <-----+                    v            v
                                       |  oribias_startup -kick-> oribias_ref --2 x 10 uA--> oribias_casbias
                                       |          <-vb, lowhd, lowleg-           vbn_raw |       | vbc
                                       |                           oribias_filter <------+       |
                                       |                                 | vbn                   |
                                       |                    4 x oribias_mirror <-----------------+
-                                      |                        iout1..iout4 (20 uA sinks)
+                                      |                        iout1..iout4 (5 to 40 uA sinks), off_a lines
 ```
 
 The tools this project needs are the machine's own: ngspice, xschem, Magic, netgen, Yosys,
