@@ -1233,3 +1233,43 @@ conducting unit by the same fraction whatever the code, so we suspect the cascod
 where one conducting unit per output meets the same step on vbc, but the cause has not
 been traced. settle_code holds at 3.70 us against its 5 us, and settle_margin is run at
 code 3.
+
+Bench time of the ratio revision
+--------------------------------
+
+The ratio made every bench that simulates the extracted core dearer, and far more than the
+1.6 that design review R50 expected of the wake. One wake run at tt on the grown netlist
+took 2664 s of user time, 2.61 W, before the clock windows were cut (``signoff sim
+signoff/oribias.toml wake --corner tt`` on commit 52fadf0, beside other runs on 8 cores),
+and it met every row there: settling 1.91 to 2.03 us, the output error at ready 0.019% at
+most, 19.22 uA on every output.
+
+The ramp bench's 1 us run at tt took 40 s of CPU time on the core of commit 39f38cf and
+231 s on the ratio core. Solving it with KLU brought that to 184 s. A scratch copy that
+ended 20 us after the late case's VCCD rose, instead of 470 us, took 92 s, so half of the
+run is spent before ready and half in the long wait for the filter with time steps held to
+50 ns by d_cosim. The circuit grew on every side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted core
+     - commit 39f38cf
+     - ratio core
+   * - devices
+     - 206
+     - 352
+   * - capacitors
+     - 541
+     - 1761
+   * - nets joined by a coupling capacitor
+     - 84
+     - 128
+   * - level shifters beside each core in a bench
+     - 3
+     - 19
+
+A scratch run of the same ramp with every coupling capacitor moved to ground was not
+markedly faster over its first 150 s, so the devices rather than the coupling seem to set
+the time per step. The budget of section "CI time" in the README is not met, and the
+README gives each bench's time in W from the CI run.
