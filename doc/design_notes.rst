@@ -1269,7 +1269,7 @@ run is spent before ready and half in the long wait for the filter with time ste
      - 3
      - 19
 
-A scratch run of the same ramp with every coupling capacitor moved to ground was not
-markedly faster over its first 150 s, so the devices rather than the coupling seem to set
-the time per step. The budget of section "CI time" in the README is not met, and the
+A scratch run of the same ramp with every coupling capacitor moved to ground had not
+finished after 152 s of CPU time, against 184 s for the whole run with the couplings in
+place, so the devices rather than the coupling seem to set the time per step. The budget of section "CI time" in the README is not met, and the
 README gives each bench's time in W from the CI run.
