@@ -131,6 +131,11 @@ Output current against code at the three corners, from the same run:
 
 .. image:: datasheet_codes.png
 
+Supply dips in READY come from ``make records`` (the dip record at the corners of both
+sign-off configurations), not from the CI run:
+
+.. include:: datasheet_dips.inc
+
 Output current over temperature
 -------------------------------
 
@@ -219,7 +224,7 @@ Known limitations
 -----------------
 
 - The run flag watches the supply only while the bypass is closed. A VDDA dip in READY
-  therefore leaves ready high, and the outputs follow the dip. The third table under
+  therefore leaves ready high, and the outputs follow the dip. The dip table under
   Electrical characteristics gives the worst output error for a 20 us dip to 1.5 V and to
   1.2 V at every corner. Of those two levels, 1.5 V is the deepest dip after which every
   output stays within 1% while ready is high.
@@ -230,3 +235,9 @@ Known limitations
   supply range (crossing run, design notes), against 0.27% at most at the locked corners.
 - The fast timing corner of the sequencer is the kit's 1.95 V view, 30 mV below the top of
   the logic supply.
+- At code 0 the bypass release kicks the outputs by up to about 1% for a few nanoseconds at
+  ss, so the settling time at code 0 reads the release time (3.70 us against 2.15 us at code
+  3, design notes "Release kick at code 0"). ready still comes with the outputs within
+  0.04% of their final value.
+- The crossings of process, supply and temperature (design notes) were run on the build
+  before the output settings.

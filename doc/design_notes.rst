@@ -723,6 +723,11 @@ run at tt of 39f38cf, is 17.0 CPU-minutes). The dip deck on the same commit read
 the dip to 1.5 V and 3.28% for the dip to 1.2 V at tt (``signoff sim sweeps/dips.toml dip
 --corner tt``), as the ramp bench's dip cases did in the CI run of commit 211681a.
 
+``make record-dip`` on commit 13ef5b8, with the output settings, read at most 0.62% for the
+dip to 1.5 V at the seven corners (fs, 85 C) and 1.72% (ff) to 67.7% (sf, -40 C) for the
+dip to 1.2 V, with ready high throughout in every case. The datasheet's dip table is written
+from that run.
+
 Ready far off at the skew corners
 ---------------------------------
 
