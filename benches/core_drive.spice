@@ -16,22 +16,22 @@ xls_ok ok_a bias_ok vdda vccd 0 oribias_lsdn
 * The sources follow VCCD, so a lost logic supply leaves the shifters' own default.
 .param code=3 oe=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
-boff1_u off1_u_src 0 v={1-oe}*v(vccd)
-boff1_1 off1_1_src 0 v={1-oe*bit0}*v(vccd)
-boff1_2 off1_2_src 0 v={1-oe*bit1}*v(vccd)
-boff1_4 off1_4_src 0 v={1-oe*bit2}*v(vccd)
-boff2_u off2_u_src 0 v={1-oe}*v(vccd)
-boff2_1 off2_1_src 0 v={1-oe*bit0}*v(vccd)
-boff2_2 off2_2_src 0 v={1-oe*bit1}*v(vccd)
-boff2_4 off2_4_src 0 v={1-oe*bit2}*v(vccd)
-boff3_u off3_u_src 0 v={1-oe}*v(vccd)
-boff3_1 off3_1_src 0 v={1-oe*bit0}*v(vccd)
-boff3_2 off3_2_src 0 v={1-oe*bit1}*v(vccd)
-boff3_4 off3_4_src 0 v={1-oe*bit2}*v(vccd)
-boff4_u off4_u_src 0 v={1-oe}*v(vccd)
-boff4_1 off4_1_src 0 v={1-oe*bit0}*v(vccd)
-boff4_2 off4_2_src 0 v={1-oe*bit1}*v(vccd)
-boff4_4 off4_4_src 0 v={1-oe*bit2}*v(vccd)
+boff1_u off1_u_src 0 v=({1-oe})*v(vccd)
+boff1_1 off1_1_src 0 v=({1-oe*bit0})*v(vccd)
+boff1_2 off1_2_src 0 v=({1-oe*bit1})*v(vccd)
+boff1_4 off1_4_src 0 v=({1-oe*bit2})*v(vccd)
+boff2_u off2_u_src 0 v=({1-oe})*v(vccd)
+boff2_1 off2_1_src 0 v=({1-oe*bit0})*v(vccd)
+boff2_2 off2_2_src 0 v=({1-oe*bit1})*v(vccd)
+boff2_4 off2_4_src 0 v=({1-oe*bit2})*v(vccd)
+boff3_u off3_u_src 0 v=({1-oe})*v(vccd)
+boff3_1 off3_1_src 0 v=({1-oe*bit0})*v(vccd)
+boff3_2 off3_2_src 0 v=({1-oe*bit1})*v(vccd)
+boff3_4 off3_4_src 0 v=({1-oe*bit2})*v(vccd)
+boff4_u off4_u_src 0 v=({1-oe})*v(vccd)
+boff4_1 off4_1_src 0 v=({1-oe*bit0})*v(vccd)
+boff4_2 off4_2_src 0 v=({1-oe*bit1})*v(vccd)
+boff4_4 off4_4_src 0 v=({1-oe*bit2})*v(vccd)
 xbuf_off1_u off1_u_src 0 0 vccd_buf vccd_buf off1_u sky130_fd_sc_hd__buf_1
 xbuf_off1_1 off1_1_src 0 0 vccd_buf vccd_buf off1_1 sky130_fd_sc_hd__buf_1
 xbuf_off1_2 off1_2_src 0 0 vccd_buf vccd_buf off1_2 sky130_fd_sc_hd__buf_1

@@ -41,10 +41,10 @@ vclk clk_src 0 pulse(0 {vccd_run} 50n 1n 1n 49n 100n 10)
 vrst rst_src 0 pwl(0 0 300n 0 301n {vccd_run} 10u {vccd_run} 11u {vccd})
 ven en_src 0 0
 * The latches take code and oe from the same parameters as the core's group lines.
-bcode0 code0_src 0 v={bit0}*v(vccd)
-bcode1 code1_src 0 v={bit1}*v(vccd)
-bcode2 code2_src 0 v={bit2}*v(vccd)
-boe oe_src 0 v={oe}*v(vccd)
+bcode0 code0_src 0 v=({bit0})*v(vccd)
+bcode1 code1_src 0 v=({bit1})*v(vccd)
+bcode2 code2_src 0 v=({bit2})*v(vccd)
+boe oe_src 0 v=({oe})*v(vccd)
 
 .control
 set num_threads=1
