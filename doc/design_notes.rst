@@ -1278,3 +1278,62 @@ A scratch run of the same ramp with every coupling capacitor moved to ground had
 finished after 152 s of CPU time, against 184 s for the whole run with the couplings in
 place, so the devices rather than the coupling seem to set the time per step. The budget of section "CI time" in the README is not met, and the
 README gives each bench's time in W from the CI run.
+
+Crossing runs of the ratio revision
+-----------------------------------
+
+``make crossing-dc`` and likewise for line, comp, noise, loop, pd and ratio ran on commit
+b88edd7 (pd and comp again on the next commit, which only gave them more time, after a
+first run under the load of all seven at once was cut off). The wake was not run at the
+crossings in this revision. Every row met its limit except line_fine, as before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss -40 C 1.62 V passives low
+     - ss -40 C 1.98 V passives low
+     - ff 85 C 1.62 V passives high
+     - ff -40 C 1.98 V passives high
+     - ss 85 C 1.62 V passives low
+   * - output current (12 to 28 uA)
+     - 26.51
+     - 26.60
+     - 14.17
+     - 17.60
+     - 22.08
+   * - line (3%, project 0.3%)
+     - 0.313
+     - 0.313
+     - 0.228
+     - 0.233
+     - 0.250
+   * - noise at 100 kHz (6 pA/rtHz)
+     - 3.73
+     - 3.73
+     - 2.94
+     - 3.05
+     - 3.55
+   * - phase margin (60 deg)
+     - 77.1
+     - 74.2
+     - 75.8
+     - 73.8
+     - 76.5
+   * - ratio error (1%)
+     - 0.0016
+     - 0.0016
+     - 0.0069
+     - 0.0018
+     - 0.0030
+   * - output with oe low (1 nA)
+     - 0.017
+     - 0.021
+     - 0.293
+     - 0.015
+     - 0.162
+
+Compliance read at most 0.133% (ss 85 C), power-down current at most 4.43 nA (ff 85 C), the
+start-up current at most 4.21 nA and the active current at most 55.9 uA (ss -40 C 1.98 V,
+where the output current is highest). The first two columns hold VDDA at 1.62 and 1.98 V, as
+sweeps/crossings.toml names them.
