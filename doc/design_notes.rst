@@ -1335,5 +1335,4 @@ crossings in this revision. Every row met its limit except line_fine, as before:
 
 Compliance read at most 0.133% (ss 85 C), power-down current at most 4.43 nA (ff 85 C), the
 start-up current at most 4.21 nA and the active current at most 55.9 uA (ss -40 C 1.98 V,
-where the output current is highest). The first two columns hold VDDA at 1.62 and 1.98 V, as
-sweeps/crossings.toml names them.
+where the output current is highest).
