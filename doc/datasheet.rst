@@ -239,5 +239,6 @@ Known limitations
   ss, so the settling time at code 0 reads the release time (3.70 us against 2.15 us at code
   3, design notes "Release kick at code 0"). ready still comes with the outputs within
   0.04% of their final value.
-- The crossings of process, supply and temperature (design notes) were run on the build
-  before the output settings.
+- At the crossings of process, supply and temperature (design notes) the wake-up was last
+  run on the build before the output settings. The static benches and the ratio bench were
+  run there on this build.
