@@ -318,7 +318,7 @@ kit's functional cell models.
 
 The main job, the wake-up bench at the typical corner (it prints the four output currents
 when ready rises, the settling time, the output error at ready and the time of each event,
-for each of three bursts; about half an hour on one core of this machine):
+for each of three bursts; about 45 minutes on one core of this machine):
 
     make build && signoff sim signoff/oribias.toml wake --corner tt
 
@@ -327,13 +327,22 @@ The tests:
     make test
 
 Records too long for CI (output current from -40 to 85 C with the model beside the
-transistors, one wake, the noise spectrum and the compliance curve at the three corners)
-and the datasheet's plots from them. The plots need Debian's python3-matplotlib:
+transistors, one wake, the noise spectrum, the compliance curve and the gate filter's time
+constant at the three corners, and the supply dips in READY at the corners of both
+sign-off configurations) and the datasheet's plots from them. The plots need Debian's
+python3-matplotlib:
 
     make records && make datasheet-plots
 
-The crossings of process, supply and temperature (about 35 minutes on 8 cores, most of it
-the five wakes), the schematic pictures and the check of the schematics' netlists against
+The datasheet's tables and its plot of current against code come from a CI run's folders
+(CLONE is the clone that ran `bash .ci/run`), and its dip table from the records:
+
+    python3 scripts/datasheet_table.py CLONE DATE COMMIT > doc/datasheet_table.inc
+    python3 scripts/datasheet_plots.py codes CLONE doc COMMIT DATE
+    python3 scripts/datasheet_table.py dips build/records DATE COMMIT > doc/datasheet_dips.inc
+
+The crossings of process, supply and temperature (the five wakes take about 45 minutes
+each), the schematic pictures and the check of the schematics' netlists against
 their drawings before the redraw (design review R18):
 
     make crossings
