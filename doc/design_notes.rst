@@ -1336,3 +1336,20 @@ crossings in this revision. Every row met its limit except line_fine, as before:
 Compliance read at most 0.133% (ss 85 C), power-down current at most 4.43 nA (ff 85 C), the
 start-up current at most 4.21 nA and the active current at most 55.9 uA (ss -40 C 1.98 V,
 where the output current is highest).
+
+Shifters slow to reach their default without VCCD
+-------------------------------------------------
+
+The CI run of commit a920b34 failed pd_margin at sf, -40 C, 1.62 V with VCCD off: 34.4 nA
+against the project's 25 nA (5.9 nA before the output settings). A longer scratch run of the
+same deck read 34.5 nA averaged over 30 to 40 us after VCCD fell, 22.2 nA at 50 to 60 us,
+13.7 nA at 90 to 100 us, 7.0 nA at 190 to 200 us and 3.0 nA at 390 to 400 us, so the current
+was a slow settling, not a steady path. Each up-shifter whose input was low before VCCD
+fell keeps its input inverter's output (inb) near a PMOS threshold once VCCD is gone, since
+MPinv can only discharge it down to that level, and inb then holds the input NMOS MNinb
+partly on against the default pull-up for hundreds of microseconds. Fourteen shifters sit in
+that state at code 3 (pd, byp and the twelve enabled group lines), against two before.
+
+An NMOS MNclr (0.42/4) from inb to VSS, gated by q, now clears inb as soon as the default
+pulls q up. With VCCD present it is off whenever inb is high, and it is long enough for
+MPinv to win when the input falls.

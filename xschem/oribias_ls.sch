@@ -107,6 +107,18 @@ C {sky130_fd_pr/pfet_01v8.sym} 340 -320 0 0 {name=MPlatchb W=0.42 L=0.5 nf=1 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -120 -20 0 0 {name=MNclr W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -200 -240 0 1 {name=l19 lab=inb}
+C {devices/lab_pin.sym} -100 -50 0 1 {name=l20 lab=inb}
+C {devices/lab_pin.sym} -140 -20 0 0 {name=l21 lab=q}
+C {devices/lab_pin.sym} -100 -20 0 1 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} -100 10 0 1 {name=l23 lab=VSS}
+T {MNclr 0.42/4: without VCCD the input inverter leaves inb near a PMOS threshold, which
+holds MNinb partly on against the default for hundreds of us at sf, -40 C; q clears inb.
+Long, so MPinv still wins when in falls} -520 110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -160 0 0 {name=MNinb W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
