@@ -68,7 +68,9 @@ def row_lines(report, rows):
         if name in items:
             item = items[name]
             text = item["text"].split(" [open:")[0]
-            status = {"pass": "met", "fail": "missed, pending", "error": "not measured"}[item["status"]]
+            status = {"pass": "met", "fail": "missed", "error": "not measured"}[item["status"]]
+            if "[open:" in item["text"]:
+                status += ", pending"
         else:
             found = [note for note in notes if note.startswith(f"stretch row {name}, ")]
             if len(found) != 1:

@@ -50,7 +50,7 @@ PASS is signed off. The datasheet is in `doc/datasheet.rst`.
 ## Results
 
 <!-- The tables below were written by scripts/results_table.py from the run they name. -->
-Every figure below comes from one run: `bash .ci/run` on a clean clone of commit 211681a,
+Every figure below comes from one run: `bash .ci/run` on a clean clone of commit a920b34,
 on 2026-12-26, whose `signoff run signoff/oribias.toml` wrote
 `build/signoff/oribias/report.json` and ended SIGNOFF OPEN. The core
 `oribias_core` is simulated as extracted from its layout; the level shifters and the
@@ -65,105 +65,124 @@ At the typical corner:
 | Output currents iout1 to iout4 (dc bench) | 20 uA | 19.22, 19.22, 19.22, 19.22 uA |
 | Output currents when ready rises (wake bench, burst 1) | 20 uA | 19.22, 19.22, 19.22, 19.22 uA |
 | Active analog current | about 40 uA, at most 60 | 40.3 uA |
-| Settle time, bursts 1 to 3 | at most 5 us | 2.10, 2.20, 2.21 us |
+| Settle time, bursts 1 to 3 | at most 5 us | 1.91, 2.01, 2.03 us |
 | ready after en, bursts 1 to 3 | | 3.65, 3.85, 3.93 us |
-| Output error at ready, bursts 1 to 3 | at most 0.25% | 0.011, 0.010, 0.009 % |
-| Model against the transistors, -40 to 85 C (model bench) | at most 3% | 0.028 % |
+| Output error at ready, bursts 1 to 3 | at most 0.25% | 0.019, 0.018, 0.018 % |
+| Model against the transistors, -40 to 85 C (model bench) | at most 3% | 0.030 % |
 | ready after en, transistors and model (model bench, sequencer RTL) | | 3.88 and 3.63 us |
 
 Every row, with its worst figure over the corners (signoff's own words):
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| iout | Each output current at 1.0 V | 12 to 28 uA | 19.224 uA (at least 12, at most 28) at tt; 3 values from 19.224 to 19.822 | met |
-| line | Output change, VDDA 1.62 to 1.98 V | at most 3% | 0.272904 % (at most 3) at ss; 3 values from 0.22056 to 0.2729 | met |
-| compliance | Output change, output 0.4 to 1.6 V | at most 1% | 0.103226 % (at most 1) at ff; 3 values from 0.056408 to 0.10323 | met |
-| noise | Output noise at 100 kHz | at most 6 pA/rtHz | 3.46154 pA/rtHz (at most 6) at ff; 9 values from 3.1733 to 3.4615 | met |
-| settle | Outputs within 1% after en, every burst | at most 5 us | 2.39211 us (at most 5) at ss; 9 values from 1.8635 to 2.3921 | met |
-| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 19.224 uA (at least 12, at most 28) at tt tramp=1e-06; 7 values from 19.224 to 19.822 | met |
-| startup_off | Start-up and detector current in steady state | at most 10 nA | 4.234 nA (at most 10) at ff; 3 values from 0.022217 to 4.234 | met |
-| stability | Phase margin of the reference loop | at least 60 deg | 75.0465 deg (at least 60) at ss; 3 values from 75.046 to 76.242 | met |
-| pd_current | VDDA current in power-down, ff, VCCD 0, 1.62, 1.98 V | at most 100 nA | 4.45562 nA (at most 100) at ff vccd=0; 3 values from 3.7126 to 4.4556 | met |
-| pd_logic | VCCD current in power-down, ff (stretch) | none | measured on the schematic: -0.139234 nA (no limit) at ff vccd=0; 3 values from -0.13923 to 5.6898 | stretch, reported |
-| active_current | VDDA current, outputs excluded, tt | at most 60 uA | 40.3025 uA (at most 60) at tt | met |
-| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.2219 uA (at least 12, at most 28) at tt; 3 values from 19.222 to 19.222 | met |
-| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.2219 uA (at least 12, at most 28) at tt; 9 values from 19.222 to 19.824 | met |
-| mismatch | Output mismatch, sigma of 30 samples, tt (stretch) | at most 0.5% | met on the schematic: 0.2434921 % (at most 0.5) at tt, sigma of 30 samples | stretch, reported |
-| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 0.350655 % (at most 1) at tt tramp=0.0001; 12 values from 0.0074906 to 0.35065 | met |
+| iout | Each output current at 1.0 V | 12 to 28 uA | 19.2243 uA (at least 12, at most 28) at tt; 3 values from 19.224 to 19.822 | met |
+| line | Output change, VDDA 1.62 to 1.98 V | at most 3% | 0.272994 % (at most 3) at ss; 3 values from 0.22063 to 0.27299 | met |
+| compliance | Output change, output 0.4 to 1.6 V | at most 1% | 0.106349 % (at most 1) at ff; 3 values from 0.061442 to 0.10635 | met |
+| noise | Output noise at 100 kHz | at most 6 pA/rtHz | 3.41069 pA/rtHz (at most 6) at ff; 7 values from 3.1714 to 3.4107 | met |
+| settle | Outputs within 1% after en, every burst | at most 5 us | 2.051 us (at most 5) at ss; 9 values from 1.8324 to 2.051 | met |
+| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 19.2243 uA (at least 12, at most 28) at tt tramp=1e-06; 6 values from 19.224 to 19.822 | met |
+| startup_off | Start-up and detector current in steady state | at most 10 nA | 4.23403 nA (at most 10) at ff; 3 values from 0.022217 to 4.234 | met |
+| stability | Phase margin of the reference loop | at least 60 deg | 74.6676 deg (at least 60) at ss; 3 values from 74.668 to 75.896 | met |
+| pd_current | VDDA current in power-down, ff, VCCD 0, 1.62, 1.98 V | at most 100 nA | 6.23639 nA (at most 100) at ff vccd=0; 3 values from 4.3758 to 6.2364 | met |
+| pd_logic | VCCD current in power-down, ff (stretch) | none | measured on the schematic: -0.289378 nA (no limit) at ff vccd=0; 3 values from -0.28938 to 11.412 | stretch, reported |
+| active_current | VDDA current, outputs excluded, tt | at most 60 uA | 40.3027 uA (at most 60) at tt | met |
+| function_tt | Each output when ready rises, whole circuit, tt | 12 to 28 uA | 19.2206 uA (at least 12, at most 28) at tt; 3 values from 19.221 to 19.221 | met |
+| function | Each output when ready rises, whole circuit | 12 to 28 uA | 19.2206 uA (at least 12, at most 28) at tt; 9 values from 19.221 to 19.822 | met |
+| mismatch | Output mismatch, sigma of 30 samples, tt (stretch) | at most 0.5% | met on the schematic: 0.3051514 % (at most 0.5) at tt, sigma of 30 samples | stretch, reported |
+| ramp_ready | Outputs at ready against final, VDDA ramp (project row) | at most 1% | 0.357309 % (at most 1) at tt tramp=0.0001; 12 values from 0.0001009 to 0.35731 | met |
 | startup_mismatch | Start-up from power-down, 30 mismatch samples, ss and ff (project row) | every sample | 1 (at least 1) at ss sample 1; 60 values from 1 to 1 | met |
-| release_err | Outputs at ready against settled, every burst (project row) | at most 0.25% | 0.0461338 % (at most 0.25) at ss; 9 values from 0.0081729 to 0.046134 | met |
-| line_fine | Output change, VDDA 1.62 to 1.98 V, cascoded legs (project row) | at most 0.3% | 0.272904 % (at most 0.3) at ss; 3 values from 0.22056 to 0.2729 | met |
-| pd_margin | VDDA current in power-down, VCCD 0, 1.62, 1.98 V (project row) | at most 25 nA | 4.45562 nA (at most 25) at ff vccd=0; 9 values from 0.97104 to 4.4556 | met |
-| settle_margin | Outputs within 1% after en, every burst (project row) | at most 3.5 us | 2.39211 us (at most 3.5) at ss; 9 values from 1.8635 to 2.3921 | met |
-| model | Model against the transistors, -40 to 85 C | at most 3% | 0.0388 % (at most 3) at ss; 3 values from 0.0092 to 0.0388 | met |
+| release_err | Outputs at ready against settled, every burst (project row) | at most 0.25% | 0.0363253 % (at most 0.25) at ss; 9 values from 5.0449e-05 to 0.036325 | met |
+| line_fine | Output change, VDDA 1.62 to 1.98 V, cascoded legs (project row) | at most 0.3% | 0.272994 % (at most 0.3) at ss; 3 values from 0.22063 to 0.27299 | met |
+| pd_margin | VDDA current in power-down, VCCD 0, 1.62, 1.98 V (project row) | at most 25 nA | 6.64323 nA (at most 25) at tt vccd=0; 9 values from 1.331 to 6.6432 | met |
+| settle_margin | Outputs within 1% after en, every burst (project row) | at most 3.5 us | 2.051 us (at most 3.5) at ss; 9 values from 1.8324 to 2.051 | met |
+| ratio_err | Each output at every code against (code + 1)/4 of its code-3 value (project row) | at most 1% | 0.00513205 % (at most 1) at ff; 3 values from 0.0012743 to 0.005132 | met |
+| off_current | Current of an output with oe low (project row) | at most 1 nA | 0.286055 nA (at most 1) at ff; 3 values from 0.01522 to 0.28606 | met |
+| settle_code | Outputs within 1% after en at codes 0 and 7, ss, one burst (project row) | at most 5 us | 3.70368 us (at most 5) at ss code=0; 2 values from 2.0526 to 3.7037 | met |
+| noise_code7 | Output noise at 100 kHz at code 7 (project row) | at most 8.5 pA/rtHz | 5.36895 pA/rtHz (at most 8.5) at ff code=7; 11 values from 5.1178 to 5.3689 | met |
+| comp_code7 | Output change, output 0.4 to 1.6 V, at code 7 (project row) | at most 1% | 0.105849 % (at most 1) at ff code=7; 3 values from 0.061066 to 0.10585 | met |
+| ratio_mismatch | Code 0 against a quarter of code 3, sigma of 30 samples, tt (stretch) | at most 1% | met on the schematic: 0.3097131 % (at most 1) at tt ratio_span=0, sigma of 30 samples | stretch, reported |
+| model | Model against the transistors, -40 to 85 C | at most 3% | 0.0296 % (at most 3) at tt; 3 values from 0.0106 to 0.0296 | met |
 | logic_bench | Failures in the sequencer's bench | none | 0 (at most 0) at tt | met |
 | logic_reset | Unknown sequencer outputs after reset | none | 0 (at most 0) at tt | met |
-| slack_setup | Setup slack of the routed sequencer, slow and fast | at least 0 ns | 77.3275 ns (at least 0) at tt | met |
-| slack_hold | Hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.2067 ns (at least 0) at tt | met |
+| slack_setup | Setup slack of the routed sequencer, slow and fast | at least 0 ns | 77.2112 ns (at least 0) at tt | met |
+| slack_hold | Hold slack of the routed sequencer, slow and fast | at least 0 ns | 0.2072 ns (at least 0) at tt | met |
 | route | Routing violations of the sequencer | none | 0 (at most 0) at tt | met |
 
 `signoff run signoff/oribias_skew.toml` in the same run, at the process skew corners (sf and fs,
 85 C at 1.98 V with passives low and -40 C at 1.62 V with passives high), ended SIGNOFF
-PASS:
+FAIL:
 
 | Row | What | Limit | Worst figure | Status |
 |---|---|---|---|---|
-| iout | Each output current at 1.0 V | 12 to 28 uA | 17.2319 uA (at least 12, at most 28) at sf_cold; 4 values from 17.232 to 22.531 | met |
-| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 17.2319 uA (at least 12, at most 28) at sf_cold tramp=1e-06; 9 values from 17.232 to 22.531 | met |
-| ramp_ready | Outputs at ready against final, VDDA ramp | at most 1% | 0.262699 % (at most 1) at sf_hot tramp=0.0001; 16 values from 0.0039319 to 0.2627 | met |
-| stability | Phase margin of the reference loop | at least 60 deg | 74.6976 deg (at least 60) at sf_cold; 4 values from 74.698 to 76.629 | met |
-| pd_margin | VDDA current in power-down, VCCD 0, 1.62, 1.98 V | at most 25 nA | 5.85617 nA (at most 25) at sf_cold vccd=0; 12 values from 0.88445 to 5.8562 | met |
+| iout | Each output current at 1.0 V | 12 to 28 uA | 17.2322 uA (at least 12, at most 28) at sf_cold; 4 values from 17.232 to 22.532 | met |
+| startup_ramp | Each output after a 1 us and a 100 us VDDA ramp | 12 to 28 uA | 17.2322 uA (at least 12, at most 28) at sf_cold tramp=1e-06; 8 values from 17.232 to 22.532 | met |
+| ramp_ready | Outputs at ready against final, VDDA ramp | at most 1% | 0.271332 % (at most 1) at sf_hot tramp=0.0001; 15 values from 0.0025021 to 0.27133 | met |
+| stability | Phase margin of the reference loop | at least 60 deg | 74.2905 deg (at least 60) at sf_cold; 4 values from 74.29 to 76.268 | met |
+| pd_margin | VDDA current in power-down, VCCD 0, 1.62, 1.98 V | at most 25 nA | 34.4496 nA (at most 25) at sf_cold vccd=0; 12 values from 1.1141 to 34.45, 1 outside | missed |
+| ratio_err | Each output at every code against (code + 1)/4 of its code-3 value | at most 1% | 0.00630029 % (at most 1) at sf_hot; 4 values from 0.0016594 to 0.0063003 | met |
+| off_current | Current of an output with oe low | at most 1 nA | 0.359567 nA (at most 1) at sf_hot; 4 values from 0.014739 to 0.35957 | met |
 
 Planted faults in the same run:
 
 | Fault | Configuration | Result |
 |---|---|---|
 | seq_bias_sync_kept_in_off | oribias | pass: caught by spec:logic_bench: 24 (at most 0) at tt |
-| header_tied_on | oribias | pass: caught by spec:pd_current: 8762.87 nA (at most 100) at ff vccd=0 |
+| group_enables_swapped | oribias | pass: caught by spec:ratio_err: 77.1425 % (at most 1) at tt |
+| header_tied_on | oribias | pass: caught by spec:pd_current: 8764.51 nA (at most 100) at ff vccd=0 |
 | startup_enable_tied_high | oribias | fail: no item of spec:pd_current went from pass to fail |
-| mirror4_three_fingers | oribias | pass: caught by spec:model: 24.8629 % (at most 3) at ff |
-| layout_cascode_gate_on_vss | oribias_core | pass: caught by lvs:oribias_core: nfet_01v8: 31 in the layout, 30 in the schematic (parallel ones as one) |
+| mirror4_three_fingers | oribias | pass: caught by spec:model: 25.0127 % (at most 3) at ss |
+| layout_cascode_gate_on_vss | oribias_core | pass: caught by lvs:oribias_core: nfet_01v8: 71 in the layout, 70 in the schematic (parallel ones as one) |
 
 `signoff run signoff/oribias_core.toml` in the same run ended SIGNOFF PASS:
 
 | Check | Status | Result |
 |---|---|---|
 | drc | pass | no violation |
-| lvs | pass | 118 devices and 12 ports match |
-| pex | pass | 3039 fF and 0 resistors of wiring in build/signoff/oribias_core/netlists/oribias_core.spice |
-| spec | pass | 19.2035 uA (at least 12, at most 28) at tt; 3 values from 19.203 to 19.801; tt, ss, ff |
+| lvs | pass | 169 devices and 28 ports match |
+| pex | pass | 5736 fF and 0 resistors of wiring in build/signoff/oribias_core/netlists/oribias_core.spice |
+| spec | pass | 19.1996 uA (at least 12, at most 28) at tt; 3 values from 19.2 to 19.805; tt, ss, ff |
 
 CPU time of each bench in the same run, read from its run folders
-(`scripts/bench_times.py build/signoff/oribias/spec` and `build/signoff/oribias_skew/spec`):
+(`scripts/bench_times.py build/signoff/oribias/spec 17` and the same for
+`build/signoff/oribias_skew/spec`), also in units of W = 17 CPU-minutes:
 
-| Bench | Runs | CPU-minutes | Longest run |
-|---|---|---|---|
-| wake | 3 | 94.3 | 1954 s |
-| ramp | 6 | 38.7 | 470 s |
-| pd | 9 | 10.6 | 85 s |
-| mcstart | 60 | 5.9 | 9 s |
-| model | 3 | 3.2 | 75 s |
-| match | 30 | 2.6 | 9 s |
-| comp | 3 | 0.7 | 14 s |
-| line | 3 | 0.3 | 6 s |
-| dc | 3 | 0.3 | 6 s |
-| noise | 3 | 0.2 | 5 s |
-| loop | 3 | 0.2 | 4 s |
-| flow | 1 | 0.0 | 2 s |
-| seq | 1 | 0.0 | 1 s |
-| all | 128 | 157.2 | |
+| Bench | Runs | CPU-minutes | W | Longest run |
+|---|---|---|---|---|
+| wake | 3 | 131.6 | 7.74 | 2826 s |
+| ramp | 6 | 23.5 | 1.38 | 269 s |
+| pd | 9 | 15.2 | 0.89 | 108 s |
+| mcstart | 60 | 12.5 | 0.74 | 16 s |
+| comp | 6 | 10.6 | 0.63 | 301 s |
+| ratio | 33 | 7.9 | 0.46 | 57 s |
+| model | 3 | 7.8 | 0.46 | 161 s |
+| match | 30 | 4.7 | 0.28 | 12 s |
+| codewake | 2 | 3.5 | 0.21 | 105 s |
+| noise | 6 | 1.6 | 0.10 | 23 s |
+| line | 3 | 0.9 | 0.05 | 19 s |
+| dc | 3 | 0.8 | 0.05 | 16 s |
+| loop | 3 | 0.6 | 0.04 | 14 s |
+| flow | 1 | 0.0 | 0.00 | 1 s |
+| seq | 1 | 0.0 | 0.00 | 1 s |
+| all | 169 | 221.2 | 13.01 | |
 
-| Bench | Runs | CPU-minutes | Longest run |
-|---|---|---|---|
-| ramp | 8 | 54.9 | 528 s |
-| pd | 12 | 12.2 | 79 s |
-| dc | 4 | 0.3 | 5 s |
-| loop | 4 | 0.3 | 6 s |
-| all | 28 | 67.7 | |
+| Bench | Runs | CPU-minutes | W | Longest run |
+|---|---|---|---|---|
+| ramp | 8 | 33.9 | 2.00 | 299 s |
+| pd | 12 | 22.5 | 1.32 | 142 s |
+| ratio | 4 | 3.6 | 0.21 | 59 s |
+| loop | 4 | 0.8 | 0.05 | 13 s |
+| dc | 4 | 0.7 | 0.04 | 12 s |
+| all | 32 | 61.6 | 3.62 | |
 
-The dip cases of the ramp bench and the skew corners are also tabled in the datasheet. The
-crossings of process, supply and temperature beyond these corners are recorded in the
-design notes ("Crossing runs of the supply-proof revision"). signoff's notes say "on the
+That run failed on one row: pd_margin at sf, -40 C, 1.62 V with VCCD off read 34.4 nA
+against the project's 25 nA, a slow settling of the up-shifters' default state (design notes,
+"Shifters slow to reach their default without VCCD"). The next commit adds the clear device
+MNclr to oribias_ls. It was checked with the benches that it touches rather than with a
+second whole CI run, all on the same machine: the pd bench of both configurations at all
+seven corners read 1.08 to 7.03 nA (1.30 nA at sf, -40 C with VCCD off), and the results of
+the other reruns are in the design note. The skew corners and the supply dips in READY are
+also tabled in the datasheet. The crossings of process, supply and temperature are recorded
+in the design notes ("Crossing runs of the ratio revision"). signoff's notes say "on the
 schematic" for every analog row, but the run folders hold the extracted core in their
 cells.spice.
 
@@ -231,10 +250,10 @@ and the track lists give vbc, vbn and vbn_raw only static neighbours (design not
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no violation |
-| LVS against build/core/oribias_core.spice | 118 devices and 12 ports match |
-| Cell area | 58407 um2 (357.7 x 163.3 um) |
-| Extracted wiring capacitance | 3039 fF |
-| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.20 to 19.80 uA over tt, ss and ff (limit 12 to 28) |
+| LVS against build/core/oribias_core.spice | 169 devices and 28 ports match |
+| Cell area | 94746 um2 (334.0 x 283.7 um) |
+| Extracted wiring capacitance | 5736 fF |
+| core_iout, each output at the end of a 5 us wake (benches/core.sp), extracted | 19.20 to 19.805 uA over tt, ss and ff (limit 12 to 28) |
 | Layout fault, one cascode gate on VSS | caught by LVS |
 
 The planted header fault ties MHDR's gate to VSS in the schematic and in the drawing, so the
@@ -356,28 +375,34 @@ start-up, ready on a supply ramp, the output current, the loop and power-down.
 
 ## CI time
 
-`bash .ci/run` on a clean clone of commit 211681a, on this machine (8 cores of a 2 GHz AMD
-EPYC) on 2026-12-26, with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin
-and an empty HOME, took 45 min 33 s of wall time and 235 CPU-minutes (14024 s of user time
-and 99 s of system time, from `/usr/bin/time -v`). Its benches took 157.2 CPU-minutes in
-`signoff/oribias.toml` and 67.7 in `signoff/oribias_skew.toml` (tables under Results).
+W, one wake run at tt of commit 39f38cf, is 17.0 CPU-minutes on this machine (8 cores of an
+AMD EPYC, lscpu's model name "AMD EPYC"), measured in a worktree of that commit with
+`signoff sim signoff/oribias.toml wake --corner tt` under `/usr/bin/time -v` (1013 s of
+user time). Budgets are counted in W (design review R47): the benches of every configuration
+together at most 7.5 W, and CI at most 2 W of wall time on 8 cores.
 
-This misses both the aim of 30 minutes and the plan's budget of 100 CPU-minutes. Two benches
-make up most of it:
+`bash .ci/run` on a clean clone of commit a920b34, with `../shared` beside it,
+PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin and an empty HOME, on
+2026-12-26, took 65 min 58 s of wall time (3.9 W) and 303.6 CPU-minutes (18218 s of user
+time and 259 s of system time). Its benches took 221.2 CPU-minutes in
+`signoff/oribias.toml` and 61.6 in `signoff/oribias_skew.toml`, 282.8 in all, 16.6 W
+(tables under Results). Both budgets are missed, by about twice, and stand in
+`signoff/pending`:
 
-- The wake bench clocks the sequencer's transistor-level cells through three bursts at a
-  charge tolerance of 1e-16 C (design notes, "Sequencer miscount at ff with 100 ns steps").
-  On this machine one run takes about 31 CPU-minutes (94 for the three corners), against
-  12 to 16 minutes on the machine of the earlier runs. The core of the specification's build
-  takes the same time here in a 20 us profile of the first burst (409 s against 462 s of
-  CPU time), so the machine, not the revision, accounts for most of it.
-- The ramp bench now carries the two dip cases, each a copy of the core and level shifters
-  run for 912 us with the clock running, and it runs at seven corners across the two
-  configurations (94 CPU-minutes in all, 8 minutes for the longest run).
+- One wake run on the ratio core takes about 2.6 W, against the 1.6 W that design review R50
+  expected: 2664 s of user time alone at tt, and 44 minutes a run under the load of CI,
+  which sets the wall time. Nearly all of it is spent in the three clocked windows (design
+  notes, "Wake bench time"), where every cycle before ready is needed. The cycles after
+  ready are cut, which saves about a tenth.
+- Every bench on the extracted core costs two to five times its old time, because the core,
+  its shifters and their parasitics grew (design notes, "Bench time of the ratio
+  revision"). The ramp bench takes 1.4 W in `signoff/oribias.toml` and 2.0 W at the skew
+  corners, and pd 0.9 and 1.3 W.
+- The supply dips left CI (R46). Under `make records` their seven runs took 125 minutes of
+  run time, measured at low priority beside other runs, so that figure is not a CPU time.
 
-The wake's three runs set the wall time: under the full load of CI each took about 33
-minutes, and the bench is allowed 90 minutes a run. `signoff run signoff/oribias_core.toml`
-took under a minute, and `make flow` within `make build` about 90 s.
+`signoff run signoff/oribias_core.toml` took under a minute, and `make build` with the flow
+and the layout about 4 minutes.
 
 ## Layout of the repository
 
