@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet_table.py from the CI run of commit 211681a (2026-12-26).
+.. Written by scripts/datasheet_table.py from the CI run of commit a920b34 (2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -33,44 +33,44 @@
      - extracted core
    * - Compliance
      - output 0.4 to 1.6 V against 1.0 V
-     - 0.056
-     - 0.058
-     - 0.103
+     - 0.061
+     - 0.061
+     - 0.106
      - %
      - extracted core
    * - Output noise
      - 100 kHz
      - 3.17
-     - 3.28
-     - 3.46
+     - 3.26
+     - 3.41
      - pA/rtHz
      - extracted core
    * - Settling time
      - from en, to 1%, every burst
-     - 1.86
-     - 2.17
-     - 2.39
+     - 1.83
+     - 1.98
+     - 2.05
      - us
      - extracted core
    * - ready after en
      - every burst
      - 3.55
      - 3.81
-     - 3.95
+     - 4.03
      - us
      - extracted core
    * - Output error at ready
      - against the settled value
-     - 0.008
-     - 0.010
-     - 0.046
+     - 0.000
+     - 0.018
+     - 0.036
      - %
      - extracted core
    * - Output error at ready, supply ramp
      - VDDA from 0 in 100 us, en high
-     - 0.007
+     - 0.000
      - 0.117
-     - 0.351
+     - 0.357
      - %
      - extracted core
    * - Active VDDA current
@@ -89,30 +89,30 @@
      - extracted core
    * - Phase margin
      - reference loop
-     - 75.0
-     - 75.5
-     - 76.2
+     - 74.7
+     - 75.1
+     - 75.9
      - deg
      - extracted core
    * - Power-down VDDA current
      - VCCD 0, 1.62 and 1.98 V
-     - 1.0
-     - 2.8
-     - 4.5
+     - 1.3
+     - 3.8
+     - 6.6
      - nA
      - extracted core
    * - Power-down VCCD current
      - ff, 85 C, VCCD 1.62 and 1.98 V, clock stopped
-     - 3.6
-     - 4.6
-     - 5.7
+     - 7.2
+     - 9.3
+     - 11.4
      - nA
      - schematic kit cells
    * - Model error
      - -40 to 85 C, against the whole circuit
-     - 0.009
-     - 0.028
-     - 0.039
+     - 0.011
+     - 0.030
+     - 0.030
      - %
      - model
    * - ready after en, model
@@ -132,7 +132,7 @@
    * - Output mismatch
      - sigma of (I1 - I4) over the mean, 30 samples, tt
      -
-     - 0.243
+     - 0.305
      -
      - %
      - extracted core
@@ -155,56 +155,77 @@ At the process skew corners (extracted core, worst value at each):
      - 19.58 to 19.58
      - uA
    * - Output error at ready, 100 us ramp
-     - 0.263
-     - 0.153
-     - 0.034
-     - 0.152
+     - 0.271
+     - 0.161
+     - 0.037
+     - 0.160
      - %
    * - Output error at ready, 1 us ramp
-     - 0.024
-     - 0.034
-     - 0.021
      - 0.010
+     - 0.021
+     - 0.014
+     - 0.006
      - %
    * - Reference loop phase margin
-     - 76.6
-     - 75.8
-     - 74.7
-     - 74.7
+     - 76.3
+     - 75.4
+     - 74.3
+     - 74.4
      - deg
    * - Power-down VDDA current, worst VCCD case
-     - 4.4
-     - 5.2
-     - 5.9
-     - 2.8
+     - 7.4
+     - 7.1
+     - 34.4
+     - 3.1
      - nA
 
-Largest output error while ready is high, from a 20 us VDDA dip in READY to 440 us after it (extracted core):
+Output current at each code, every output enabled, woken with the bypass closed (ratio bench, extracted core, uA over the four outputs):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Dip to 1.5 V (%)
-     - Dip to 1.2 V (%)
-   * - tt
-     - 0.36
-     - 3.28
-   * - ss
-     - 0.16
-     - 60.52
-   * - ff
-     - 0.57
-     - 1.70
-   * - sf_hot
-     - 0.55
-     - 2.42
-   * - fs_hot
-     - 0.58
-     - 3.84
-   * - sf_cold
-     - 0.16
-     - 66.36
-   * - fs_cold
-     - 0.18
-     - 7.93
+   * - Code
+     - Nominal (uA)
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 5
+     - 4.81
+     - 4.82
+     - 4.96
+   * - 1
+     - 10
+     - 9.61
+     - 9.64
+     - 9.92
+   * - 2
+     - 15
+     - 14.42
+     - 14.45
+     - 14.88
+   * - 3
+     - 20
+     - 19.23
+     - 19.27
+     - 19.84
+   * - 4
+     - 25
+     - 24.03
+     - 24.09
+     - 24.80
+   * - 5
+     - 30
+     - 28.84
+     - 28.91
+     - 29.75
+   * - 6
+     - 35
+     - 33.64
+     - 33.72
+     - 34.71
+   * - 7
+     - 40
+     - 38.45
+     - 38.54
+     - 39.67
