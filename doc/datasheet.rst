@@ -127,6 +127,12 @@ level shifters and the sequencer's kit cells as schematic netlists around it.
 
 .. include:: datasheet_table.inc
 
+After that run the up-shifter gained the device MNclr, which clears its input stage once
+its default takes over without VCCD (design notes, "Shifters slow to reach their default
+without VCCD"). The pd bench on the changed design read 1.08 to 7.03 nA of VDDA current in
+power-down over the three corners and the four skew corners, against 34.4 nA at sf, -40 C
+with VCCD off in the run above.
+
 Output current against code at the three corners, from the same run:
 
 .. image:: datasheet_codes.png
