@@ -1236,8 +1236,11 @@ moving +0.32 mV and -0.42 mV and vbc -3.1 mV about 66 ns after the release. At r
 later, the outputs were within 0.036% of their final value. A kick on vbn moves every
 conducting unit by the same fraction whatever the code, so we suspect the cascode side,
 where one conducting unit per output meets the same step on vbc, but the cause has not
-been traced. settle_code holds at 3.70 us against its 5 us, and settle_margin is run at
-code 3.
+been traced. settle_code held at 3.70 us against its 5 us in the CI run of commit a920b34,
+and settle_margin is run at code 3. After the up-shifter gained MNclr (next note), which
+moves the edges of byp_a and byp_ab at the release by a little, the same bench read 2.22 us
+at code 0 and 2.05 us at code 7, so the kick stayed inside 1%. The release's charge
+balance is therefore sensitive to the shifters' edges, which the release_err row watches.
 
 Bench time of the ratio revision
 --------------------------------
