@@ -1237,10 +1237,11 @@ later, the outputs were within 0.036% of their final value. A kick on vbn moves 
 conducting unit by the same fraction whatever the code, so we suspect the cascode side,
 where one conducting unit per output meets the same step on vbc, but the cause has not
 been traced. settle_code held at 3.70 us against its 5 us in the CI run of commit a920b34,
-and settle_margin is run at code 3. After the up-shifter gained MNclr (next note), which
-moves the edges of byp_a and byp_ab at the release by a little, the same bench read 2.22 us
-at code 0 and 2.05 us at code 7, so the kick stayed inside 1%. The release's charge
-balance is therefore sensitive to the shifters' edges, which the release_err row watches.
+and settle_margin is run at code 3. After the up-shifter gained MNclr (next note), the same
+bench read 2.22 us at code 0 and 2.05 us at code 7, so the kick stayed inside 1%. The
+shifter is the only change between the two runs, so the kick depends on the shifters'
+edges at the release, which were not measured. The release_err row watches the error that
+the release leaves at ready.
 
 Bench time of the ratio revision
 --------------------------------
