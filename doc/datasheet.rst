@@ -242,9 +242,9 @@ Known limitations
 - The fast timing corner of the sequencer is the kit's 1.95 V view, 30 mV below the top of
   the logic supply.
 - At code 0 the bypass release kicks the outputs by up to about 1% for a few nanoseconds at
-  ss, so the settling time at code 0 reads the release time (3.70 us against 2.15 us at code
-  3, design notes "Release kick at code 0"). ready still comes with the outputs within
-  0.04% of their final value.
+  ss. In the CI run above the settling time at code 0 read the release time, 3.70 us, and
+  2.22 us after the shifter change (design notes, "Release kick at code 0"). ready comes
+  with the outputs within 0.04% of their final value either way.
 - At the crossings of process, supply and temperature (design notes) the wake-up was last
   run on the build before the output settings. The static benches and the ratio bench were
   run there on this build.
