@@ -1357,3 +1357,13 @@ that state at code 3 (pd, byp and the twelve enabled group lines), against two b
 An NMOS MNclr (0.42/4) from inb to VSS, gated by q, now clears inb as soon as the default
 pulls q up. With VCCD present it is off whenever inb is high, and it is long enough for
 MPinv to win when the input falls.
+
+The change was checked on the same machine with the benches it touches, not with a second
+whole CI run: ``signoff run signoff/oribias_skew.toml`` ended SIGNOFF PASS (pd_margin
+7.03 nA at worst, 1.08 nA at sf, -40 C with VCCD off; ramp_ready 0.275%), and ``signoff sim
+signoff/oribias.toml BENCH`` at tt, ss and ff read, for pd, 1.24 to 5.02 nA; for ramp,
+ramp_ready 0.360% at worst; for codewake, 2.22 and 2.05 us at codes 0 and 7 at ss; for dc,
+line, noise, loop, comp and model the same figures as the CI run to the digits printed; and
+for ratio (nominal) 0.0051% and 0.295 nA at worst. mcstart's nominal runs started at every
+corner. The 30-sample runs (mcstart, match, ratio_mismatch) and the wake at ss and ff were
+not rerun.

@@ -179,8 +179,8 @@ against the project's 25 nA, a slow settling of the up-shifters' default state (
 "Shifters slow to reach their default without VCCD"). The next commit adds the clear device
 MNclr to oribias_ls. It was checked with the benches that it touches rather than with a
 second whole CI run, all on the same machine: the pd bench of both configurations at all
-seven corners read 1.08 to 7.03 nA (1.30 nA at sf, -40 C with VCCD off), and the results of
-the other reruns are in the design note. The skew corners and the supply dips in READY are
+seven corners read 1.08 to 7.03 nA (1.30 nA at sf, -40 C with VCCD off), and the reruns of
+the other benches, listed in that design note, met every row. The skew corners and the supply dips in READY are
 also tabled in the datasheet. The crossings of process, supply and temperature are recorded
 in the design notes ("Crossing runs of the ratio revision"). signoff's notes say "on the
 schematic" for every analog row, but the run folders hold the extracted core in their
