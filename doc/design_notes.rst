@@ -1360,7 +1360,7 @@ MPinv to win when the input falls.
 
 The change was checked on the same machine with the benches it touches, not with a second
 whole CI run: ``signoff run signoff/oribias_skew.toml`` ended SIGNOFF PASS (pd_margin
-7.03 nA at worst, 1.08 nA at sf, -40 C with VCCD off; ramp_ready 0.275%), and ``signoff sim
+7.03 nA at worst, 1.30 nA at sf, -40 C with VCCD off; ramp_ready 0.275%), and ``signoff sim
 signoff/oribias.toml BENCH`` at tt, ss and ff read, for pd, 1.24 to 5.02 nA; for ramp,
 ramp_ready 0.360% at worst; for codewake, 2.22 and 2.05 us at codes 0 and 7 at ss; for dc,
 line, noise, loop, comp and model the same figures as the CI run to the digits printed; and
