@@ -1363,7 +1363,7 @@ whole CI run: ``signoff run signoff/oribias_skew.toml`` ended SIGNOFF PASS (pd_m
 7.03 nA at worst, 1.30 nA at sf, -40 C with VCCD off; ramp_ready 0.275%), and ``signoff sim
 signoff/oribias.toml BENCH`` at tt, ss and ff read, for pd, 1.24 to 5.02 nA; for ramp,
 ramp_ready 0.360% at worst; for codewake, 2.22 and 2.05 us at codes 0 and 7 at ss; for dc,
-line, noise, loop, comp and model the same figures as the CI run to the digits printed; and
+line, noise, loop, comp and model the CI run's figures within the last digit printed; and
 for ratio (nominal) 0.0051% and 0.295 nA at worst. mcstart's nominal runs started at every
 corner. The 30-sample runs (mcstart, match, ratio_mismatch) and the wake at ss and ff were
 not rerun.
