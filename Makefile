@@ -60,9 +60,10 @@ $(RAMP_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv benches/ramp_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s ramp_seq -o $@ $^
 
-$(CODEWAKE_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv benches/codewake_seq.sv
+# The codewake bench runs one lane as it is
+$(CODEWAKE_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -s codewake_seq -o $@ $^
+	iverilog -g2012 -s ramp_lane -o $@ $^
 
 $(DIP_SEQUENCER): rtl/oribias_seq.sv benches/ramp_lane.sv sweeps/dip_seq.sv
 	@mkdir -p $(@D)

@@ -12,7 +12,7 @@ vrst rst_src 0 pwl(0 0 300n 0 301n {vccd})
 ven en_src 0 pwl(0 0 1u 0 1.001u {vccd})
 
 * SEQUENCER
-* Bridges and output delay as in the ramp bench.
+* One lane of the ramp bench's RTL, with its bridges and output delay.
 .model to_logic adc_bridge in_low=0.8 in_high=0.8
 .model from_logic dac_bridge out_low=0 out_high={vccd} out_undef=0 t_rise=1n t_fall=1n
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/ramp/codewake_seq.vvp"]
