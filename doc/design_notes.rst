@@ -1365,5 +1365,7 @@ signoff/oribias.toml BENCH`` at tt, ss and ff read, for pd, 1.24 to 5.02 nA; for
 ramp_ready 0.360% at worst; for codewake, 2.22 and 2.05 us at codes 0 and 7 at ss; for dc,
 line, noise, loop, comp and model the CI run's figures within the last digit printed; and
 for ratio (nominal) 0.0051% and 0.295 nA at worst. mcstart's nominal runs started at every
-corner. The 30-sample runs (mcstart, match, ratio_mismatch) and the wake at ss and ff were
+corner. The wake at tt counted 26 and 5 cycles in every burst and read settling of 1.91 to
+2.03 us, 19.22 uA on every output at ready and 0.023% at most at ready against the settled
+value. The 30-sample runs (mcstart, match, ratio_mismatch) and the wake at ss and ff were
 not rerun.
