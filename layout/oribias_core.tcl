@@ -457,22 +457,21 @@ for {set r 0} {$r < 4} {incr r} {
 set array_right [expr {$array_pitch * [llength [lindex $unit_rows 0]]}]
 
 # SWITCH ROW
-set x 0.0
-foreach {k g} $switch_lines {
-    set x [expr {$x + $small_gap + [diff_width msn] / 2.0}]
-    row_device msn MSN$k$g $x $switch_gate_edge 1 [switch_gate $k $g] [list VSS [cascode_gate $k$g]] \
-        $t(switch_gate) $t(switch_strip)
-    set x [expr {$x + [diff_width msn] / 2.0}]
+# One half of the row, a device per group line; returns the right end of the last device
+proc switch_half {type prefix source x} {
+    global switch_lines small_gap switch_gate_edge t
+    foreach {k g} $switch_lines {
+        set x [expr {$x + $small_gap + [diff_width $type] / 2.0}]
+        row_device $type $prefix$k$g $x $switch_gate_edge 1 [switch_gate $k $g] [list $source [cascode_gate $k$g]] \
+            $t(switch_gate) $t(switch_strip)
+        set x [expr {$x + [diff_width $type] / 2.0}]
+    }
+    return $x
 }
+set x [switch_half msn MSN VSS 0.0]
 set switch_nmos_right [expr {$x + 1.0}]
 set switch_well_left [expr {$x + $switch_gap}]
-set x [expr {$switch_well_left + 1.0 - $small_gap}]
-foreach {k g} $switch_lines {
-    set x [expr {$x + $small_gap + [diff_width msp] / 2.0}]
-    row_device msp MSP$k$g $x $switch_gate_edge 1 [switch_gate $k $g] [list vbc [cascode_gate $k$g]] \
-        $t(switch_gate) $t(switch_strip)
-    set x [expr {$x + [diff_width msp] / 2.0}]
-}
+set x [switch_half msp MSP vbc [expr {$switch_well_left + 1.0 - $small_gap}]]
 set switch_well_right [expr {$x + 1.0}]
 
 # PMOS ROW
