@@ -121,8 +121,10 @@ Electrical characteristics
 Every figure below comes from the CI run named in the table's first line, at the
 specification's three corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
 capacitors high) and ff (1.98 V, 85 C, low). Min and max are taken over the corners and over
-every output and burst, and typ is the mean at tt (or the value at the one corner where a
-row is run). "Extracted core" means the drawn core as extracted from its layout, with the
+every output and burst, and typ is the mean at tt (or the mean at the one corner where a
+row is run). In the supply-ramp and power-down rows typ is the mean over the three corners
+and every supply case, and at tt the 100 us ramp with VCCD already up reads 0.357%.
+"Extracted core" means the drawn core as extracted from its layout, with the
 level shifters and the sequencer's kit cells as schematic netlists around it.
 
 .. include:: datasheet_table.inc

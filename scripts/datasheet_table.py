@@ -4,8 +4,9 @@ Usage: datasheet_table.py CLONE DATE COMMIT
        datasheet_table.py dips RECORDS DATE COMMIT
 In the first form CLONE holds build/signoff/oribias and build/signoff/oribias_skew from one
 sign-off run. Min and max are taken over the three corners and every value printed (each
-output, burst or supply case); typ is the mean at tt, or the value at the one corner a row
-is run at. The second table gives the worst value at each process skew corner, and the third the output current at each code. In the
+output, burst or supply case); typ is the mean of the row's folder named tt, or, for a row
+with no such folder, the mean of every value of the row. The second table gives the worst
+value at each process skew corner, and the third the output current at each code. In the
 second form RECORDS is the records folder of one `make records` run, and the table gives the
 worst output error through each supply dip at every corner of both configurations. DATE and
 COMMIT name the run. The tables go to standard output as reStructuredText, and
